@@ -1,0 +1,118 @@
+* stage: the whole Pincas stage on transistors (controller as its synthesised kit cells)
+*
+* Seven DC inputs, one inside each code, one conversion each after a warm-up of NWARM
+* conversions at the first input (longer than the CMFB's convergence). The input is driven
+* through 100 ohm a side and steps (1 ns edges) in tick 10 of the conversion before the one
+* that samples it. The next-stage load (half an array, its own sampling gates on P1_OUT and
+* top-plate switches on P2E_OUT) hangs on the outputs; the residue is read when P2E_OUT falls
+* at the load. meas/residue.tcl reads stage.raw and prints the figures.
+*
+* The two end inputs are +-0.79 V (residue +-0.76 V, +-0.38 V a side): the end codes drive
+* the OTA to full swing.
+
+.include $ROOT/spice/pincas_stage.spice
+.include $ROOT/spice/nextstage_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param tk = {1/(16*fs)}
+.param tc = {16*tk}
+* reset released in a clock-high half of the source (CLK, inverted, is low): the pin's
+* rising edges fall at (n + 0.5) tk, and the controller's reset synchroniser starts tick 0
+* of the first conversion on the third of them after the release, at 12.5 tk
+.param trel = {10.25*tk}
+.param t0 = {trel + 2.25*tk}
+.param nwarm = 8
+.param vi0 = -0.79
+.param vi1 = -0.44
+.param vi2 = -0.24
+.param vi3 = 0.04
+.param vi4 = 0.24
+.param vi5 = 0.44
+.param vi6 = 0.79
+* the warm-up conversions 0..nwarm-1 and the first measured one (nwarm) take vi0; the input
+* of conversion c > nwarm steps in tick 10 of conversion c-1; the run ends in tick 15 of the
+* last conversion, after its P2E fall and before its switches open
+.param ts = {t0 + nwarm*tc + 10*tk}
+.param tend = {t0 + (nwarm + 6)*tc + 15*tk}
+
+* supplies and references: the references through 5 ohm (pad and line); the bias current
+* from its own VDD-level source so that its power is counted
+vvdd vdd 0 {vdd}
+vvrp vrp_s 0 {vrp}
+rvrp vrp_s vrp 5
+vvrn vrn_s 0 {vrn}
+rvrn vrn_s vrn 5
+vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 5
+vvib vib 0 {vdd}
+iib vib ibias {ibias}
+
+* clock: 16 fs square wave with 0.2 ns edges, through a kit inverter
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {tk/2 - 0.2n} {tk})
+xclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
+* reset: low, released at trel, through a kit buffer
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel + 0.2n} {vdd})
+xrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+* input: differential around VCM, 100 ohm a side
+vinp vinp_s 0 pwl(0 {vcm + vi0/2}
++ {ts} {vcm + vi0/2} {ts + 1n} {vcm + vi1/2}
++ {ts + tc} {vcm + vi1/2} {ts + tc + 1n} {vcm + vi2/2}
++ {ts + 2*tc} {vcm + vi2/2} {ts + 2*tc + 1n} {vcm + vi3/2}
++ {ts + 3*tc} {vcm + vi3/2} {ts + 3*tc + 1n} {vcm + vi4/2}
++ {ts + 4*tc} {vcm + vi4/2} {ts + 4*tc + 1n} {vcm + vi5/2}
++ {ts + 5*tc} {vcm + vi5/2} {ts + 5*tc + 1n} {vcm + vi6/2})
+vinn vinn_s 0 pwl(0 {vcm - vi0/2}
++ {ts} {vcm - vi0/2} {ts + 1n} {vcm - vi1/2}
++ {ts + tc} {vcm - vi1/2} {ts + tc + 1n} {vcm - vi2/2}
++ {ts + 2*tc} {vcm - vi2/2} {ts + 2*tc + 1n} {vcm - vi3/2}
++ {ts + 3*tc} {vcm - vi3/2} {ts + 3*tc + 1n} {vcm - vi4/2}
++ {ts + 4*tc} {vcm - vi4/2} {ts + 4*tc + 1n} {vcm - vi5/2}
++ {ts + 5*tc} {vcm - vi5/2} {ts + 5*tc + 1n} {vcm - vi6/2})
+rinp vinp_s vinp 100
+rinn vinn_s vinn 100
+
+xdut vinp vinn vrp vrn vcm ibias clk rst_n voutp voutn d0 d1 d2 p1o p2o p2eo vdd 0 pincas_stage
+
+* the next stage: tracks on P1_OUT, its top plates open when P2E_OUT falls
+xload voutp voutn vcm p1o p2eo vdd 0 nextstage_load
+* the code outputs go to the next stage's registers: 10 fF each
+cd0 d0 0 10f
+cd1 d1 0 10f
+cd2 d2 0 10f
+cp2o p2o 0 20f
+
+* replica of the top-plate switch, closed, 10 uA through it, for its on-resistance at this
+* corner; its own VCM-level source keeps its current out of the stage's power
+vvcmr vcmr 0 {vcm}
+xtsr rtx vcmr vdd vdd 0 topsw
+itsr 0 rtx 10u
+
+* KLU: the sparse solver takes half the time of the default one on this 2,000-device netlist.
+* The 0.5 ns print step is also the step ceiling; the edges get their own small steps.
+.option klu
+.tran 0.5n {tend}
+
+.control
+save v(vinp) v(vinn) v(voutp) v(voutn) v(vrp) v(vrn) v(vrp_s) v(vrn_s) v(vcm_s) v(vdd) v(vib) v(xdut.p1e) v(xdut.latch)
++ v(p2eo) v(d0) v(d1) v(d2) i(vvdd) i(vvrp) i(vvrn) i(vvcm) i(vvib) v(rtx) v(vcmr)
+run
+let vrps = v(vrp_s)
+let vrns = v(vrn_s)
+let vcms = v(vcm_s)
+let p1e = v(xdut.p1e)
+let latch = v(xdut.latch)
+let p2e = v(p2eo)
+let ivdd = i(vvdd)
+let ivrp = i(vvrp)
+let ivrn = i(vvrn)
+let ivcm = i(vvcm)
+let iib = i(vvib)
+write stage.raw v(vinp) v(vinn) v(voutp) v(voutn) v(vrp) v(vrn) p1e latch p2e v(d0) v(d1) v(d2) v(vdd) ivdd vrps ivrp vrns ivrn vcms ivcm v(vib) iib
+* the replica's on-resistance at the end of the run (it is DC)
+let ron = (v(rtx) - v(vcmr))/10u
+let nlast = length(ron) - 1
+let topsw_ron_ohm = ron[nlast]
+print topsw_ron_ohm
+.endc
+.end

@@ -1,0 +1,90 @@
+* vdrop: matching of the MCS DAC steps on the MDAC core (array, switches, OTA, CMFB, bias)
+*
+* The switch controls are forced by the bench through kit cells (real edges): the phases from
+* pulse sources through buffers, each SEL line the AND of P2 with its code's flag. After NWARM
+* conversions (CMFB convergence), twelve conversions: for each code boundary b = 0..5 the input
+* sits at the threshold (2b - 5) Vref / 8 and is converted with code D = b, then D = b + 1.
+* The step between the two residues is V_drop_b, ideally V_rp - V_rn; meas/vdrop.tcl reads
+* vdrop.raw and prints each V_drop and err_max_mv. With the row's 30 fixed-seed samples each
+* run draws the array's, switches' and OTA's mismatch. All in one transient.
+
+.include $ROOT/spice/mdac_core.spice
+.include $ROOT/spice/nextstage_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param tk = {1/(16*fs)}
+.param tc = {16*tk}
+.param t0 = {2*tk}
+.param nwarm = 8
+.param vref = {vrp - vrn}
+.param tend = {t0 + (nwarm + 12)*tc - 1.5*tk}
+* conversion index at time t, the code of conversion c, the input of conversion c
+.func cidx(t) {floor((t - t0)/tc)}
+.func dcode(c) {c < nwarm ? 3 : floor((c - nwarm)/2) + (c - nwarm) - 2*floor((c - nwarm)/2)}
+.func vinc(c) {c < nwarm ? 0 : (2*floor((c - nwarm)/2) - 5)*vref/8}
+
+vvdd vdd 0 {vdd}
+vvrp vrp_s 0 {vrp}
+rvrp vrp_s vrp 5
+vvrn vrn_s 0 {vrn}
+rvrn vrn_s vrn 5
+vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 5
+vvib vib 0 {vdd}
+iib vib ibias {ibias}
+
+* phases, one conversion = 16 ticks from t0: P1E ticks 0-5, P1 0-6, P2 8-14, P2E 8-13, RST = not P2
+vp1e p1e_s 0 pulse(0 {vdd} {t0} 0.1n 0.1n {6*tk - 0.1n} {tc})
+vp1  p1_s  0 pulse(0 {vdd} {t0} 0.1n 0.1n {7*tk - 0.1n} {tc})
+vp2  p2_s  0 pulse(0 {vdd} {t0 + 8*tk} 0.1n 0.1n {7*tk - 0.1n} {tc})
+vp2e p2e_s 0 pulse(0 {vdd} {t0 + 8*tk} 0.1n 0.1n {6*tk - 0.1n} {tc})
+xbp1e p1e_s 0 0 vdd vdd p1e sky130_fd_sc_hd__buf_4
+xbp1  p1_s  0 0 vdd vdd p1  sky130_fd_sc_hd__buf_8
+xbp2  p2_s  0 0 vdd vdd p2  sky130_fd_sc_hd__buf_4
+xbrst p2_s  0 0 vdd vdd rst sky130_fd_sc_hd__clkinv_2
+xbp2e p2e_s 0 0 vdd vdd p2e sky130_fd_sc_hd__buf_4
+
+* code flags, constant through a conversion (they change at tick 0, while P2 is low):
+* segment j (C2, C3, C4 for j = 1, 2, 3) to VRP for D >= 7 - j, to VRN for D <= j - 1
+bfh1 fh1 0 v = dcode(cidx(time)) >= 6 ? vdd : 0
+bfh2 fh2 0 v = dcode(cidx(time)) >= 5 ? vdd : 0
+bfh3 fh3 0 v = dcode(cidx(time)) >= 4 ? vdd : 0
+bfl1 fl1 0 v = dcode(cidx(time)) <= 0 ? vdd : 0
+bfl2 fl2 0 v = dcode(cidx(time)) <= 1 ? vdd : 0
+bfl3 fl3 0 v = dcode(cidx(time)) <= 2 ? vdd : 0
+bfm1 fm1 0 v = dcode(cidx(time)) > 0 && dcode(cidx(time)) < 6 ? vdd : 0
+bfm2 fm2 0 v = dcode(cidx(time)) > 1 && dcode(cidx(time)) < 5 ? vdd : 0
+bfm3 fm3 0 v = dcode(cidx(time)) > 2 && dcode(cidx(time)) < 4 ? vdd : 0
+* SEL = P2 AND flag, kit gates (A B VGND VNB VPB VPWR X)
+xsh1 p2_s fh1 0 0 vdd vdd selh1 sky130_fd_sc_hd__and2_2
+xsh2 p2_s fh2 0 0 vdd vdd selh2 sky130_fd_sc_hd__and2_2
+xsh3 p2_s fh3 0 0 vdd vdd selh3 sky130_fd_sc_hd__and2_2
+xsm1 p2_s fm1 0 0 vdd vdd selm1 sky130_fd_sc_hd__and2_2
+xsm2 p2_s fm2 0 0 vdd vdd selm2 sky130_fd_sc_hd__and2_2
+xsm3 p2_s fm3 0 0 vdd vdd selm3 sky130_fd_sc_hd__and2_2
+xsl1 p2_s fl1 0 0 vdd vdd sell1 sky130_fd_sc_hd__and2_2
+xsl2 p2_s fl2 0 0 vdd vdd sell2 sky130_fd_sc_hd__and2_2
+xsl3 p2_s fl3 0 0 vdd vdd sell3 sky130_fd_sc_hd__and2_2
+
+* input: held at the boundary's threshold for both conversions of a pair; it moves in tick 10
+* of the conversion before (6 ticks ahead of the next conversion's start), with a 1 ns ramp
+bvi vi 0 v = vinc(cidx(time + 6*tk))
+rvi vi vif 1k
+cvi vif 0 1p
+bvinp vinp_s 0 v = vcm + v(vif)/2
+bvinn vinn_s 0 v = vcm - v(vif)/2
+rinp vinp_s vinp 100
+rinn vinn_s vinn 100
+
+xdut vinp vinn voutp voutn vrp vrn vcm ibias p1 p1e rst p2 selh1 selh2 selh3 selm1 selm2 selm3
++ sell1 sell2 sell3 vdd 0 mdac_core
+xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
+
+.tran 0.05n {tend} 0 0.2n
+
+.control
+save v(voutp) v(voutn) v(vrp) v(vrn) v(p2e) v(vdd)
+run
+write vdrop.raw v(voutp) v(voutn) v(vrp) v(vrn) v(p2e) v(vdd)
+.endc
+.end

@@ -1,0 +1,19 @@
+# Stage controller: Yosys synthesis onto sky130_fd_sc_hd (tt) and its SPICE netlist of kit cells.
+# Included from the Makefile, which sets PDK_ROOT.
+#   make ctrl   build/ctrl/pincas_ctrl.v (gate level) and build/ctrl/pincas_ctrl.spice
+CTRL_DIR := build/ctrl
+CTRL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: ctrl
+ctrl: $(CTRL_DIR)/pincas_ctrl.v $(CTRL_DIR)/pincas_ctrl.spice
+
+# TMPDIR=/tmp: abc hangs under a long TMPDIR.
+$(CTRL_DIR)/pincas_ctrl.v: rtl/pincas_ctrl.sv scripts/synth_ctrl.tcl $(CTRL_LIB)
+	@mkdir -p $(@D)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l $(CTRL_DIR)/synth.log -c scripts/synth_ctrl.tcl
+	@test -s $@ || { echo "synth_ctrl wrote no $@"; exit 1; }
+
+$(CTRL_DIR)/pincas_ctrl.spice: $(CTRL_DIR)/pincas_ctrl.v scripts/ctrl_spice.tcl $(CTRL_KIT_SPICE)
+	PDK_ROOT=$(PDK_ROOT) tclsh scripts/ctrl_spice.tcl $< $@

@@ -1,0 +1,220 @@
+# residue.tcl: the stage bench's measurement.
+#
+# Reads stage.raw from the run folder ($SIGNOFF_DIR, or the path given as the first
+# argument) and prints, as "name = number":
+#   residue_err_mv   worst |e_i - mean(e)| over the last seven conversions, where
+#                    e_i = Vout_i - (4 Vin_i - k_i (V_rp - V_rn)), k_i = D_i - 3;
+#                    Vin is taken at the sampling instant (P1E falls at the top-plate
+#                    switches), Vout, D and the references when P2E falls at the load
+#   code_errors      conversions whose D differs from the code their input lies in
+#   strobe_skew_ns   worst |t(LATCH rises) - t(P1E falls)| over those conversions
+#   power_mw         mean power from VDD, VRP, VRN, VCM and the IBIAS supply over them
+#   errK_mv, dK, cmK_v, vinK_v for each of the seven, and cm_convK_v for every conversion
+# Vectors expected in the raw file: time vinp vinn voutp voutn vrp vrn (the stage's pins) p1e
+# latch p2e d0 d1 d2 and, for power, the pairs (vdd ivdd) (vrps ivrp) (vrns ivrn) (vcms ivcm)
+# (vib iib): each source's own voltage and its current into its + terminal (ngspice's sign),
+# so its power is -v*i.
+# Anything missing or undecidable is an error (exit 1): no figure is printed from part of a run.
+
+source [file join [file dirname [info script]] rawfile.tcl]
+
+namespace eval residue {
+    variable nconv 7
+}
+
+# Times at which vector vals crosses level in direction dir (rise or fall), by linear interpolation.
+proc residue::crossings {t vals level dir} {
+    set out {}
+    set n [llength $t]
+    for {set i 1} {$i < $n} {incr i} {
+        set a [lindex $vals [expr {$i - 1}]]
+        set b [lindex $vals $i]
+        if {($dir eq "rise" && $a < $level && $b >= $level) || ($dir eq "fall" && $a > $level && $b <= $level)} {
+            set ta [lindex $t [expr {$i - 1}]]
+            set tb [lindex $t $i]
+            lappend out [expr {$ta + ($level - $a) * ($tb - $ta) / ($b - $a)}]
+        }
+    }
+    return $out
+}
+
+# Value of a vector at time tx, by linear interpolation.
+proc residue::at {t vals tx} {
+    set n [llength $t]
+    if {$tx < [lindex $t 0] || $tx > [lindex $t end]} {
+        return -code error "residue: time $tx outside the run"
+    }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $tx} { set lo $mid } else { set hi $mid }
+    }
+    set ta [lindex $t $lo]
+    set tb [lindex $t $hi]
+    set a [lindex $vals $lo]
+    set b [lindex $vals $hi]
+    if {$tb == $ta} { return $b }
+    return [expr {$a + ($b - $a) * ($tx - $ta) / ($tb - $ta)}]
+}
+
+# Code whose range holds a differential input: thresholds at m * Vref / 8, m = -5 -3 -1 1 3 5.
+proc residue::ideal_code {vin vref} {
+    set d 0
+    foreach m {-5 -3 -1 1 3 5} {
+        if {$vin > $m * $vref / 8.0} { incr d }
+    }
+    return $d
+}
+
+# The residue error of one conversion, in volts.
+proc residue::error_v {vin vout d vref} {
+    set k [expr {$d - 3}]
+    return [expr {$vout - (4.0 * $vin - $k * $vref)}]
+}
+
+# Worst |x - mean(x)| of a list, and its index. Ties go to the first.
+proc residue::worst_about_mean {xs} {
+    if {[llength $xs] == 0} { return -code error "residue: no values" }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set worst -1.0
+    set wi -1
+    set i 0
+    foreach x $xs {
+        set dev [expr {abs($x - $mean)}]
+        if {$dev > $worst} { set worst $dev; set wi $i }
+        incr i
+    }
+    return [list $worst $wi $mean]
+}
+
+# Worst absolute value of a list.
+proc residue::worst_abs {xs} {
+    if {[llength $xs] == 0} { return -code error "residue: no values" }
+    set w -1.0
+    foreach x $xs { if {abs($x) > $w} { set w [expr {abs($x)}] } }
+    return $w
+}
+
+# Mean of sum(-v*i) over exactly [t0, t1]: the power is taken as linear between the run's
+# time points, and the two ends are interpolated.
+proc residue::mean_power {t pairs t0 t1} {
+    if {$t1 <= $t0} { return -code error "residue: empty power window" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { return -code error "residue: power window outside the run" }
+    set pw {}
+    set n [llength $t]
+    for {set i 0} {$i < $n} {incr i} {
+        set p 0.0
+        foreach {v cur} $pairs { set p [expr {$p - [lindex $v $i] * [lindex $cur $i]}] }
+        lappend pw $p
+    }
+    set e 0.0
+    for {set i 1} {$i < $n} {incr i} {
+        set ta [lindex $t [expr {$i - 1}]]
+        set tb [lindex $t $i]
+        if {$tb <= $t0 || $ta >= $t1 || $tb == $ta} continue
+        set pa [lindex $pw [expr {$i - 1}]]
+        set pb [lindex $pw $i]
+        set lo [expr {max($ta, $t0)}]
+        set hi [expr {min($tb, $t1)}]
+        set plo [expr {$pa + ($pb - $pa) * ($lo - $ta) / ($tb - $ta)}]
+        set phi [expr {$pa + ($pb - $pa) * ($hi - $ta) / ($tb - $ta)}]
+        set e [expr {$e + 0.5 * ($plo + $phi) * ($hi - $lo)}]
+    }
+    return [expr {$e / ($t1 - $t0)}]
+}
+
+# All figures of one raw plot, as a dict (name -> value).
+proc residue::measure {r} {
+    variable nconv
+    set t [rawfile::time $r]
+    foreach n {vinp vinn voutp voutn vrp vrn p1e latch p2e d0 d1 d2 vdd ivdd vrps ivrp vrns ivrn vcms ivcm vib iib} {
+        set v($n) [rawfile::vec $r $n]
+    }
+    # logic threshold: half the supply at the start of the run
+    set half [expr {[lindex $v(vdd) 0] / 2.0}]
+    set ts_all [crossings $t $v(p1e) $half fall]
+    set tr_all [crossings $t $v(p2e) $half fall]
+    set tl_all [crossings $t $v(latch) $half rise]
+    if {[llength $tr_all] < $nconv} {
+        return -code error "residue: [llength $tr_all] conversions found, $nconv needed"
+    }
+    set out [dict create]
+    # output CM of every conversion: shows the CMFB's convergence through the warm-up
+    set i 0
+    foreach tr $tr_all {
+        set cm [expr {([at $t $v(voutp) $tr] + [at $t $v(voutn) $tr]) / 2.0}]
+        dict set out cm_conv${i}_v [format %.4f $cm]
+        incr i
+    }
+    set errs {}
+    set codes {}
+    set skews {}
+    set codeerr 0
+    set seen {}
+    set tr_meas [lrange $tr_all end-[expr {$nconv - 1}] end]
+    set j 0
+    foreach tr $tr_meas {
+        # the sampling instant of this conversion: the last P1E fall before its P2E fall
+        set ts ""
+        foreach x $ts_all { if {$x < $tr} { set ts $x } }
+        if {$ts eq ""} { return -code error "residue: no sampling instant before t=$tr" }
+        set tl ""
+        foreach x $tl_all { if {$x > $ts - 5e-9 && $x < $tr} { set tl $x; break } }
+        if {$tl eq ""} { return -code error "residue: no LATCH edge near the sample at t=$ts" }
+        lappend skews [expr {($tl - $ts) * 1e9}]
+        set vin [expr {[at $t $v(vinp) $ts] - [at $t $v(vinn) $ts]}]
+        set vout [expr {[at $t $v(voutp) $tr] - [at $t $v(voutn) $tr]}]
+        set vref [expr {[at $t $v(vrp) $tr] - [at $t $v(vrn) $tr]}]
+        set d 0
+        foreach b {d0 d1 d2} w {1 2 4} {
+            if {[at $t $v($b) $tr] > $half} { incr d $w }
+        }
+        set want [ideal_code $vin $vref]
+        if {$d != $want} { incr codeerr }
+        lappend seen $want
+        lappend errs [error_v $vin $vout $d $vref]
+        dict set out vin${j}_v [format %.4f $vin]
+        dict set out d${j} $d
+        dict set out cm${j}_v [format %.4f [expr {([at $t $v(voutp) $tr] + [at $t $v(voutn) $tr]) / 2.0}]]
+        incr j
+    }
+    if {[lsort -integer $seen] ne {0 1 2 3 4 5 6}} {
+        return -code error "residue: the inputs do not cover the seven codes once each (codes $seen)"
+    }
+    lassign [worst_about_mean $errs] worst wi mean
+    set j 0
+    foreach e $errs {
+        dict set out err${j}_mv [format %.3f [expr {($e - $mean) * 1e3}]]
+        incr j
+    }
+    dict set out offset_mv [format %.3f [expr {$mean * 1e3}]]
+    dict set out residue_err_mv [format %.4f [expr {$worst * 1e3}]]
+    dict set out code_errors $codeerr
+    dict set out strobe_skew_ns [format %.4f [worst_abs $skews]]
+    # power over whole conversions: from one period before the first measured read to the last read
+    set period [expr {([lindex $tr_meas end] - [lindex $tr_meas 0]) / double($nconv - 1)}]
+    set p [mean_power $t [list $v(vdd) $v(ivdd) $v(vrps) $v(ivrp) $v(vrns) $v(ivrn) $v(vcms) $v(ivcm) $v(vib) $v(iib)] \
+               [expr {[lindex $tr_meas 0] - $period}] [lindex $tr_meas end]]
+    dict set out power_mw [format %.4f [expr {$p * 1e3}]]
+    return $out
+}
+
+proc residue::main {argv} {
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) stage.raw]
+    } else {
+        set path stage.raw
+    }
+    if {[catch {measure [rawfile::read $path]} res]} {
+        puts stderr "residue: $res"
+        exit 1
+    }
+    dict for {k val} $res { puts "$k = $val" }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    residue::main $::argv
+}

@@ -1,0 +1,82 @@
+# vdrop.tcl: the vdrop bench's measurement (matching of the MCS DAC steps).
+#
+# Reads vdrop.raw from the run folder ($SIGNOFF_DIR, or the path given as the first argument).
+# The bench runs twelve conversions after its warm-up: for each code boundary b = 0..5 (input at
+# the threshold (2b - 5) Vref / 8), one conversion with code b, then one with code b + 1, the
+# same input held. The step of the residue between the two is
+#     V_drop_b = Vout(code b) - Vout(code b+1),   ideally V_rp - V_rn,
+# and the figure is err_max_mv = max_b |V_drop_b - (V_rp - V_rn)|, in mV.
+# Vout and the references are read when P2E falls at the next-stage load. Vectors expected:
+# time voutp voutn vrp vrn p2e vdd. Prints vdropB_mv, errB_mv for each boundary and err_max_mv.
+# Anything missing or undecidable is an error (exit 1).
+
+source [file join [file dirname [info script]] rawfile.tcl]
+source [file join [file dirname [info script]] residue.tcl]
+
+namespace eval vdrop {
+    variable nbound 6
+}
+
+# V_drop and its error for each boundary from the twelve residues and references (volts).
+# Returns {vdrops errs}.
+proc vdrop::steps {vouts vrefs} {
+    variable nbound
+    if {[llength $vouts] != 2 * $nbound || [llength $vrefs] != 2 * $nbound} {
+        return -code error "vdrop: need [expr {2 * $nbound}] conversions, have [llength $vouts]"
+    }
+    set vd {}
+    set er {}
+    for {set b 0} {$b < $nbound} {incr b} {
+        set a [lindex $vouts [expr {2 * $b}]]
+        set c [lindex $vouts [expr {2 * $b + 1}]]
+        set vref [expr {([lindex $vrefs [expr {2 * $b}]] + [lindex $vrefs [expr {2 * $b + 1}]]) / 2.0}]
+        lappend vd [expr {$a - $c}]
+        lappend er [expr {$a - $c - $vref}]
+    }
+    return [list $vd $er]
+}
+
+proc vdrop::measure {r} {
+    variable nbound
+    set t [rawfile::time $r]
+    foreach n {voutp voutn vrp vrn p2e vdd} { set v($n) [rawfile::vec $r $n] }
+    set half [expr {[lindex $v(vdd) 0] / 2.0}]
+    set tr_all [residue::crossings $t $v(p2e) $half fall]
+    set need [expr {2 * $nbound}]
+    if {[llength $tr_all] < $need} {
+        return -code error "vdrop: [llength $tr_all] conversions found, $need needed"
+    }
+    set vouts {}
+    set vrefs {}
+    foreach tr [lrange $tr_all end-[expr {$need - 1}] end] {
+        lappend vouts [expr {[residue::at $t $v(voutp) $tr] - [residue::at $t $v(voutn) $tr]}]
+        lappend vrefs [expr {[residue::at $t $v(vrp) $tr] - [residue::at $t $v(vrn) $tr]}]
+    }
+    lassign [steps $vouts $vrefs] vd er
+    set out [dict create]
+    for {set b 0} {$b < $nbound} {incr b} {
+        dict set out vdrop${b}_mv [format %.3f [expr {[lindex $vd $b] * 1e3}]]
+        dict set out err${b}_mv [format %.4f [expr {[lindex $er $b] * 1e3}]]
+    }
+    dict set out err_max_mv [format %.4f [expr {[residue::worst_abs $er] * 1e3}]]
+    return $out
+}
+
+proc vdrop::main {argv} {
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) vdrop.raw]
+    } else {
+        set path vdrop.raw
+    }
+    if {[catch {measure [rawfile::read $path]} res]} {
+        puts stderr "vdrop: $res"
+        exit 1
+    }
+    dict for {k val} $res { puts "$k = $val" }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    vdrop::main $::argv
+}

@@ -1,0 +1,63 @@
+* pincas_stage: the Pincas front 2.5-bit MCS stage. mdac_core (array, switches, OTA, CMFB,
+* bias), flash (ladder and six comparators) and pincas_ctrl (the synthesised controller as kit
+* cells), with the switch drivers between the controller and the analog blocks.
+*
+* Ports: VINP VINN (input, CM 0.9 V), VRP VRN VCM (references), IBIAS (20 uA in), CLK (16 fs),
+* RST_N, VOUTP VOUTN (residue), D0 D1 D2 (code), P1_OUT P2_OUT P2E_OUT (next stage's phases).
+*
+* Includes: the levels below, written by hand, and the controller's netlist from the build.
+.include mdac_core.spice
+.include flash.spice
+.include ../build/ctrl/pincas_ctrl.spice
+
+.subckt pincas_stage VINP VINN VRP VRN VCM IBIAS CLK RST_N VOUTP VOUTN D0 D1 D2
++ P1_OUT P2_OUT P2E_OUT VDD VSS
+xctrl CLK RST_N CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 p1_r p1e_r latch_r rst_r p2_r p2e_r
++ selh1_r selh2_r selh3_r selm1_r selm2_r selm3_r sell1_r sell2_r sell3_r D0 D1 D2
++ p1o_r p2o_r p2eo_r VDD VSS pincas_ctrl
+
+* Switch drivers, kit buffers (ports A VGND VNB VPB VPWR X).
+* P1E and LATCH leave their flops on the same edge and go through the same driver type, so
+* the comparators strobe within the skew budget (0.5 ns) of the sampling instant.
+* P1E: two top-plate switches (about 20 fF of gate) and a 100 um line; buf_4.
+xdp1e  p1e_r   VSS VSS VDD VDD P1E   sky130_fd_sc_hd__buf_4
+* LATCH: six comparator clock inputs and a 250 um line (about 60 fF); buf_4, as P1E.
+xdlat  latch_r VSS VSS VDD VDD LATCH sky130_fd_sc_hd__buf_4
+* P1: eight sampling gates (each an LVT NMOS of 10x0.15 um and an inverter, about 20 fF),
+* the CMFB refresh switches and a 200 um line: about 0.25 pF; buf_8.
+xdp1   p1_r    VSS VSS VDD VDD P1    sky130_fd_sc_hd__buf_8
+* P2: two C1-to-VOUT gates and the CMFB switches, 100 um: about 80 fF; buf_4.
+xdp2   p2_r    VSS VSS VDD VDD P2    sky130_fd_sc_hd__buf_4
+* RST: the output short gate, 50 um; buf_2.
+xdrst  rst_r   VSS VSS VDD VDD RST   sky130_fd_sc_hd__buf_2
+* SEL lines: each two sw3 gates (p and n side), about 25 fF with its line; buf_2.
+xdsh1 selh1_r VSS VSS VDD VDD SELH1 sky130_fd_sc_hd__buf_2
+xdsh2 selh2_r VSS VSS VDD VDD SELH2 sky130_fd_sc_hd__buf_2
+xdsh3 selh3_r VSS VSS VDD VDD SELH3 sky130_fd_sc_hd__buf_2
+xdsm1 selm1_r VSS VSS VDD VDD SELM1 sky130_fd_sc_hd__buf_2
+xdsm2 selm2_r VSS VSS VDD VDD SELM2 sky130_fd_sc_hd__buf_2
+xdsm3 selm3_r VSS VSS VDD VDD SELM3 sky130_fd_sc_hd__buf_2
+xdsl1 sell1_r VSS VSS VDD VDD SELL1 sky130_fd_sc_hd__buf_2
+xdsl2 sell2_r VSS VSS VDD VDD SELL2 sky130_fd_sc_hd__buf_2
+xdsl3 sell3_r VSS VSS VDD VDD SELL3 sky130_fd_sc_hd__buf_2
+* Next stage's phases: its four sampling gates or two top-plate switches and a 200 um line.
+xdo1  p1o_r  VSS VSS VDD VDD P1_OUT  sky130_fd_sc_hd__buf_4
+xdo2  p2o_r  VSS VSS VDD VDD P2_OUT  sky130_fd_sc_hd__buf_4
+xdo2e p2eo_r VSS VSS VDD VDD P2E_OUT sky130_fd_sc_hd__buf_4
+
+* Estimated wire loads of the lines from the controller to the drivers (the drivers sit at
+* the analog blocks): about 150 um of metal 2 each at 0.1 fF/um.
+cwr1 p1_r VSS 15f
+cwr2 p1e_r VSS 15f
+cwr3 latch_r VSS 15f
+cwr4 p2_r VSS 15f
+cwr5 rst_r VSS 15f
+* The line from the drivers to the analog blocks is in each block's own wire estimate,
+* except the long P1E and LATCH runs: 100 um and 250 um.
+cwp1e P1E VSS 10f
+cwlat LATCH VSS 25f
+
+xmdac VINP VINN VOUTP VOUTN VRP VRN VCM IBIAS P1 P1E RST P2 SELH1 SELH2 SELH3
++ SELM1 SELM2 SELM3 SELL1 SELL2 SELL3 VDD VSS mdac_core
+xflash VINP VINN VRP VRN LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS flash
+.ends pincas_stage
