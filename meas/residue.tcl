@@ -4,8 +4,9 @@
 # argument) and prints, as "name = number":
 #   residue_err_mv   worst |e_i - mean(e)| over the last seven conversions, where
 #                    e_i = Vout_i - (4 Vin_i - k_i (V_rp - V_rn)), k_i = D_i - 3;
-#                    Vin is taken at the sampling instant (P1E falls at the top-plate
-#                    switches), Vout, D and the references when P2E falls at the load
+#                    Vin is read just before the sampling instant (P1E falls at the top-plate
+#                    switches), Vout, D and the references just before P2E falls at the load:
+#                    each the mean of the 1 ns that ends 0.5 ns ahead of the edge's crossing
 #   code_errors      conversions whose D differs from the code their input lies in
 #   strobe_skew_ns   worst |t(LATCH rises) - t(P1E falls)| over those conversions
 #   power_mw         mean power from VDD, VRP, VRN, VCM and the IBIAS supply over them
@@ -56,6 +57,26 @@ proc residue::at {t vals tx} {
     set b [lindex $vals $hi]
     if {$tb == $ta} { return $b }
     return [expr {$a + ($b - $a) * ($tx - $ta) / ($tb - $ta)}]
+}
+
+# Mean of a vector over the window [tx - before - width, tx - before], piecewise linear between
+# the run's points. The stage's values are read this way just ahead of a switching edge: at the
+# edge's own crossing the switch's charge injection is in flight (a 1 mV glitch on the output
+# as the load's top plates open, 2 mV on the input pins as the top plates open), and the value
+# the edge holds is the one just before it.
+proc residue::mean_before {t vals tx {before 0.5e-9} {width 1.0e-9}} {
+    set t1 [expr {$tx - $before}]
+    set t0 [expr {$t1 - $width}]
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        return -code error "residue: window before t=$tx outside the run"
+    }
+    set n 20
+    set sum 0.0
+    for {set i 0} {$i <= $n} {incr i} {
+        set w [expr {($i == 0 || $i == $n) ? 0.5 : 1.0}]
+        set sum [expr {$sum + $w * [at $t $vals [expr {$t0 + $i * $width / $n}]]}]
+    }
+    return [expr {$sum / $n}]
 }
 
 # Code whose range holds a differential input: thresholds at m * Vref / 8, m = -5 -3 -1 1 3 5.
@@ -143,7 +164,7 @@ proc residue::measure {r} {
     # output CM of every conversion: shows the CMFB's convergence through the warm-up
     set i 0
     foreach tr $tr_all {
-        set cm [expr {([at $t $v(voutp) $tr] + [at $t $v(voutn) $tr]) / 2.0}]
+        set cm [expr {([mean_before $t $v(voutp) $tr] + [mean_before $t $v(voutn) $tr]) / 2.0}]
         dict set out cm_conv${i}_v [format %.4f $cm]
         incr i
     }
@@ -163,9 +184,9 @@ proc residue::measure {r} {
         foreach x $tl_all { if {$x > $ts - 5e-9 && $x < $tr} { set tl $x; break } }
         if {$tl eq ""} { return -code error "residue: no LATCH edge near the sample at t=$ts" }
         lappend skews [expr {($tl - $ts) * 1e9}]
-        set vin [expr {[at $t $v(vinp) $ts] - [at $t $v(vinn) $ts]}]
-        set vout [expr {[at $t $v(voutp) $tr] - [at $t $v(voutn) $tr]}]
-        set vref [expr {[at $t $v(vrp) $tr] - [at $t $v(vrn) $tr]}]
+        set vin [expr {[mean_before $t $v(vinp) $ts] - [mean_before $t $v(vinn) $ts]}]
+        set vout [expr {[mean_before $t $v(voutp) $tr] - [mean_before $t $v(voutn) $tr]}]
+        set vref [expr {[mean_before $t $v(vrp) $tr] - [mean_before $t $v(vrn) $tr]}]
         set d 0
         foreach b {d0 d1 d2} w {1 2 4} {
             if {[at $t $v($b) $tr] > $half} { incr d $w }
@@ -176,7 +197,7 @@ proc residue::measure {r} {
         lappend errs [error_v $vin $vout $d $vref]
         dict set out vin${j}_v [format %.4f $vin]
         dict set out d${j} $d
-        dict set out cm${j}_v [format %.4f [expr {([at $t $v(voutp) $tr] + [at $t $v(voutn) $tr]) / 2.0}]]
+        dict set out cm${j}_v [format %.4f [expr {([mean_before $t $v(voutp) $tr] + [mean_before $t $v(voutn) $tr]) / 2.0}]]
         incr j
     }
     if {[lsort -integer $seen] ne {0 1 2 3 4 5 6}} {

@@ -6,7 +6,8 @@
 # same input held. The step of the residue between the two is
 #     V_drop_b = Vout(code b) - Vout(code b+1),   ideally V_rp - V_rn,
 # and the figure is err_max_mv = max_b |V_drop_b - (V_rp - V_rn)|, in mV.
-# Vout and the references are read when P2E falls at the next-stage load. Vectors expected:
+# Vout and the references are read just before P2E falls at the next-stage load (the mean of
+# the 1 ns that ends 0.5 ns ahead of its crossing, as in residue.tcl). Vectors expected:
 # time voutp voutn vrp vrn p2e vdd. Prints vdropB_mv, errB_mv for each boundary and err_max_mv.
 # Anything missing or undecidable is an error (exit 1).
 
@@ -49,8 +50,8 @@ proc vdrop::measure {r} {
     set vouts {}
     set vrefs {}
     foreach tr [lrange $tr_all end-[expr {$need - 1}] end] {
-        lappend vouts [expr {[residue::at $t $v(voutp) $tr] - [residue::at $t $v(voutn) $tr]}]
-        lappend vrefs [expr {[residue::at $t $v(vrp) $tr] - [residue::at $t $v(vrn) $tr]}]
+        lappend vouts [expr {[residue::mean_before $t $v(voutp) $tr] - [residue::mean_before $t $v(voutn) $tr]}]
+        lappend vrefs [expr {[residue::mean_before $t $v(vrp) $tr] - [residue::mean_before $t $v(vrn) $tr]}]
     }
     lassign [steps $vouts $vrefs] vd er
     set out [dict create]

@@ -32,6 +32,11 @@ test residue-known-3 {each conversion's error and code are reported} -body {
     list [dict get $f err1_mv] [dict get $f err4_mv] [dict get $f d0] [dict get $f d6]
 } -result {-1.200 0.900 0 6}
 
+test residue-known-4 {injection spikes at the sampling and read edges do not enter the figures} -body {
+    set f [figs glitch.raw]
+    list [dict get $f residue_err_mv] [dict get $f offset_mv] [dict get $f vin0_v]
+} -result {1.2000 5.000 -0.7900}
+
 # --- wrong slope or sign must fail the row (max 3 mV) ----------------------------------------
 test residue-slope-1 {a residue of twice the input slope fails} -body {
     expr {[dict get [figs double_slope.raw] residue_err_mv] > 3.0}

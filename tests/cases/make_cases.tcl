@@ -45,7 +45,7 @@ proc value_at {s t} {
 #       skews (ns, one a conversion), dwrong {index code}, format ascii|binary
 proc make_case {name title opts} {
     global tick per vdd vrp vrn nwarm vins here
-    array set o {gain 1.0 sign 1 offset 0.005 errs {0 0 0 0 0 0 0} skews {} dwrong {} format ascii}
+    array set o {gain 1.0 sign 1 offset 0.005 errs {0 0 0 0 0 0 0} skews {} dwrong {} format ascii glitch 0}
     array set o $opts
     set vref [expr {$vrp - $vrn}]
     set n [expr {$nwarm + [llength $vins]}]
@@ -76,6 +76,14 @@ proc make_case {name title opts} {
         if {$o(gain) != 1.0} { set vout [expr {$o(sign) * ($o(gain) * 4.0 * $vin - $k * $vref) + $o(offset) + $e}] }
         step sig(voutp) [expr {$t0 + 9 * $tick}] [expr {0.9 + $vout / 2.0}]
         step sig(voutn) [expr {$t0 + 9 * $tick}] [expr {0.9 - $vout / 2.0}]
+        if {$o(glitch) != 0} {
+            # a switch's charge-injection spike on the output, centred on the P2E crossing and
+            # on the input pins at the P1E crossing, 0.3 ns wide
+            foreach {sname tc} [list voutp [expr {$t0 + 14 * $tick + 0.05e-9}] vinp [expr {$t0 + 6 * $tick + 0.05e-9}]] {
+                set base [lindex $sig($sname) end]
+                lappend sig($sname) [expr {$tc - 0.15e-9}] $base $tc [expr {$base + $o(glitch)}] [expr {$tc + 0.15e-9}] $base
+            }
+        }
         # the next conversion's input arrives during P2 of this one
         set nvin [lindex $vins [expr {$m + 1 < 0 ? 0 : ($m + 1 >= [llength $vins] ? [llength $vins] - 1 : $m + 1)}]]
         step sig(vinp) [expr {$t0 + 10 * $tick}] [expr {0.9 + $nvin / 2.0}]
@@ -129,6 +137,7 @@ proc make_case {name title opts} {
 set errs {0.0004 -0.0012 0.0003 0.0 0.0009 -0.0005 0.0001}
 make_case good.raw "exact MCS residue, 5 mV common offset, known errors" [list errs $errs]
 make_case good_bin.raw "the same, binary" [list errs $errs format binary]
+make_case glitch.raw "known errors with 5 mV injection spikes at the P1E and P2E crossings" [list errs $errs glitch 0.005]
 make_case reversed.raw "known errors in the reverse order" [list errs [lreverse $errs]]
 make_case double_slope.raw "residue of twice the slope on the input" {gain 2.0}
 make_case swapped_sign.raw "residue of the wrong sign" {sign -1}
