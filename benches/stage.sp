@@ -21,7 +21,7 @@
 * of the first conversion on the third of them after the release, at 12.5 tk
 .param trel = {10.25*tk}
 .param t0 = {trel + 2.25*tk}
-.param nwarm = 8
+.param nwarm = 3
 .param vi0 = -0.79
 .param vi1 = -0.44
 .param vi2 = -0.24

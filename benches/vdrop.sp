@@ -15,14 +15,14 @@
 .param tk = {1/(16*fs)}
 .param tc = {16*tk}
 .param t0 = {2*tk}
-.param nwarm = 8
+.param nwarm = 3
 .param vref = {vrp - vrn}
 .param tend = {t0 + (nwarm + 12)*tc - 1.5*tk}
-* conversion index at time t, the code of conversion c, the input of conversion c
-.func cidx(t) {floor((t - t0)/tc)}
-.func dcode(c) {c < nwarm ? 3 : floor((c - nwarm)/2) + (c - nwarm) - 2*floor((c - nwarm)/2)}
-.func vinc(c) {c < nwarm ? 0 : (2*floor((c - nwarm)/2) - 5)*vref/8}
-
+* u: time in conversions from t0. The code of conversion c: 3 in the warm-up, then 0 1 1 2 2 3 3
+* 4 4 5 5 6; the input of conversion c: 0 in the warm-up, then the threshold (2b - 5) Vref / 8
+* for both conversions of boundary b. Both as pwl tables of u (steps of 0.001 conversion at
+* the conversion boundaries, where every switch but the top plates' is open).
+.param e = 0.001
 vvdd vdd 0 {vdd}
 vvrp vrp_s 0 {vrp}
 rvrp vrp_s vrp 5
@@ -46,15 +46,19 @@ xbp2e p2e_s 0 0 vdd vdd p2e sky130_fd_sc_hd__buf_4
 
 * code flags, constant through a conversion (they change at tick 0, while P2 is low):
 * segment j (C2, C3, C4 for j = 1, 2, 3) to VRP for D >= 7 - j, to VRN for D <= j - 1
-bfh1 fh1 0 v = dcode(cidx(time)) >= 6 ? vdd : 0
-bfh2 fh2 0 v = dcode(cidx(time)) >= 5 ? vdd : 0
-bfh3 fh3 0 v = dcode(cidx(time)) >= 4 ? vdd : 0
-bfl1 fl1 0 v = dcode(cidx(time)) <= 0 ? vdd : 0
-bfl2 fl2 0 v = dcode(cidx(time)) <= 1 ? vdd : 0
-bfl3 fl3 0 v = dcode(cidx(time)) <= 2 ? vdd : 0
-bfm1 fm1 0 v = dcode(cidx(time)) > 0 && dcode(cidx(time)) < 6 ? vdd : 0
-bfm2 fm2 0 v = dcode(cidx(time)) > 1 && dcode(cidx(time)) < 5 ? vdd : 0
-bfm3 fm3 0 v = dcode(cidx(time)) > 2 && dcode(cidx(time)) < 4 ? vdd : 0
+bdc dc 0 v = pwl((time - {t0})/{tc}, 0,3, {nwarm},3, {nwarm+e},0, {nwarm+1},0, {nwarm+1+e},1,
++ {nwarm+3},1, {nwarm+3+e},2, {nwarm+5},2, {nwarm+5+e},3, {nwarm+7},3, {nwarm+7+e},4,
++ {nwarm+9},4, {nwarm+9+e},5, {nwarm+11},5, {nwarm+11+e},6, {nwarm+20},6)
+rdc dc 0 1meg
+bfh1 fh1 0 v = v(dc) > 5.5 ? vdd : 0
+bfh2 fh2 0 v = v(dc) > 4.5 ? vdd : 0
+bfh3 fh3 0 v = v(dc) > 3.5 ? vdd : 0
+bfl1 fl1 0 v = v(dc) < 0.5 ? vdd : 0
+bfl2 fl2 0 v = v(dc) < 1.5 ? vdd : 0
+bfl3 fl3 0 v = v(dc) < 2.5 ? vdd : 0
+bfm1 fm1 0 v = v(dc) > 0.5 && v(dc) < 5.5 ? vdd : 0
+bfm2 fm2 0 v = v(dc) > 1.5 && v(dc) < 4.5 ? vdd : 0
+bfm3 fm3 0 v = v(dc) > 2.5 && v(dc) < 3.5 ? vdd : 0
 * SEL = P2 AND flag, kit gates (A B VGND VNB VPB VPWR X)
 xsh1 p2_s fh1 0 0 vdd vdd selh1 sky130_fd_sc_hd__and2_2
 xsh2 p2_s fh2 0 0 vdd vdd selh2 sky130_fd_sc_hd__and2_2
@@ -68,7 +72,10 @@ xsl3 p2_s fl3 0 0 vdd vdd sell3 sky130_fd_sc_hd__and2_2
 
 * input: held at the boundary's threshold for both conversions of a pair; it moves in tick 10
 * of the conversion before (6 ticks ahead of the next conversion's start), with a 1 ns ramp
-bvi vi 0 v = vinc(cidx(time + 6*tk))
+bvi vi 0 v = pwl((time + {6*tk - t0})/{tc}, 0,0, {nwarm},0, {nwarm+e},{-5*vref/8},
++ {nwarm+2},{-5*vref/8}, {nwarm+2+e},{-3*vref/8}, {nwarm+4},{-3*vref/8}, {nwarm+4+e},{-vref/8},
++ {nwarm+6},{-vref/8}, {nwarm+6+e},{vref/8}, {nwarm+8},{vref/8}, {nwarm+8+e},{3*vref/8},
++ {nwarm+10},{3*vref/8}, {nwarm+10+e},{5*vref/8}, {nwarm+20},{5*vref/8})
 rvi vi vif 1k
 cvi vif 0 1p
 bvinp vinp_s 0 v = vcm + v(vif)/2

@@ -11,3 +11,89 @@ Each design failure met while building Pincas: what failed, its cause, and the f
 - Fix: LVT devices for every signal switch (tgate, sw3, topsw): nfet_01v8_lvt 10/0.15 with
   pfet_01v8_lvt 20/0.35 gives 0.71 kOhm worst at 0.9 V at slow_cold. Narrower gates where the
   level never sits at mid-rail (sw3's VH and VL gates: 0.5 or 1.3 V).
+
+## OTA wired for positive feedback
+- Failed: the first MDAC core and the first ota_stab bench took the summing node XP to the OTA's
+  INP; the outputs went to the rails in the first conversion, and Tian's loop gain read +180 deg
+  at low frequency.
+- Cause: in this folded cascode the INP device folds into the OUTN branch, so OUTP rises with
+  INP; C1 from VOUTP back to XP then closes a positive loop.
+- Fix: XP to INN, XN to INP (spice/mdac_core.spice, benches/ota_stab.sp). ota_stab fails its
+  bench (pm_deg = -999) when the loop gain is not positive at low frequency.
+
+## OTA bias: reference finger widths unlike the devices they copy
+- Failed: tail at 183 uA against 150 uA designed, output CM 31 mV low (ota_stab, tt).
+- Cause: the bias references used other finger widths and drain voltages than the OTA's devices.
+- Fix: whole-finger ratios, cascoded references whose drain voltage matches the copied device.
+  A later pass left the tail at 245 uA against 240 uA (reference MNT at 0.21 V of V_DS where the
+  tail sits at 0.28 V): fixed by widening MNTC to 24 um.
+
+## Loop UGF short of the budget
+- Failed: 51 MHz at tt and 43 MHz at slow_hot against 50 MHz at slow_hot (ota_stab).
+- Cause: the real load (next-stage half array through its gates, CMFB caps, C1 in series with
+  the array) is about 0.9 pF, not the 0.53 pF first estimated.
+- Fix: input devices at 120 uA (tail 240 uA, W = 54 um).
+
+## OTA gain collapsing at full swing at slow_hot
+- Failed: 51.5 dB with the outputs at VCM +- 0.38 V at slow_hot (1.71 V, 85 C), then 63.8 dB after
+  a first fix, against the 70 dB budget (ota_stab, a_swing_db).
+- Cause: the PMOS fold source and cascode had 0.31 V for two devices at an output of 1.28 V and
+  went into triode; a wider cascode alone moved the headroom from one device to the other and
+  cost 9 deg of phase margin (its C_gs at L = 0.75 um sat on the fold node).
+- Fix: fold sources 720/1 and cascodes 100/0.5 for a V_dsat of about 0.1 V, the VBPC diode sized
+  for the top of the swing, and cascodes on the input pair (their r_o sat across the fold node):
+  71.7 dB at slow_hot. At the plan's VCM +- 0.45 V target the gain is still 66.8 dB at slow_hot.
+
+## Slow start of the switched-capacitor CMFB
+- Failed: the output CM started at 1.73 V and needed about 8 conversions (800 ns) to come within
+  10 mV of VCM (vdrop bench, tt): every whole-stage run paid that warm-up on 2,000 transistors.
+- Cause: one refresh cap against one fixed cap and 270 fF of sink gate capacitance on CMC: the
+  loop forgets its start state by a small fraction a conversion. A first fix with a 5.6 fF
+  fixed cap left the first two conversions at the rail and the P1 CM 50 mV high from switch
+  charge on the small cap.
+- Fix: a two-set CMFB (set A senses in P1 and is refreshed in P2, set B the reverse, 25 fF each,
+  50 fF a side) and CMFB sinks at L = 0.5 um (70 fF on CMC): within 0.1 mV of its settled value
+  by the third conversion at tt and slow_cold. The benches' warm-up fell from 8 conversions to 3.
+
+## Residue read at the crossing of a switching edge
+- Failed: the first stage run at tt read 3.49 mV of residue error, linear in the input.
+- Cause: the measurement read V_in at the 50 % crossing of P1E and V_out at the 50 % crossing of
+  P2E: at those instants the top-plate switches' charge is in flight, a 2 mV glitch on the input
+  pins and a 1 mV glitch on the output as the load's top plates open.
+- Fix: meas/residue.tcl and meas/vdrop.tcl read each value as the mean of the 1 ns that ends
+  0.5 ns ahead of the edge (the value the edge holds); a tcltest case with 5 mV spikes on both
+  edges checks it. The same raw file, read again, gives 1.21 mV.
+
+## Code sequence of the vdrop bench off by one conversion
+- Failed: V_drop read -798 mV at two boundaries after the warm-up was shortened to 3.
+- Cause: the bench's code table used floor() of time in a B-source; on an exact integer it
+  returned one less, so some conversions took the neighbouring code.
+- Fix: the code and input tables are pwl() of time, with their steps at the conversion
+  boundaries; the code sequence was checked conversion by conversion.
+
+## Comparator: SR latch memory
+- Failed: more than 5 mV of hysteresis; the trip search settled on a false +-0.5 mV.
+- Cause: the NAND latch loaded the comparator outputs by an amount that depended on its state.
+- Fix: two inverters a side between the StrongARM outputs and the NAND latch, the first with a
+  low switching threshold.
+
+## Ladder taps moved by kickback
+- Failed: 6 to 12 mV of systematic trip error with 1.8 pF a tap (taps moved 10 to 15 mV).
+- Fix: 7.2 pF a tap (four MIM units of 30 x 30 um): under 1.2 mV of tap movement a decision.
+
+## Comparator tail switch too wide
+- Failed: up to 8.5 mV of trip error at +-0.5 V with a 4 um tail.
+- Cause: the fast tail collapse pushed kick current into the 100 ohm source but not the taps.
+- Fix: a 0.5 um tail; decisions still under 2 ns at slow_cold.
+
+## Comparator latch stall and offset at slow_cold
+- Failed: outputs sat near 0.7 V for about 5 ns close to the trip point with standard-V_T NMOS
+  at L = 0.5; offset sigma 7.0 and 7.45 mV at the +-0.5 V thresholds with 6/0.6 inputs.
+- Fix: LVT latch pair at L = 0.3; inputs 8/0.6 (5.3 and 6.0 mV).
+
+## Controller: output copies merged by synthesis
+- Failed: Yosys merged p1_out with p2, p2_out with p1 and p2e_out with p2e, then put buffers
+  between flops and ports (an output off a gate can glitch).
+- Fix: every flop that drives a port is kept after proc, and the build checks that each output
+  is a flop's Q. A rise-fall difference of dfrtp_1 into 50 fF made LATCH 0.17 ns late against
+  P1E: both are dfrtp_2 (0.04 ns).
