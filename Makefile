@@ -35,7 +35,8 @@ build/xschem/%.spice: xschem/%.sch
 
 # The whole stage on transistors at typical, with its residue table.
 stage: build
-	signoff sim signoff/pincas.toml stage --corner tt
+	signoff sim signoff/pincas.toml stage --corner tt --out build/signoff/stage_tt
+	tclsh meas/residue.tcl --table build/signoff/stage_tt/spec/stage/tt/stage.raw
 
 tcltest:
 	tclsh tests/all.tcl

@@ -221,7 +221,26 @@ proc residue::measure {r} {
     return $out
 }
 
+# A table of the seven conversions, for a person: input, code, error about the mean, output CM.
+proc residue::table {res} {
+    set lines [list [format "%-4s %9s %3s %10s %8s" conv vin_V D err_mV cm_V]]
+    for {set j 0} {[dict exists $res d$j]} {incr j} {
+        lappend lines [format "%-4d %9s %3s %10s %8s" $j [dict get $res vin${j}_v] [dict get $res d$j] \
+                           [dict get $res err${j}_mv] [dict get $res cm${j}_v]]
+    }
+    foreach k {residue_err_mv offset_mv code_errors strobe_skew_ns power_mw} {
+        lappend lines "$k = [dict get $res $k]"
+    }
+    return [join $lines \n]
+}
+
+# tclsh residue.tcl [--table] [PATH]: figures as "name = number", or the table.
 proc residue::main {argv} {
+    set table 0
+    if {[lindex $argv 0] eq "--table"} {
+        set table 1
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] > 0} {
         set path [lindex $argv 0]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
@@ -233,7 +252,11 @@ proc residue::main {argv} {
         puts stderr "residue: $res"
         exit 1
     }
-    dict for {k val} $res { puts "$k = $val" }
+    if {$table} {
+        puts [table $res]
+    } else {
+        dict for {k val} $res { puts "$k = $val" }
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

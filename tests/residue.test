@@ -37,6 +37,11 @@ test residue-known-4 {injection spikes at the sampling and read edges do not ent
     list [dict get $f residue_err_mv] [dict get $f offset_mv] [dict get $f vin0_v]
 } -result {1.2000 5.000 -0.7900}
 
+test residue-table-1 {the table has one line a conversion and the figures} -body {
+    set lines [split [residue::table [figs good.raw]] \n]
+    list [llength $lines] [string match {*-1.200*} [lindex $lines 2]] [lindex $lines 8]
+} -result {13 1 {residue_err_mv = 1.2000}}
+
 # --- wrong slope or sign must fail the row (max 3 mV) ----------------------------------------
 test residue-slope-1 {a residue of twice the input slope fails} -body {
     expr {[dict get [figs double_slope.raw] residue_err_mv] > 3.0}
