@@ -1,11 +1,12 @@
 # residue.test: tcltest of meas/residue.tcl and meas/rawfile.tcl on the synthetic stage runs
-# in tests/cases/ (written by tests/cases/make_cases.tcl).
+# written by tests/cases/make_cases.tcl.
 package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas residue.tcl]
-set cases [file join $root tests cases]
+set cases [file join $root build tests cases]
+exec tclsh [file join $root tests cases make_cases.tcl] $cases
 
 proc figs {name} {
     return [residue::measure [rawfile::read [file join $::cases $name]]]

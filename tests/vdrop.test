@@ -1,11 +1,12 @@
-# vdrop.test: tcltest of meas/vdrop.tcl on synthetic vdrop runs in tests/cases/
-# (written by tests/cases/make_cases.tcl).
+# vdrop.test: tcltest of meas/vdrop.tcl on synthetic vdrop runs written by
+# tests/cases/make_cases.tcl.
 package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas vdrop.tcl]
-set cases [file join $root tests cases]
+set cases [file join $root build tests cases]
+exec tclsh [file join $root tests cases make_cases.tcl] $cases
 proc figs {name} { vdrop::measure [rawfile::read [file join $::cases $name]] }
 
 test vdrop-known-1 {V_drop of Vref plus known errors: worst 1.4 mV, each step reported} -body {
