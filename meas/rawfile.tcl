@@ -9,6 +9,8 @@
 #   rawfile::time $r                the scale vector (time, frequency or sweep)
 #   rawfile::points $r              number of points
 #   rawfile::plotname $r
+#   rawfile::path_arg ARGV NAME     the raw file a measurement reads: its argument, else NAME in
+#                                   the run folder ($SIGNOFF_DIR), else NAME here
 #
 # A truncated file, a header line it does not know, a count that does not match, or a
 # value that is not a number is an error: a measurement never runs on part of a file.
@@ -155,3 +157,9 @@ proc rawfile::vec {r name} {
     return [lindex [dict get $r cols] $i]
 }
 proc rawfile::time {r} { return [lindex [dict get $r cols] 0] }
+
+proc rawfile::path_arg {argv name} {
+    if {[llength $argv] > 0} { return [lindex $argv 0] }
+    if {[info exists ::env(SIGNOFF_DIR)]} { return [file join $::env(SIGNOFF_DIR) $name] }
+    return $name
+}

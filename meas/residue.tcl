@@ -241,13 +241,7 @@ proc residue::main {argv} {
         set table 1
         set argv [lrange $argv 1 end]
     }
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) stage.raw]
-    } else {
-        set path stage.raw
-    }
+    set path [rawfile::path_arg $argv stage.raw]
     if {[catch {measure [rawfile::read $path]} res]} {
         puts stderr "residue: $res"
         exit 1

@@ -64,13 +64,7 @@ proc vdrop::measure {r} {
 }
 
 proc vdrop::main {argv} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) vdrop.raw]
-    } else {
-        set path vdrop.raw
-    }
+    set path [rawfile::path_arg $argv vdrop.raw]
     if {[catch {measure [rawfile::read $path]} res]} {
         puts stderr "vdrop: $res"
         exit 1
