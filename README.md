@@ -33,7 +33,44 @@ Transactions C, 2012, eq. 5 and 10): the middle level of every segment, on both 
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of commit 3c419eb (`.ci/run` on a clean clone, 2026-12-20, 517 s, verdict
+SIGNOFF OPEN: everything that failed is on signoff/pending). Every figure below comes from the
+**schematic**: the xschem leaf cells with junction areas and estimated wire loads, the controller
+as its synthesised netlist of kit cells. Nothing is drawn or extracted yet, and the model is not
+built, so the rows that hold on the extracted core are met on the schematic only.
+
+| row | figure | limit | worst | where | from |
+|---|---|---|---|---|---|
+| residue_tt | stage.residue_err_mv | <= 3 mV | 0.860 mV | tt | schematic |
+| residue | stage.residue_err_mv | <= 3 mV (extracted core) | 1.023 mV | fast_hot (0.843 to 1.023 over the four corners) | schematic |
+| codes | stage.code_errors | 0 | 0 | every corner | schematic |
+| ota_pm | ota_stab.pm_deg | >= 60 deg | 70.1 deg | tt (to 73.3) | schematic |
+| ota_cm_pm | ota_stab.cm_pm_deg | >= 45 deg | 83.7 deg | slow_cold (to 91.0) | schematic |
+| vdrop | vdrop.err_max_mv, 30 fixed-seed samples | <= 3 mV (extracted core) | 1.857 mV | tt, sample 24 | schematic |
+| trip | flash.trip_err_max_mv, 30 samples at tt | <= 40 mV | 12.5 mV | tt, sample 3 | schematic |
+| power | stage.power_mw | <= 4 mW | 1.020 mW | tt | schematic |
+| sigma_ratio, dnl, missing_codes, agreement | model benches | | not built | | pending |
+| ctrl_bench, ctrl_reset, ctrl_drc, ctrl_setup, ctrl_hold | controller benches and flow | | not built | | pending |
+| residue_20msps (stretch) | stage.residue_err_mv at fs = 20 MS/s | <= 3 mV | 5.40 mV, missed | tt | schematic |
+| sndr (stretch) | model_sndr.sndr_db | >= 59 dB | not built | | pending |
+| ota_swing (project's row) | ota_stab.a_swing_db, gain at VCM +- 0.38 V a side | >= 70 dB | 71.7 dB | slow_hot (to 74.1) | schematic |
+| trip_corners (project's row) | flash.trip_err_max_mv, 30 samples at each corner | <= 40 mV | 16.5 mV | slow_cold, sample 7 | schematic |
+
+Other figures of the same run, printed by the benches:
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| stage.strobe_skew_ns (LATCH after P1E, budget 0.5 ns) | 0.052 | 0.084 | 0.061 | 0.067 |
+| stage.topsw_ron_ohm (budget 2 kOhm at slow_cold) | 351 | 1201 | 741 | 234 |
+| stage.power_mw | 1.020 | 0.932 | 0.956 | 1.119 |
+| ota_stab.a_dc_db (OTA gain, budget 74 dB at tt, 70 dB elsewhere) | 75.9 | 74.8 | 75.3 | 76.1 |
+| ota_stab.ugf_mhz (loop, budget 50 MHz at slow_hot) | 70.3 | 81.3 | 60.2 | 67.4 |
+| ota_stab.a_swing45_db (gain at VCM +- 0.45 V a side, budget 70 dB) | 72.7 | 71.1 | 66.8 | 72.4 |
+
+Run time of each bench in that run (wall seconds a run, runs side by side on 8 cores, one
+ngspice thread each): stage 252 to 348 s (5 runs: four corners and 20 MS/s), vdrop 22 to 34 s
+(30 samples), flash 3 to 8 s (120: 30 samples at each corner), ota_stab 3 to 5 s (4 corners).
+The whole of CI took 517 s. CI prints these times on every run (scripts/run_times.tcl).
 
 ## Commands
 
