@@ -4,7 +4,9 @@
 #   make test    the project's test command: build, tcltest, then signoff run on each
 #                configuration in signoff/
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the kit (sky130A) is found under it)
+endif
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem wants $HOME/.xschem; CI runs with an empty HOME, so xschem gets one in build/.
