@@ -33,7 +33,7 @@ Transactions C, 2012, eq. 5 and 10): the middle level of every segment, on both 
 
 ## Results
 
-From the CI run of commit 3c419eb (`.ci/run` on a clean clone, 2026-12-20, 517 s, verdict
+From the CI run of commit b1b0bac (`.ci/run` on a clean clone, 2026-12-20, 488 s, verdict
 SIGNOFF OPEN: everything that failed is on signoff/pending). Every figure below comes from the
 **schematic**: the xschem leaf cells with junction areas and estimated wire loads, the controller
 as its synthesised netlist of kit cells. Nothing is drawn or extracted yet, and the model is not
@@ -68,9 +68,9 @@ Other figures of the same run, printed by the benches:
 | ota_stab.a_swing45_db (gain at VCM +- 0.45 V a side, budget 70 dB) | 72.7 | 71.1 | 66.8 | 72.4 |
 
 Run time of each bench in that run (wall seconds a run, runs side by side on 8 cores, one
-ngspice thread each): stage 252 to 348 s (5 runs: four corners and 20 MS/s), vdrop 22 to 34 s
-(30 samples), flash 3 to 8 s (120: 30 samples at each corner), ota_stab 3 to 5 s (4 corners).
-The whole of CI took 517 s. CI prints these times on every run (scripts/run_times.tcl).
+ngspice thread each): stage 218 to 358 s (5 runs: four corners and 20 MS/s), vdrop 25 to 37 s
+(30 samples), flash 3 to 7 s (120: 30 samples at each corner), ota_stab 3 to 4 s (4 corners).
+The whole of CI took 488 s. CI prints these times on every run (scripts/run_times.tcl).
 
 ## Commands
 
