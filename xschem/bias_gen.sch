@@ -111,7 +111,7 @@ C {lab_pin.sym} 1580 570 0 1 {name=l61 lab=VBREF}
 C {lab_pin.sym} 1540 600 0 0 {name=l62 lab=VBNC}
 C {lab_pin.sym} 1580 630 0 1 {name=l63 lab=NS}
 C {lab_pin.sym} 1580 600 0 1 {name=l64 lab=VSS}
-T {MNSC: W=12 L=0.5 nf=2. cascode of the sink reference, as MNTC} 1540 645 0 0 0.16 0.16 {}
+T {MNSC: W=12 L=0.5 nf=2. cascode of the sink reference, 2 fingers of 6 um as M7 at M7's current density (20 uA in 12 um, M7 38 uA in 24 um), so MNS sits at the sinks' Vds} 1540 645 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNS W=9 L=0.5 nf=2 mult=1 ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l65 lab=NS}
 C {lab_pin.sym} -20 900 0 0 {name=l66 lab=VBREF}

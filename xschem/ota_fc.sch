@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {ota_fc: fully differential folded-cascode OTA, NMOS (lvt) input pair with its own cascodes, PMOS fold sources and cascodes, NMOS cascoded sinks.} -300 -560 0 0 0.3 0.3 {}
-T {The sinks M9/M10 are the CMFB control: their gate is CMC (cmfb_sc). Bias voltages come from bias_gen, set for the top of the swing: at VDD 1.71 V and an output of VCM + 0.45 V, M3 and M6 share 0.36 V. OUTP rises with INP: the summing node XP goes to INN.} -300 -530 0 0 0.22 0.22 {}
+T {The sinks M9/M10 are the CMFB control: their gate is CMC (cmfb_sc). Bias voltages come from bias_gen, set for the top of the swing: at VDD 1.71 V and an output of VCM + 0.45 V, M3 and M5 (M4 and M6 on the other side) share 0.36 V. OUTP rises with INP: the summing node XP goes to INN.} -300 -530 0 0 0.22 0.22 {}
 T {M1C/M2C (gate on VDD) take the input devices' r_o off the fold node, so the fold node resistance is r_o(M3) alone; this buys the gain lost to M3 and M6 working near the edge of saturation.} -300 -505 0 0 0.22 0.22 {}
-T {Currents at tt: tail 245 uA, fold sources 161 uA each, cascode branches 38 uA: 321 uA from VDD (0.58 mW).} -300 -480 0 0 0.22 0.22 {}
+T {Currents at tt: tail about 243 uA, fold sources 160 uA each, cascode branches 38 uA: 321 uA from VDD (0.58 mW).} -300 -480 0 0 0.22 0.22 {}
 T {Sized on the ota_stab bench: A_DC 75.9 dB at tt (gm1 2.1 mS), 74.8 dB or more at every corner; gain with the outputs at VCM +- 0.38 V 71.7 dB at slow_hot (74.1 at tt), at +- 0.45 V 66.8 dB at slow_hot (71.1 dB or more elsewhere); loop UGF 71 MHz at tt, 60 MHz at slow_hot; PM 70 to 73 deg; CM PM 84 deg or more.} -300 -455 0 0 0.22 0.22 {}
 C {ipin.sym} -280 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -280 -370 0 0 {name=p2 lab=INN}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=DP}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-T {M1: W=54 L=0.5 nf=6. input pair, 123 uA: gm/Id about 17 gives gm 2.1 mS (1.86 at slow_hot), for a loop UGF of 60 MHz at slow_hot into about 0.9 pF; lvt leaves about 0.28 V to the tail at VCM 0.9; L 0.5 keeps C_gg near 120 fF so beta stays about 0.25} -20 -255 0 0 0.16 0.16 {}
+T {M1: W=54 L=0.5 nf=6. input pair, about 121 uA at tt (ota_stab id_in_ua 121.5): gm/Id about 17 gives gm 2.1 mS (1.86 at slow_hot), for a loop UGF of 60 MHz at slow_hot into about 0.9 pF; lvt leaves about 0.28 V to the tail at VCM 0.9; L 0.5 keeps C_gg near 120 fF so beta stays about 0.25} -20 -255 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -300 0 0 {name=M2 W=54 L=0.5 nf=6 mult=1 ad=7.83 as=10.44 pd=55.74 ps=74.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 1 {name=l5 lab=DN}
 C {lab_pin.sym} 500 -300 0 0 {name=l6 lab=INN}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=VSS}
-T {MT: W=120 L=1 nf=24. tail 245 uA = 12 x the 20 uA reference (24 fingers of 5 um, as MNT); Vdsat about 0.13 V inside the 0.28 V left under the pair} -20 45 0 0 0.16 0.16 {}
+T {MT: W=120 L=1 nf=24. tail about 243 uA, 12 x the 20 uA reference (24 fingers of 5 um, as MNT); Vdsat about 0.13 V inside the 0.28 V left under the pair} -20 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M3 W=720 L=1 nf=24 mult=1 ad=104.4 as=113.1 pd=726.96 ps=787.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l22 lab=VBP}

@@ -97,3 +97,11 @@ Each design failure met while building Pincas: what failed, its cause, and the f
 - Fix: every flop that drives a port is kept after proc, and the build checks that each output
   is a flop's Q. A rise-fall difference of dfrtp_1 into 50 fF made LATCH 0.17 ns late against
   P1E: both are dfrtp_2 (0.04 ns).
+
+## Residue at 20 MS/s (stretch row, open)
+- Failed: 5.40 mV against 3 mV at 20 MS/s, tt (stage bench, CI run of b1b0bac); 0.86 mV at 10 MS/s.
+- What the run shows: the error sits at the two end codes (+3.06 mV at -0.79 V, -5.40 mV at
+  +0.79 V; 0.18 to 0.81 mV at the other five), where each output swings 0.38 V in the 18.75 ns
+  of amplification that 20 MS/s leaves, and the output CM of the last conversion sags to 0.880 V.
+  Incomplete settling at full swing is the likely cause; it was not analysed further.
+- Fix: none yet. The row is a stretch row, printed only.
