@@ -86,5 +86,5 @@ failed is on the pending list, signoff/pending, which CI prints.
 ## Status
 
 What is not met or not built yet is listed, with its reason, in signoff/pending. Design failures
-met on the way are in docs/failures.md; the review findings and the runs that cover them are in
-docs/review.md.
+met on the way are in doc/failures.md; the review findings and the runs that cover them are in
+doc/review.md.

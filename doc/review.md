@@ -16,5 +16,5 @@ layout; the MDAC core is not drawn yet.
 | R6 CI could not fit | 120 trip runs by alterparam, minutes a stage run | the flash bench finds all six trip points in one transient (binary search, one step a LATCH cycle); vdrop converts all twelve codes in one transient; the stage bench converts its seven inputs in one transient; run times in the README | done: CI run of b1b0bac took 488 s; each bench's time in the README |
 | R7 gate lines coupled into the floating summing nodes (schematic half) | PMOS on VRP and NMOS on VRN: differential edges, 0.48 mV a segment | every reference switch is a transmission gate with local inverters (xschem/sw3.sch), so its N and P gate edges are opposite | schematic half done; the layout half (shielding, extracted coupling of each clocked net to each summing node) waits for the drawn core and is on signoff/pending |
 | lesser: OTA released open-loop in the gap ticks | the OTA starts amplification from a rail | RST (not P2, from its own flop) shorts VOUTP to VOUTN through a tgate (spice/mdac_core.spice) | schematic: the stage bench starts every P2 from the shorted outputs; codes and residue met at every corner |
-| lesser: CMFB start state set by capacitor charge | too short a warm-up reads residues while the output CM still moves | the stage bench's warm-up (NWARM conversions) and its print of every conversion's output CM (`cm_conv0_v` ..), and of each measured conversion's (`cm0_v` ..) | schematic: two-set CMFB (docs/failures.md); warm-up of 3 conversions; output CM of the seven measured conversions 0.897 to 0.899 V at tt in the CI run of b1b0bac |
-| second reading, case 1: no bench drives the OTA to full swing | end inputs of +-0.74 V put +-0.28 V a side on the OTA; at +-0.4 V its gain may collapse while every row passes | the stage bench's end inputs are +-0.79 V (residue +-0.76 V, +-0.38 V a side); ota_stab prints `a_swing_db`, the OTA's gain with its outputs at VCM +- 0.38 V, held to 70 dB by the project's row ota_swing at every corner | fixed on the schematic: a_swing_db 71.7 dB worst (slow_hot) in the CI run of b1b0bac, after a first OTA with 63.8 dB there (docs/failures.md); the plan's +-0.45 V swing budget is still missed at slow_hot (66.8 dB), listed on signoff/pending as ota_swing_045; the agreement bench's inputs follow when the model is built |
+| lesser: CMFB start state set by capacitor charge | too short a warm-up reads residues while the output CM still moves | the stage bench's warm-up (NWARM conversions) and its print of every conversion's output CM (`cm_conv0_v` ..), and of each measured conversion's (`cm0_v` ..) | schematic: two-set CMFB (doc/failures.md); warm-up of 3 conversions; output CM of the seven measured conversions 0.897 to 0.899 V at tt in the CI run of b1b0bac |
+| second reading, case 1: no bench drives the OTA to full swing | end inputs of +-0.74 V put +-0.28 V a side on the OTA; at +-0.4 V its gain may collapse while every row passes | the stage bench's end inputs are +-0.79 V (residue +-0.76 V, +-0.38 V a side); ota_stab prints `a_swing_db`, the OTA's gain with its outputs at VCM +- 0.38 V, held to 70 dB by the project's row ota_swing at every corner | fixed on the schematic: a_swing_db 71.7 dB worst (slow_hot) in the CI run of b1b0bac, after a first OTA with 63.8 dB there (doc/failures.md); the plan's +-0.45 V swing budget is still missed at slow_hot (66.8 dB), listed on signoff/pending as ota_swing_045; the agreement bench's inputs follow when the model is built |
