@@ -3,6 +3,7 @@
 #                bench at tt, printing its residue table
 #   make test    the project's test command: build, tcltest, then signoff run on each
 #                configuration in signoff/
+#   make layout  the drawn MDAC core in Magic, from layout/mdac_core.tcl, into build/layout
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: the kit (sky130A) is found under it)
@@ -18,7 +19,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists stage tcltest signoff test clean
+.PHONY: all build netlists layout stage tcltest signoff test clean
 all: build stage
 
 build: netlists ctrl
@@ -34,6 +35,16 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+
+# Magic runs the script from build/layout, where it writes every cell; stdin is closed so that
+# a Tcl error ends the run instead of waiting at the prompt.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/mcs_front.mag
+
+build/layout/mcs_front.mag: layout/mdac_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac_core.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no mcs_front"; exit 1; }
 
 # The whole stage on transistors at typical, with its residue table.
 stage: build

@@ -1,0 +1,532 @@
+# units are um; magic works on a 5 nm internal grid
+snap internal
+
+proc front_i {v} {
+    return [expr {int(round($v * 200.0))}]
+}
+
+proc front_box {x1 y1 x2 y2} {
+    box values [front_i [expr {min($x1, $x2)}]] [front_i [expr {min($y1, $y2)}]] \
+        [front_i [expr {max($x1, $x2)}]] [front_i [expr {max($y1, $y2)}]]
+}
+
+proc front_paint {layer x1 y1 x2 y2} {
+    front_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc front_port {name index layer x1 y1 x2 y2} {
+    front_paint $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# one cut with its landing pads, centred on x y
+proc front_via {kind x y} {
+    switch $kind {
+        mcon { set c 0.17; set lower locali; set upper metal1; set pl 0.08; set pu 0.06 }
+        via1 { set c 0.26; set lower metal1; set upper metal2; set pl 0.03; set pu 0.03 }
+        via2 { set c 0.28; set lower metal2; set upper metal3; set pl 0.045; set pu 0.11 }
+        via3 { set c 0.32; set lower metal3; set upper metal4; set pl 0.09; set pu 0.03 }
+        via4 { set c 1.18; set lower metal4; set upper metal5; set pl 0.03; set pu 0.12 }
+    }
+    set h [expr {$c / 2.0}]
+    front_paint $lower [expr {$x - $h - $pl}] [expr {$y - $h - $pl}] [expr {$x + $h + $pl}] [expr {$y + $h + $pl}]
+    front_paint $upper [expr {$x - $h - $pu}] [expr {$y - $h - $pu}] [expr {$x + $h + $pu}] [expr {$y + $h + $pu}]
+    front_paint $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias from metal a up to metal b at one point (1 = metal1 ... 5 = metal5)
+proc front_stack {x y a b} {
+    set kinds {{} via1 via2 via3 via4}
+    for {set m $a} {$m < $b} {incr m} {
+        front_via [lindex $kinds $m] $x $y
+    }
+}
+
+# kit device generators, one cell for each set of parameters
+proc front_gencell {device args} {
+    global front_cells
+    set key [concat $device $args]
+    if {![info exists front_cells($key)]} {
+        set front_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    }
+    return $front_cells($key)
+}
+
+# paint of a generated cell, read back from its saved view, in um about the cell origin
+proc front_geometry {cell} {
+    global front_geom
+    if {[info exists front_geom($cell)]} {
+        return $front_geom($cell)
+    }
+    writeall force $cell
+    set f [open $cell.mag]
+    set layer {}
+    set geometry [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend geometry $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    close $f
+    set front_geom($cell) $geometry
+    return $geometry
+}
+
+# place a cell with its origin at x y
+proc front_place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [front_i $x] [front_i $y]
+    identify $name
+}
+
+# a generated mosfet at x y; returns its source/drain strips (west to east) and gate contacts
+proc front_mos {name device x y args} {
+    set cell [front_gencell $device {*}$args]
+    front_place $cell $name $x $y
+    set geometry [front_geometry $cell]
+    set strips {}
+    set gates {}
+    foreach r [dict get $geometry viali] {
+        lassign $r x1 y1 x2 y2
+        set rect [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+        if {$y2 - $y1 > 0.5} {
+            lappend strips $rect
+        } else {
+            lappend gates $rect
+        }
+    }
+    return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates]]
+}
+
+proc front_mid {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# transmission gate with its own inverter: main devices above, inverter below, so the side
+# toward the array (+y) carries only the B strap; wn is the NMOS width, the PMOS is 2 wn in
+# two fingers; names are the labels of A B EN
+proc front_tg {cell wn names} {
+    lassign $names name_a name_b name_en
+    cellname create $cell
+    pushstack $cell
+    set h [expr {$wn / 2.0}]
+    set xp 2.85
+    set xpi [expr {$xp + 0.42}]
+    set yi [expr {-($h + 4.2)}]
+
+    lassign [front_mos mn nfet_01v8_lvt 0 0 w $wn l 0.15 nf 1 topc 0 botc 1] mn_s mn_g
+    lassign [front_mos mp pfet_01v8_lvt $xp 0 w $wn l 0.35 nf 2 topc 0 botc 1] mp_s mp_g
+    lassign [front_mos mni nfet_01v8 0 $yi w 1 l 0.15 nf 1 topc 1 botc 0] ni_s ni_g
+    lassign [front_mos mpi pfet_01v8 $xpi $yi w 2 l 0.15 nf 1 topc 1 botc 0] pi_s pi_g
+    set top [expr {$h + 0.92}]
+    set bottom [expr {$yi - 1.92}]
+    set left -1.4
+    set right [expr {$xp + 1.85}]
+
+    # b strap toward the array, a strap below it
+    set yb [expr {$h - 0.3}]
+    set ya [expr {-$h + 0.8}]
+    front_paint metal2 [expr {$left + 0.2}] [expr {$yb - 0.2}] [expr {$right - 0.2}] [expr {$yb + 0.2}]
+    front_paint metal2 [expr {$left + 0.2}] [expr {$ya - 0.2}] [expr {$right - 0.2}] [expr {$ya + 0.2}]
+    foreach s [list [lindex $mn_s 1] [lindex $mp_s 0] [lindex $mp_s 2]] {
+        front_via via1 [lindex [front_mid $s] 0] $yb
+    }
+    foreach s [list [lindex $mn_s 0] [lindex $mp_s 1]] {
+        front_via via1 [lindex [front_mid $s] 0] $ya
+    }
+
+    # pmos gates from the inverter output
+    lassign [lindex $mp_g 0] gx1 gy1
+    lassign [lindex $mp_g 1] - - gx2 gy2
+    front_paint metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
+    set x_enb [lindex [front_mid [lindex $pi_s 0]] 0]
+    set x_nl [lindex [front_mid [lindex $ni_s 0]] 0]
+    set y_gate [lindex [front_mid [lindex $mp_g 0]] 1]
+    lassign [lindex $ni_s 0] - ny1 - ny2
+    lassign [lindex $pi_s 0] - py1 - py2
+    set y_enb [expr {(max($ny1, $py1) + min($ny2, $py2)) / 2.0}]
+    front_via via1 $x_nl $y_enb
+    front_via via1 $x_enb $y_enb
+    front_via via1 $x_enb $y_gate
+    front_paint metal2 [expr {$x_nl - 0.15}] [expr {$y_enb - 0.15}] [expr {$x_enb + 0.15}] [expr {$y_enb + 0.15}]
+    front_paint metal2 [expr {$x_enb - 0.15}] [expr {$y_enb - 0.15}] [expr {$x_enb + 0.15}] [expr {$y_gate + 0.15}]
+
+    # en: nmos gate down to the inverter gates
+    lassign [lindex $mn_g 0] nx1 - nx2 ny2
+    lassign [lindex $pi_g 0] px1 py1 px2 py2
+    front_paint metal1 [expr {$nx1 - 0.06}] [expr {$py1 - 0.03}] [expr {$nx2 + 0.06}] [expr {$ny2 + 0.03}]
+    front_paint metal1 [expr {$nx1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]
+    lassign [lindex $ni_g 0] - iy1
+    front_paint metal1 [expr {$nx1 - 0.06}] [expr {$iy1 - 0.03}] [expr {$nx2 + 0.06}] [expr {$py2 + 0.03}]
+    set y_en [expr {($py1 + $py2) / 2.0}]
+    front_via via1 1.5 $y_en
+    front_via via2 1.5 $y_en
+    front_paint metal3 1.25 [expr {$y_en - 0.25}] 1.75 [expr {$y_en + 0.25}]
+
+    # supplies on the guard rings: vss on the west side, vdd on the east side
+    front_paint metal1 -0.905 $bottom -0.675 $top
+    front_paint mcon -0.875 [expr {-$h - 0.715}] -0.705 [expr {$h + 0.715}]
+    front_paint mcon -0.875 [expr {$yi - 1.215}] -0.705 [expr {$yi + 1.215}]
+    set xv1 [expr {$xp + 1.125}]
+    set xv2 [expr {$xp + 1.295}]
+    front_paint metal1 [expr {$xv1 - 0.03}] $bottom [expr {$xv2 + 0.03}] $top
+    front_paint mcon $xv1 [expr {-$h - 0.74}] $xv2 [expr {$h + 0.74}]
+    front_paint mcon $xv1 [expr {$yi - 1.74}] $xv2 [expr {$yi + 1.74}]
+
+    # inverter sources along the bottom of their rings
+    lassign [lindex $ni_s 1] sx1 sy1 sx2
+    front_paint metal1 [expr {$sx1 - 0.03}] [expr {$yi - 1.245}] [expr {$sx2 + 0.03}] $sy1
+    front_paint metal1 -0.905 [expr {$yi - 1.245}] [expr {$sx2 + 0.03}] [expr {$yi - 1.015}]
+    front_paint mcon -0.705 [expr {$yi - 1.215}] [expr {$sx2 - 0.04}] [expr {$yi - 1.045}]
+    lassign [lindex $pi_s 1] sx1 sy1 sx2
+    front_paint metal1 [expr {$sx1 - 0.03}] [expr {$yi - 1.77}] [expr {$sx2 + 0.03}] $sy1
+    front_paint metal1 [expr {$sx1 - 0.03}] [expr {$yi - 1.77}] [expr {$xv2 + 0.03}] [expr {$yi - 1.54}]
+    front_paint mcon [expr {$sx1 + 0.04}] [expr {$yi - 1.74}] $xv1 [expr {$yi - 1.57}]
+
+    # labels for the module alone
+    front_port $name_a 1 metal2 0 [expr {$ya - 0.1}] 0.3 [expr {$ya + 0.1}]
+    front_port $name_b 2 metal2 0 [expr {$yb - 0.1}] 0.3 [expr {$yb + 0.1}]
+    front_port $name_en 3 metal1 0.5 [expr {$y_en - 0.1}] 0.7 [expr {$y_en + 0.1}]
+    front_port VDD 4 metal1 $xv1 [expr {$bottom + 0.2}] $xv2 [expr {$bottom + 0.4}]
+    front_port VSS 5 metal1 -0.87 [expr {$bottom + 0.2}] -0.71 [expr {$bottom + 0.4}]
+    popstack
+    return [list $left $bottom $right $top $ya $yb $y_en $yi]
+}
+
+# floorplan: array centre at the origin, banks of switches south and north of it, the south one
+# as drawn and the north one mirrored, bus to the west, the ota to the east
+array set front {
+    pitch_x 13.0 pitch_y 10.1 bank_y 21.0 entry -1.0
+    row_a -2.0 row_b -22.0 east 40.0 west -64.5
+}
+
+# heights of the rails in a bank, below its edge toward the array
+array set front_rail {
+    VCM -5.0 VINP -6.5 VINN -8.0 VRP -24.5 VRN -26.0
+    P1 -16.6 P2 -17.6 SELM1 -18.6 SELM2 -19.6 SELM3 -20.6 P1E -21.6 RST -22.6
+    SELH1 -31.6 SELH2 -32.6 SELH3 -33.6 SELL1 -34.6 SELL2 -35.6 SELL3 -36.6
+    far -38.0
+}
+
+proc front_column {k} {
+    global front
+    return [expr {($k - 2.5) * $front(pitch_x)}]
+}
+
+proc front_slot {col} {
+    return [front_column [expr {$col + 1}]]
+}
+
+# the unit array: 2 x 4 core in a ring of dummies; p and n units of one index sit point-symmetric
+# about the centre and each side's centroid is the centre; units west of the centre are turned
+# 180 deg, so every bottom-plate contact faces outward
+proc front_array {} {
+    global front
+    set core {1,1 P1 2,1 N4 3,1 N2 4,1 P3 1,2 N3 2,2 P2 3,2 P4 4,2 N1}
+    set cap [front_gencell cap_mim_m3_1 w 8.5 l 8.5 nx 1 ny 1]
+    set units {}
+    for {set m 0} {$m < 4} {incr m} {
+        for {set k 0} {$k < 6} {incr k} {
+            set x [front_column $k]
+            set y [expr {($m - 1.5) * $front(pitch_y)}]
+            if {$k <= 2} {
+                set orient 180
+                set xc [expr {$x + 0.73}]
+                set xt [expr {$x - 3.9}]
+            } else {
+                set orient 0
+                set xc [expr {$x - 0.73}]
+                set xt [expr {$x + 3.9}]
+            }
+            if {[dict exists $core $k,$m]} {
+                set name [dict get $core $k,$m]
+                front_place $cap c[string tolower $name] $x $y $orient
+                lappend units [list $name $xc $y $xt]
+            } else {
+                front_place $cap cd${k}_$m $x $y $orient
+            }
+        }
+    }
+
+    # dummies shorted under one vss plate of metal4, shields in every column gap
+    set xa [expr {[front_column 5] + 5.18}]
+    set ya [expr {1.5 * $front(pitch_y) + 4.45}]
+    set yc [expr {0.5 * $front(pitch_y) + 5.65}]
+    set xc [expr {[front_column 5] - 5.18}]
+    front_paint metal4 -$xa $yc $xa $ya
+    front_paint metal4 -$xa -$yc $xa -$ya
+    front_paint metal4 -$xa -$ya -$xc $ya
+    front_paint metal4 $xc -$ya $xa $ya
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {[front_column $k] + $front(pitch_x) / 2.0}]
+        front_paint metal4 [expr {$x - 0.3}] -$yc [expr {$x + 0.3}] $yc
+    }
+
+    # top plates: xp strips come down from a bar over the north dummies, xn strips up from the south
+    set yb [expr {1.5 * $front(pitch_y)}]
+    set xp_west 1e9
+    set xn_west 1e9
+    foreach u $units {
+        lassign $u name xc y xt
+        if {[string index $name 0] eq "P"} {
+            set x [expr {$xc - 2.0}]
+            front_via via4 $x $y
+            front_paint metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$yb + 1.0}]
+            set xp_west [expr {min($xp_west, $x - 0.8)}]
+        } else {
+            set x [expr {$xc + 2.0}]
+            front_via via4 $x $y
+            front_paint metal5 [expr {$x - 0.8}] [expr {-$yb - 1.0}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+            set xn_west [expr {min($xn_west, $x - 0.8)}]
+        }
+    }
+    front_paint metal5 $xp_west [expr {$yb - 1.0}] $front(east) [expr {$yb + 1.0}]
+    front_paint metal5 $xn_west [expr {-$yb - 1.0}] $front(east) [expr {-$yb + 1.0}]
+
+    # bottom plates leave on metal2 under the dummies, toward their bank
+    set ye [expr {$front(bank_y) - $front(entry)}]
+    foreach u $units {
+        lassign $u name xc y xt
+        set s [expr {$y > 0 ? 1 : -1}]
+        set yv [expr {$y + $s * 4.0}]
+        front_via via2 $xt $yv
+        front_paint metal2 [expr {$xt - 0.2}] $yv [expr {$xt + 0.2}] [expr {$s * $ye}]
+    }
+}
+
+# one bank of switches; modules are {col side row kind rail clock}, spines {col tunnel_x rows},
+# rails {name x1 x2}; a rail named far takes the output (VOUTP or VOUTN) along the outer edge
+proc front_bank {cell modules spines rails power} {
+    global front front_rail front_module
+    cellname create $cell
+    pushstack $cell
+    set rows {}
+    foreach m $modules {
+        lassign $m col side row kind rail clock
+        set x_slot [front_slot $col]
+        set ox [expr {$side eq "l" ? $x_slot - 4.7 : $x_slot + 1.4}]
+        lassign $front_module($kind) left bottom right top ya yb y_en y_inv
+        set oy [expr {$front(row_$row) - $top}]
+        front_place $kind x[string map {- w} $col]$side$row $ox $oy
+
+        # a to its rail, en from its clock line
+        set ya [expr {$oy + $ya}]
+        set y_en [expr {$oy + $y_en}]
+        set xs [expr {$ox + ($rail eq "far" ? 0.5 : 1.5)}]
+        front_via via2 $xs $ya
+        front_paint metal3 [expr {$xs - 0.25}] $ya [expr {$xs + 0.25}] $front_rail($rail)
+        front_via via3 $xs $front_rail($rail)
+        set xe [expr {$ox + 1.5}]
+        front_paint metal3 [expr {$xe - 0.25}] $y_en [expr {$xe + 0.25}] $front_rail($clock)
+        front_via via3 $xe $front_rail($clock)
+
+        # supply straps down to the row's rails
+        lassign $front_module([expr {$row eq "a" ? "tgate" : "tgate_half"}]) - - - ref_top - - - ref_inv
+        set y_vss [expr {$front(row_$row) - $ref_top + $ref_inv - 1.675}]
+        set y_vdd [expr {$y_vss + 0.75}]
+        set y_low [expr {$y_vss - 0.225}]
+        set yb_module [expr {$oy + $bottom}]
+        if {$yb_module > $y_low} {
+            front_paint metal1 [expr {$ox - 0.905}] $y_low [expr {$ox - 0.675}] $yb_module
+            front_paint metal1 [expr {$ox + 3.945}] $y_low [expr {$ox + 4.175}] $yb_module
+        }
+        front_via via1 [expr {$ox - 0.79}] $y_vss
+        front_via via1 [expr {$ox + 4.06}] $y_vdd
+        dict set rows $row [list $y_vss $y_vdd]
+    }
+
+    # supply rails of each row
+    lassign $power px1 px2
+    dict for {row ys} $rows {
+        lassign $ys y_vss y_vdd
+        front_paint metal2 $px1 [expr {$y_vss - 0.225}] $px2 [expr {$y_vss + 0.225}]
+        front_paint metal2 $px1 [expr {$y_vdd - 0.225}] $px2 [expr {$y_vdd + 0.225}]
+    }
+
+    # bottom plates: from the tunnel up to metal3, along to the slot centre, down the slot
+    foreach s $spines {
+        lassign $s col xt slot_rows
+        set x_slot [front_slot $col]
+        front_via via2 $xt $front(entry)
+        front_paint metal3 [expr {min($xt, $x_slot) - 0.25}] [expr {$front(entry) - 0.25}] \
+            [expr {max($xt, $x_slot) + 0.25}] [expr {$front(entry) + 0.25}]
+        set y_end $front(entry)
+        foreach row [split $slot_rows {}] {
+            lassign $front_module([expr {$row eq "a" ? "tgate" : "tgate_half"}]) - - - top - yb
+            set yb [expr {$front(row_$row) - $top + $yb}]
+            front_paint metal2 [expr {$x_slot - 0.3}] [expr {$yb - 0.2}] [expr {$x_slot + 0.3}] [expr {$yb + 0.2}]
+            front_via via2 $x_slot $yb
+            set y_end $yb
+        }
+        front_paint metal3 [expr {$x_slot - 0.25}] $y_end [expr {$x_slot + 0.25}] $front(entry)
+    }
+
+    # rails
+    foreach r $rails {
+        lassign $r name x1 x2
+        set y $front_rail($name)
+        set w [expr {[regexp {^V|far} $name] ? 0.4 : 0.25}]
+        front_paint metal4 $x1 [expr {$y - $w}] $x2 [expr {$y + $w}]
+    }
+    popstack
+}
+
+# mcs_front: array, sampling and feedback gates, dac switches, top-plate switches, output short
+proc front_mcs {} {
+    global front front_rail front_module
+    set front_module(tgate) [front_tg tgate 10 {A B EN}]
+    set front_module(tgate_half) [front_tg tgate_half 5 {A B EN}]
+    set front_module(topsw) [front_tg topsw 6 {VCM X EN}]
+
+    # bus lines west of the array, from east to west
+    set bus {VOUTN VSS VDD VCM VRP VRN VINP VINN P1 P2 P1E SELM1 SELM2 SELM3 SELH1 SELH2 SELH3 SELL1 SELL2 SELL3}
+    set x -40.5
+    foreach n $bus {
+        set bus_x($n) $x
+        set x [expr {$x - 1.2}]
+    }
+
+    # rails, each from its bus line
+    set slots_east [expr {[front_slot 3] + 6.5}]
+    set rails {}
+    foreach n {VINP VINN VRP VRN P1 P2 SELM1 SELM2 SELM3 SELH1 SELH2 SELH3 SELL1 SELL2 SELL3} {
+        lappend rails [list $n [expr {$bus_x($n) - 0.3}] $slots_east]
+    }
+    lappend rails [list VCM [expr {$bus_x(VCM) - 0.3}] $front(east)]
+    lappend rails [list P1E [expr {$bus_x(P1E) - 0.3}] [expr {[front_slot 4] - 1.8}]]
+    set power [list [expr {$bus_x(VDD) - 0.3}] $front(east)]
+    set tunnel {}
+    foreach col {0 1 2 3} {
+        lappend tunnel [expr {[front_slot $col] + ($col < 2 ? -3.9 : 3.9)}]
+    }
+    set xt [lindex $tunnel 0]
+
+    # south bank: p1 n4 n2 p3, the output short west of them
+    front_bank front_bank_south {
+        {-1 r a tgate far RST}
+        {0 l a tgate VINP P1} {0 r a tgate far P2}
+        {1 l a tgate VINN P1} {1 r a tgate VCM SELM3} {1 l b tgate_half VRN SELH3} {1 r b tgate_half VRP SELL3}
+        {2 l a tgate VINN P1} {2 r a tgate VCM SELM1} {2 l b tgate_half VRN SELH1} {2 r b tgate_half VRP SELL1}
+        {3 l a tgate VINP P1} {3 r a tgate VCM SELM2} {3 l b tgate_half VRP SELH2} {3 r b tgate_half VRN SELL2}
+        {4 l a topsw VCM P1E}
+    } [list [list 0 [lindex $tunnel 0] a] [list 1 [lindex $tunnel 1] ab] \
+            [list 2 [lindex $tunnel 2] ab] [list 3 [lindex $tunnel 3] ab]] \
+      [concat $rails [list [list RST $front(west) [expr {[front_slot -1] + 3.3}]] \
+            [list far [expr {[front_slot -1] + 1.6}] $front(east)]]] $power
+
+    # north bank: n3 p2 p4 n1
+    front_bank front_bank_north {
+        {0 l a tgate VINN P1} {0 r a tgate VCM SELM2} {0 l b tgate_half VRN SELH2} {0 r b tgate_half VRP SELL2}
+        {1 l a tgate VINP P1} {1 r a tgate VCM SELM1} {1 l b tgate_half VRP SELH1} {1 r b tgate_half VRN SELL1}
+        {2 l a tgate VINP P1} {2 r a tgate VCM SELM3} {2 l b tgate_half VRP SELH3} {2 r b tgate_half VRN SELL3}
+        {3 l a tgate VINN P1} {3 r a tgate far P2}
+        {4 l a topsw VCM P1E}
+    } [list [list 0 [lindex $tunnel 0] ab] [list 1 [lindex $tunnel 1] ab] \
+            [list 2 [lindex $tunnel 2] ab] [list 3 [lindex $tunnel 3] a]] \
+      [concat $rails [list [list far [expr {$bus_x(VOUTN) - 0.3}] $front(east)]]] $power
+
+    cellname create mcs_front
+    pushstack mcs_front
+    front_place front_bank_south bank_south 0 -$front(bank_y)
+    front_place front_bank_north bank_north 0 $front(bank_y) v
+    front_array
+
+    # bus: each line joins its rails in both banks
+    set y_bank $front(bank_y)
+    foreach n [lrange $bus 3 end] {
+        set y1 [expr {-$y_bank + $front_rail($n)}]
+        set y2 [expr {$y_bank - $front_rail($n)}]
+        front_paint metal3 [expr {$bus_x($n) - 0.25}] $y1 [expr {$bus_x($n) + 0.25}] $y2
+        front_via via3 $bus_x($n) $y1
+        front_via via3 $bus_x($n) $y2
+    }
+    set supply {}
+    foreach row {a b} {
+        lassign $front_module([expr {$row eq "a" ? "tgate" : "tgate_half"}]) - - - top - - - yi
+        set y_vss [expr {$front(row_$row) - $top + $yi - 1.675}]
+        lappend supply [list [expr {-$y_bank + $y_vss}] [expr {-$y_bank + $y_vss + 0.75}]]
+        lappend supply [list [expr {$y_bank - $y_vss}] [expr {$y_bank - $y_vss - 0.75}]]
+    }
+    set y_top [expr {$y_bank - [lindex $supply 2 0]}]
+    foreach n {VSS VDD} i {0 1} {
+        set x $bus_x($n)
+        front_paint metal3 [expr {$x - 0.3}] [lindex $supply 2 $i] [expr {$x + 0.3}] [lindex $supply 3 $i]
+        foreach s $supply {
+            front_via via2 $x [lindex $s $i]
+        }
+    }
+
+    # dummies to vss
+    set x_dummy [expr {[front_column 0] - 5.18}]
+    set y_dummy 13.5
+    front_paint metal4 [expr {$bus_x(VSS) - 0.3}] [expr {$y_dummy - 0.4}] $x_dummy [expr {$y_dummy + 0.4}]
+    front_via via3 $bus_x(VSS) $y_dummy
+
+    # output short: its b side takes VOUTN from the north edge along the bus
+    set x_rst [expr {[front_slot -1] + 1.4 + 1.1}]
+    set y_rst [expr {-$y_bank + $front(row_a) - [lindex $front_module(tgate) 3] + [lindex $front_module(tgate) 5]}]
+    set y_voutn [expr {$y_bank - $front_rail(far)}]
+    front_paint metal3 [expr {$bus_x(VOUTN) - 0.25}] $y_rst [expr {$bus_x(VOUTN) + 0.25}] $y_voutn
+    front_via via3 $bus_x(VOUTN) $y_voutn
+    front_via via3 $bus_x(VOUTN) $y_rst
+    front_paint metal4 $bus_x(VOUTN) [expr {$y_rst - 0.3}] $x_rst [expr {$y_rst + 0.3}]
+    front_via via2 $x_rst $y_rst
+    front_via via3 $x_rst $y_rst
+
+    # top-plate switches on the ends of the summing-node bars
+    set x_top [expr {[front_slot 4] - 4.7 + 2.2}]
+    set y_x [expr {1.5 * $front(pitch_y)}]
+    set y_via [expr {$y_bank + 0.5}]
+    set y_strap [expr {$y_bank - $front(row_a) + [lindex $front_module(topsw) 3] - [lindex $front_module(topsw) 5]}]
+    foreach s {1 -1} {
+        front_paint metal5 [expr {$x_top - 0.8}] [expr {$s * $y_x}] [expr {$x_top + 0.8}] [expr {$s * ($y_via + 0.8)}]
+        front_via via4 $x_top [expr {$s * $y_via}]
+        front_paint metal4 [expr {$x_top - 0.3}] [expr {$s * $y_via}] [expr {$x_top + 0.3}] [expr {$s * $y_strap}]
+        front_via via3 $x_top [expr {$s * $y_strap}]
+        front_via via2 $x_top [expr {$s * $y_strap}]
+    }
+
+    # ports: the ota side on the east edge, the rest on the west edge
+    set e $front(east)
+    set w $front(west)
+    set ports {}
+    set y -11.25
+    foreach n {VINP VINN VRP VRN P1 P1E P2 SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3} {
+        front_paint metal4 $w [expr {$y - 0.25}] $bus_x($n) [expr {$y + 0.25}]
+        front_via via3 $bus_x($n) $y
+        dict set ports $n [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
+        set y [expr {$y + 1.5}]
+    }
+    set y [expr {-$y_bank + $front_rail(RST)}]
+    dict set ports RST [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
+    dict set ports XP [list metal5 [expr {$e - 1.6}] [expr {$y_x - 1.0}] $e [expr {$y_x + 1.0}]]
+    dict set ports XN [list metal5 [expr {$e - 1.6}] [expr {-$y_x - 1.0}] $e [expr {-$y_x + 1.0}]]
+    set y [expr {$y_bank - $front_rail(far)}]
+    dict set ports VOUTP [list metal4 [expr {$e - 0.5}] [expr {-$y - 0.4}] $e [expr {-$y + 0.4}]]
+    dict set ports VOUTN [list metal4 [expr {$e - 0.5}] [expr {$y - 0.4}] $e [expr {$y + 0.4}]]
+    set y [expr {-$y_bank + $front_rail(VCM)}]
+    dict set ports VCM [list metal4 [expr {$e - 0.5}] [expr {$y - 0.4}] $e [expr {$y + 0.4}]]
+    lassign [lindex $supply 0] y_vss y_vdd
+    dict set ports VDD [list metal2 [expr {$e - 0.5}] [expr {$y_vdd - 0.225}] $e [expr {$y_vdd + 0.225}]]
+    dict set ports VSS [list metal2 [expr {$e - 0.5}] [expr {$y_vss - 0.225}] $e [expr {$y_vss + 0.225}]]
+    set index 1
+    foreach n {VINP VINN VOUTP VOUTN VRP VRN VCM P1 P1E RST P2 SELH1 SELH2 SELH3 SELM1 SELM2 SELM3
+               SELL1 SELL2 SELL3 XP XN VDD VSS} {
+        front_port $n $index {*}[dict get $ports $n]
+        incr index
+    }
+    popstack
+}
+
+front_mcs
+load mcs_front
+cellname delete (UNNAMED)
+writeall force
+quit -noprompt
