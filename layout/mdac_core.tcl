@@ -200,16 +200,16 @@ proc front_tg {cell wn names} {
     return [list $left $bottom $right $top $ya $yb $y_en $yi]
 }
 
-# floorplan: array centre at the origin, banks of switches south and north of it, the south one
-# as drawn and the north one mirrored, bus to the west, the ota to the east
+# floorplan: a 1 x 8 core in a ring of dummies at the origin, the p-side switches in a bank to
+# the south, the n-side ones in a mirrored bank to the north, bus to the west, the ota to the east
 array set front {
-    pitch_x 13.0 pitch_y 10.1 bank_y 21.0 entry -1.0
-    row_a -2.0 row_b -22.0 east 40.0 west -64.5
+    pitch_x 13.0 pitch_y 10.1 bank_y 18.5 entry -1.0 bar 16.0
+    row_a -2.0 row_b -22.0 east 65.0 west -86.6
 }
 
 # heights of the rails in a bank, below its edge toward the array
 array set front_rail {
-    VCM -5.0 VINP -6.5 VINN -8.0 VRP -24.5 VRN -26.0
+    VCM -5.0 VINP -6.5 VINN -6.5 VRP -24.5 VRN -26.0
     P1 -16.6 P2 -17.6 SELM1 -18.6 SELM2 -19.6 SELM3 -20.6 P1E -21.6 RST -22.6
     SELH1 -31.6 SELH2 -32.6 SELH3 -33.6 SELL1 -34.6 SELL2 -35.6 SELL3 -36.6
     far -38.0
@@ -217,87 +217,93 @@ array set front_rail {
 
 proc front_column {k} {
     global front
-    return [expr {($k - 2.5) * $front(pitch_x)}]
+    return [expr {($k - 4.5) * $front(pitch_x)}]
 }
 
 proc front_slot {col} {
     return [front_column [expr {$col + 1}]]
 }
 
-# the unit array: 2 x 4 core in a ring of dummies; p and n units of one index sit point-symmetric
-# about the centre and each side's centroid is the centre; units west of the centre are turned
-# 180 deg, so every bottom-plate contact faces outward
+# core row, west to east; each p unit and the n unit of the same index sit point-symmetric
+# about the centre, and p units are drawn as is, n units turned 180 deg
+proc front_core {} {
+    return {P3 N4 N2 P1 N1 P2 P4 N3}
+}
+
+proc front_orient {k} {
+    if {$k == 0} {
+        return 180
+    }
+    if {$k == 9} {
+        return 0
+    }
+    return [expr {[string index [lindex [front_core] [expr {$k - 1}]] 0] eq "P" ? 0 : 180}]
+}
+
+# the unit array; every unit sees the same surroundings: its own summing-node strip over its
+# plate, shields in the column gaps, dummies on every side
 proc front_array {} {
     global front
-    set core {1,1 P1 2,1 N4 3,1 N2 4,1 P3 1,2 N3 2,2 P2 3,2 P4 4,2 N1}
     set cap [front_gencell cap_mim_m3_1 w 8.5 l 8.5 nx 1 ny 1]
     set units {}
-    for {set m 0} {$m < 4} {incr m} {
-        for {set k 0} {$k < 6} {incr k} {
+    for {set m 0} {$m < 3} {incr m} {
+        for {set k 0} {$k < 10} {incr k} {
             set x [front_column $k]
-            set y [expr {($m - 1.5) * $front(pitch_y)}]
-            if {$k <= 2} {
-                set orient 180
-                set xc [expr {$x + 0.73}]
-                set xt [expr {$x - 3.9}]
-            } else {
-                set orient 0
-                set xc [expr {$x - 0.73}]
-                set xt [expr {$x + 3.9}]
-            }
-            if {[dict exists $core $k,$m]} {
-                set name [dict get $core $k,$m]
+            set y [expr {($m - 1) * $front(pitch_y)}]
+            set orient [front_orient $k]
+            if {$m == 1 && $k > 0 && $k < 9} {
+                set name [lindex [front_core] [expr {$k - 1}]]
                 front_place $cap c[string tolower $name] $x $y $orient
-                lappend units [list $name $xc $y $xt]
+                lappend units [list $name $x $orient]
             } else {
                 front_place $cap cd${k}_$m $x $y $orient
             }
         }
     }
 
-    # dummies shorted under one vss plate of metal4, shields in every column gap
-    set xa [expr {[front_column 5] + 5.18}]
-    set ya [expr {1.5 * $front(pitch_y) + 4.45}]
-    set yc [expr {0.5 * $front(pitch_y) + 5.65}]
-    set xc [expr {[front_column 5] - 5.18}]
-    front_paint metal4 -$xa $yc $xa $ya
-    front_paint metal4 -$xa -$yc $xa -$ya
-    front_paint metal4 -$xa -$ya -$xc $ya
-    front_paint metal4 $xc -$ya $xa $ya
-    for {set k 0} {$k < 5} {incr k} {
+    # dummies shorted under vss metal4, shields in every column gap of the core row
+    set xa [expr {[front_column 9] + 5.18}]
+    set y_in [expr {$front(pitch_y) - 4.45}]
+    set y_out [expr {$front(pitch_y) + 4.45}]
+    front_paint metal4 -$xa $y_in $xa $y_out
+    front_paint metal4 -$xa -$y_in $xa -$y_out
+    foreach k {0 9} {
+        set x [front_column $k]
+        front_paint metal4 [expr {$x - 5.18}] -$y_in [expr {$x + 5.18}] $y_in
+    }
+    for {set k 0} {$k < 9} {incr k} {
         set x [expr {[front_column $k] + $front(pitch_x) / 2.0}]
-        front_paint metal4 [expr {$x - 0.3}] -$yc [expr {$x + 0.3}] $yc
+        front_paint metal4 [expr {$x - 0.3}] -$y_in [expr {$x + 0.3}] $y_in
     }
 
-    # top plates: xp strips come down from a bar over the north dummies, xn strips up from the south
-    set yb [expr {1.5 * $front(pitch_y)}]
-    set xp_west 1e9
-    set xn_west 1e9
+    # top plates: p strips north to the xp bar, n strips south to the xn bar, each on the
+    # half of its unit away from the bottom-plate contact
+    set yb $front(bar)
+    set x_west 1e9
     foreach u $units {
-        lassign $u name xc y xt
-        if {[string index $name 0] eq "P"} {
-            set x [expr {$xc - 2.0}]
-            front_via via4 $x $y
-            front_paint metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$yb + 1.0}]
-            set xp_west [expr {min($xp_west, $x - 0.8)}]
+        lassign $u name x orient
+        if {$orient == 0} {
+            set xs [expr {$x - 2.73}]
+            set y2 [expr {$yb + 0.8}]
         } else {
-            set x [expr {$xc + 2.0}]
-            front_via via4 $x $y
-            front_paint metal5 [expr {$x - 0.8}] [expr {-$yb - 1.0}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-            set xn_west [expr {min($xn_west, $x - 0.8)}]
+            set xs [expr {$x + 2.73}]
+            set y2 [expr {-$yb - 0.8}]
         }
+        front_via via4 $xs 0
+        front_paint metal5 [expr {$xs - 0.8}] [expr {$y2 > 0 ? -0.8 : 0.8}] [expr {$xs + 0.8}] $y2
+        set x_west [expr {min($x_west, $xs - 0.8)}]
     }
-    front_paint metal5 $xp_west [expr {$yb - 1.0}] $front(east) [expr {$yb + 1.0}]
-    front_paint metal5 $xn_west [expr {-$yb - 1.0}] $front(east) [expr {-$yb + 1.0}]
+    front_paint metal5 $x_west [expr {$yb - 0.8}] $front(east) [expr {$yb + 0.8}]
+    front_paint metal5 $x_west [expr {-$yb - 0.8}] $front(east) [expr {-$yb + 0.8}]
 
-    # bottom plates leave on metal2 under the dummies, toward their bank
+    # bottom plates leave on metal2 under the dummies, p units to the south bank, n to the north
     set ye [expr {$front(bank_y) - $front(entry)}]
     foreach u $units {
-        lassign $u name xc y xt
-        set s [expr {$y > 0 ? 1 : -1}]
-        set yv [expr {$y + $s * 4.0}]
-        front_via via2 $xt $yv
-        front_paint metal2 [expr {$xt - 0.2}] $yv [expr {$xt + 0.2}] [expr {$s * $ye}]
+        lassign $u name x orient
+        set s [expr {$orient == 0 ? -1 : 1}]
+        set xt [expr {$x - $s * 3.9}]
+        front_via via2 $xt [expr {$s * 4.0}]
+        front_paint metal2 [expr {$xt - 0.2}] [expr {$s * 4.0}] [expr {$xt + 0.2}] [expr {$s * $ye}]
     }
 }
 
@@ -386,51 +392,56 @@ proc front_mcs {} {
     set front_module(topsw) [front_tg topsw 6 {VCM X EN}]
 
     # bus lines west of the array, from east to west
-    set bus {VOUTN VSS VDD VCM VRP VRN VINP VINN P1 P2 P1E SELM1 SELM2 SELM3 SELH1 SELH2 SELH3 SELL1 SELL2 SELL3}
-    set x -40.5
+    set bus {VOUTN VSS VDD VCM VRP VRN P1 P2 P1E SELM1 SELM2 SELM3 SELH1 SELH2 SELH3 SELL1 SELL2 SELL3}
+    set x -65.0
     foreach n $bus {
         set bus_x($n) $x
         set x [expr {$x - 1.2}]
     }
 
-    # rails, each from its bus line
-    set slots_east [expr {[front_slot 3] + 6.5}]
+    # rails, each from its bus line to the last slot, vcm and the outputs to the east edge
+    set slots_east [expr {[front_slot 7] + 6.1}]
     set rails {}
-    foreach n {VINP VINN VRP VRN P1 P2 SELM1 SELM2 SELM3 SELH1 SELH2 SELH3 SELL1 SELL2 SELL3} {
-        lappend rails [list $n [expr {$bus_x($n) - 0.3}] $slots_east]
+    foreach n [lrange $bus 4 end] {
+        if {$n ne "P1E"} {
+            lappend rails [list $n [expr {$bus_x($n) - 0.3}] $slots_east]
+        }
     }
     lappend rails [list VCM [expr {$bus_x(VCM) - 0.3}] $front(east)]
-    lappend rails [list P1E [expr {$bus_x(P1E) - 0.3}] [expr {[front_slot 4] - 1.8}]]
+    lappend rails [list P1E [expr {$bus_x(P1E) - 0.3}] [expr {[front_slot 8] - 2.9}]]
     set power [list [expr {$bus_x(VDD) - 0.3}] $front(east)]
-    set tunnel {}
-    foreach col {0 1 2 3} {
-        lappend tunnel [expr {[front_slot $col] + ($col < 2 ? -3.9 : 3.9)}]
-    }
-    set xt [lindex $tunnel 0]
 
-    # south bank: p1 n4 n2 p3, the output short west of them
-    front_bank front_bank_south {
-        {-1 r a tgate far RST}
-        {0 l a tgate VINP P1} {0 r a tgate far P2}
+    # south bank: the p side, the output short and the xn switch
+    set modules {
+        {0 l a tgate VINP P1} {0 r a tgate VCM SELM2} {0 l b tgate_half VRP SELH2} {0 r b tgate_half VRN SELL2}
+        {1 r a tgate far RST}
+        {3 l a tgate VINP P1} {3 r a tgate far P2}
+        {5 l a tgate VINP P1} {5 r a tgate VCM SELM1} {5 l b tgate_half VRP SELH1} {5 r b tgate_half VRN SELL1}
+        {6 l a tgate VINP P1} {6 r a tgate VCM SELM3} {6 l b tgate_half VRP SELH3} {6 r b tgate_half VRN SELL3}
+        {8 l a topsw VCM P1E}
+    }
+    set spines {}
+    foreach {col rows} {0 ab 3 a 5 ab 6 ab} {
+        lappend spines [list $col [expr {[front_slot $col] + 3.9}] $rows]
+    }
+    set extra [list [list VINP $front(west) $slots_east] [list RST $front(west) [expr {[front_slot 1] + 3.2}]] \
+        [list far [expr {[front_slot 1] + 1.6}] $front(east)]]
+    front_bank front_bank_south $modules $spines [concat $rails $extra] $power
+
+    # north bank: the n side and the xp switch
+    set modules {
         {1 l a tgate VINN P1} {1 r a tgate VCM SELM3} {1 l b tgate_half VRN SELH3} {1 r b tgate_half VRP SELL3}
         {2 l a tgate VINN P1} {2 r a tgate VCM SELM1} {2 l b tgate_half VRN SELH1} {2 r b tgate_half VRP SELL1}
-        {3 l a tgate VINP P1} {3 r a tgate VCM SELM2} {3 l b tgate_half VRP SELH2} {3 r b tgate_half VRN SELL2}
-        {4 l a topsw VCM P1E}
-    } [list [list 0 [lindex $tunnel 0] a] [list 1 [lindex $tunnel 1] ab] \
-            [list 2 [lindex $tunnel 2] ab] [list 3 [lindex $tunnel 3] ab]] \
-      [concat $rails [list [list RST $front(west) [expr {[front_slot -1] + 3.3}]] \
-            [list far [expr {[front_slot -1] + 1.6}] $front(east)]]] $power
-
-    # north bank: n3 p2 p4 n1
-    front_bank front_bank_north {
-        {0 l a tgate VINN P1} {0 r a tgate VCM SELM2} {0 l b tgate_half VRN SELH2} {0 r b tgate_half VRP SELL2}
-        {1 l a tgate VINP P1} {1 r a tgate VCM SELM1} {1 l b tgate_half VRP SELH1} {1 r b tgate_half VRN SELL1}
-        {2 l a tgate VINP P1} {2 r a tgate VCM SELM3} {2 l b tgate_half VRP SELH3} {2 r b tgate_half VRN SELL3}
-        {3 l a tgate VINN P1} {3 r a tgate far P2}
-        {4 l a topsw VCM P1E}
-    } [list [list 0 [lindex $tunnel 0] ab] [list 1 [lindex $tunnel 1] ab] \
-            [list 2 [lindex $tunnel 2] ab] [list 3 [lindex $tunnel 3] a]] \
-      [concat $rails [list [list far [expr {$bus_x(VOUTN) - 0.3}] $front(east)]]] $power
+        {4 l a tgate VINN P1} {4 r a tgate far P2}
+        {7 l a tgate VINN P1} {7 r a tgate VCM SELM2} {7 l b tgate_half VRN SELH2} {7 r b tgate_half VRP SELL2}
+        {8 l a topsw VCM P1E}
+    }
+    set spines {}
+    foreach {col rows} {1 ab 2 ab 4 a 7 ab} {
+        lappend spines [list $col [expr {[front_slot $col] - 3.9}] $rows]
+    }
+    set extra [list [list VINN $front(west) $slots_east] [list far [expr {$bus_x(VOUTN) - 0.3}] $front(east)]]
+    front_bank front_bank_north $modules $spines [concat $rails $extra] $power
 
     cellname create mcs_front
     pushstack mcs_front
@@ -454,7 +465,6 @@ proc front_mcs {} {
         lappend supply [list [expr {-$y_bank + $y_vss}] [expr {-$y_bank + $y_vss + 0.75}]]
         lappend supply [list [expr {$y_bank - $y_vss}] [expr {$y_bank - $y_vss - 0.75}]]
     }
-    set y_top [expr {$y_bank - [lindex $supply 2 0]}]
     foreach n {VSS VDD} i {0 1} {
         set x $bus_x($n)
         front_paint metal3 [expr {$x - 0.3}] [lindex $supply 2 $i] [expr {$x + 0.3}] [lindex $supply 3 $i]
@@ -465,12 +475,12 @@ proc front_mcs {} {
 
     # dummies to vss
     set x_dummy [expr {[front_column 0] - 5.18}]
-    set y_dummy 13.5
+    set y_dummy [expr {$front(pitch_y) + 3.0}]
     front_paint metal4 [expr {$bus_x(VSS) - 0.3}] [expr {$y_dummy - 0.4}] $x_dummy [expr {$y_dummy + 0.4}]
     front_via via3 $bus_x(VSS) $y_dummy
 
     # output short: its b side takes VOUTN from the north edge along the bus
-    set x_rst [expr {[front_slot -1] + 1.4 + 1.1}]
+    set x_rst [expr {[front_slot 1] + 1.4 + 1.1}]
     set y_rst [expr {-$y_bank + $front(row_a) - [lindex $front_module(tgate) 3] + [lindex $front_module(tgate) 5]}]
     set y_voutn [expr {$y_bank - $front_rail(far)}]
     front_paint metal3 [expr {$bus_x(VOUTN) - 0.25}] $y_rst [expr {$bus_x(VOUTN) + 0.25}] $y_voutn
@@ -480,15 +490,13 @@ proc front_mcs {} {
     front_via via2 $x_rst $y_rst
     front_via via3 $x_rst $y_rst
 
-    # top-plate switches on the ends of the summing-node bars
-    set x_top [expr {[front_slot 4] - 4.7 + 2.2}]
-    set y_x [expr {1.5 * $front(pitch_y)}]
-    set y_via [expr {$y_bank + 0.5}]
+    # top-plate switches at the east ends of the summing-node bars
+    set x_top [expr {[front_slot 8] - 4.7 + 2.2}]
+    set y_x $front(bar)
     set y_strap [expr {$y_bank - $front(row_a) + [lindex $front_module(topsw) 3] - [lindex $front_module(topsw) 5]}]
     foreach s {1 -1} {
-        front_paint metal5 [expr {$x_top - 0.8}] [expr {$s * $y_x}] [expr {$x_top + 0.8}] [expr {$s * ($y_via + 0.8)}]
-        front_via via4 $x_top [expr {$s * $y_via}]
-        front_paint metal4 [expr {$x_top - 0.3}] [expr {$s * $y_via}] [expr {$x_top + 0.3}] [expr {$s * $y_strap}]
+        front_via via4 $x_top [expr {$s * $y_x}]
+        front_paint metal4 [expr {$x_top - 0.3}] [expr {$s * $y_x}] [expr {$x_top + 0.3}] [expr {$s * $y_strap}]
         front_via via3 $x_top [expr {$s * $y_strap}]
         front_via via2 $x_top [expr {$s * $y_strap}]
     }
@@ -497,17 +505,21 @@ proc front_mcs {} {
     set e $front(east)
     set w $front(west)
     set ports {}
-    set y -11.25
-    foreach n {VINP VINN VRP VRN P1 P1E P2 SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3} {
+    set y -12.0
+    foreach n {VRP VRN P1 P1E P2 SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3} {
         front_paint metal4 $w [expr {$y - 0.25}] $bus_x($n) [expr {$y + 0.25}]
         front_via via3 $bus_x($n) $y
         dict set ports $n [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
-        set y [expr {$y + 1.5}]
+        set y [expr {$y + 1.8}]
     }
-    set y [expr {-$y_bank + $front_rail(RST)}]
-    dict set ports RST [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
-    dict set ports XP [list metal5 [expr {$e - 1.6}] [expr {$y_x - 1.0}] $e [expr {$y_x + 1.0}]]
-    dict set ports XN [list metal5 [expr {$e - 1.6}] [expr {-$y_x - 1.0}] $e [expr {-$y_x + 1.0}]]
+    foreach n {VINP RST} s {-1 -1} {
+        set y [expr {$s * ($y_bank - $front_rail($n))}]
+        dict set ports $n [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
+    }
+    set y [expr {$y_bank - $front_rail(VINN)}]
+    dict set ports VINN [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
+    dict set ports XP [list metal5 [expr {$e - 1.6}] [expr {$y_x - 0.8}] $e [expr {$y_x + 0.8}]]
+    dict set ports XN [list metal5 [expr {$e - 1.6}] [expr {-$y_x - 0.8}] $e [expr {-$y_x + 0.8}]]
     set y [expr {$y_bank - $front_rail(far)}]
     dict set ports VOUTP [list metal4 [expr {$e - 0.5}] [expr {-$y - 0.4}] $e [expr {-$y + 0.4}]]
     dict set ports VOUTN [list metal4 [expr {$e - 0.5}] [expr {$y - 0.4}] $e [expr {$y + 0.4}]]
