@@ -263,7 +263,7 @@ proc front_array {} {
 
     # dummies shorted under vss metal4, shields in every column gap of the core row
     set xa [expr {[front_column 9] + 5.18}]
-    set y_in [expr {$front(pitch_y) - 4.45}]
+    set y_in [expr {$front(pitch_y) - 4.05}]
     set y_out [expr {$front(pitch_y) + 4.45}]
     front_paint metal4 -$xa $y_in $xa $y_out
     front_paint metal4 -$xa -$y_in $xa -$y_out
@@ -277,26 +277,24 @@ proc front_array {} {
     }
 
     # top plates: p strips north to the xp bar, n strips south to the xn bar, each on the
-    # half of its unit away from the bottom-plate contact
+    # half of its unit away from the bottom-plate contact; the via4 sits just off the mim
+    # contact, which magic does not let a via stack on
     set yb $front(bar)
     set x_west 1e9
     foreach u $units {
         lassign $u name x orient
-        if {$orient == 0} {
-            set xs [expr {$x - 2.73}]
-            set y2 [expr {$yb + 0.8}]
-        } else {
-            set xs [expr {$x + 2.73}]
-            set y2 [expr {-$yb - 0.8}]
-        }
-        front_via via4 $xs 0
-        front_paint metal5 [expr {$xs - 0.8}] [expr {$y2 > 0 ? -0.8 : 0.8}] [expr {$xs + 0.8}] $y2
+        set s [expr {$orient == 0 ? 1 : -1}]
+        set xs [expr {$x - $s * 2.73}]
+        front_paint metal4 [expr {$xs - 0.62}] [expr {$s * 3.9}] [expr {$xs + 0.62}] [expr {$s * 5.0}]
+        front_via via4 $xs [expr {$s * 5.0}]
+        front_paint metal5 [expr {$xs - 0.8}] [expr {$s * 4.2}] [expr {$xs + 0.8}] [expr {$s * ($yb + 0.8)}]
         set x_west [expr {min($x_west, $xs - 0.8)}]
     }
     front_paint metal5 $x_west [expr {$yb - 0.8}] $front(east) [expr {$yb + 0.8}]
     front_paint metal5 $x_west [expr {-$yb - 0.8}] $front(east) [expr {-$yb + 0.8}]
 
-    # bottom plates leave on metal2 under the dummies, p units to the south bank, n to the north
+    # bottom plates leave on metal2 under the dummies, p units to the south bank, n to the north;
+    # where one passes under a bar a vss finger of the dummy plate lies between them
     set ye [expr {$front(bank_y) - $front(entry)}]
     foreach u $units {
         lassign $u name x orient
@@ -304,6 +302,7 @@ proc front_array {} {
         set xt [expr {$x - $s * 3.9}]
         front_via via2 $xt [expr {$s * 4.0}]
         front_paint metal2 [expr {$xt - 0.2}] [expr {$s * 4.0}] [expr {$xt + 0.2}] [expr {$s * $ye}]
+        front_paint metal4 [expr {$xt - 0.8}] [expr {$s * $y_out}] [expr {$xt + 0.8}] [expr {$s * ($yb + 1.4)}]
     }
 }
 
