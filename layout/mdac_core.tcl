@@ -209,7 +209,7 @@ array set front {
 
 # heights of the rails in a bank, below its edge toward the array
 array set front_rail {
-    VCM -5.0 VINP -6.5 VINN -6.5 VRP -24.5 VRN -26.0
+    VCM -5.0 VINP -10.5 VINN -10.5 VRP -24.5 VRN -26.0
     P1 -16.6 P2 -17.6 SELM1 -18.6 SELM2 -19.6 SELM3 -20.6 P1E -21.6 RST -22.6
     SELH1 -31.6 SELH2 -32.6 SELH3 -33.6 SELL1 -34.6 SELL2 -35.6 SELL3 -36.6
     far -38.0
@@ -307,7 +307,7 @@ proc front_array {} {
 }
 
 # one bank of switches; modules are {col side row kind rail clock}, spines {col tunnel_x rows},
-# rails {name x1 x2}; a rail named far takes the output (VOUTP or VOUTN) along the outer edge
+# rails {name x1 ?x2?}; a rail named far takes the output (VOUTP or VOUTN) along the outer edge
 proc front_bank {cell modules spines rails power} {
     global front front_rail front_module
     cellname create $cell
@@ -331,6 +331,11 @@ proc front_bank {cell modules spines rails power} {
         set xe [expr {$ox + 1.5}]
         front_paint metal3 [expr {$xe - 0.25}] $y_en [expr {$xe + 0.25}] $front_rail($clock)
         front_via via3 $xe $front_rail($clock)
+        foreach {n xn} [list $rail $xs $clock $xe] {
+            if {![info exists last($n)] || $xn > $last($n)} {
+                set last($n) $xn
+            }
+        }
 
         # supply straps down to the row's rails
         lassign $front_module([expr {$row eq "a" ? "tgate" : "tgate_half"}]) - - - ref_top - - - ref_inv
@@ -373,9 +378,12 @@ proc front_bank {cell modules spines rails power} {
         front_paint metal3 [expr {$x_slot - 0.25}] $y_end [expr {$x_slot + 0.25}] $front(entry)
     }
 
-    # rails
+    # rails, each up to its last user unless an end is given
     foreach r $rails {
         lassign $r name x1 x2
+        if {$x2 eq ""} {
+            set x2 [expr {$last($name) + 0.5}]
+        }
         set y $front_rail($name)
         set w [expr {[regexp {^V|far} $name] ? 0.4 : 0.25}]
         front_paint metal4 $x1 [expr {$y - $w}] $x2 [expr {$y + $w}]
@@ -398,16 +406,12 @@ proc front_mcs {} {
         set x [expr {$x - 1.2}]
     }
 
-    # rails, each from its bus line to the last slot, vcm and the outputs to the east edge
-    set slots_east [expr {[front_slot 7] + 6.1}]
+    # rails, each from its bus line to its last user, vcm and the outputs on to the east edge
     set rails {}
     foreach n [lrange $bus 4 end] {
-        if {$n ne "P1E"} {
-            lappend rails [list $n [expr {$bus_x($n) - 0.3}] $slots_east]
-        }
+        lappend rails [list $n [expr {$bus_x($n) - 0.3}]]
     }
     lappend rails [list VCM [expr {$bus_x(VCM) - 0.3}] $front(east)]
-    lappend rails [list P1E [expr {$bus_x(P1E) - 0.3}] [expr {[front_slot 8] - 2.9}]]
     set power [list [expr {$bus_x(VDD) - 0.3}] $front(east)]
 
     # south bank: the p side, the output short and the xn switch
@@ -423,7 +427,7 @@ proc front_mcs {} {
     foreach {col rows} {0 ab 3 a 5 ab 6 ab} {
         lappend spines [list $col [expr {[front_slot $col] + 3.9}] $rows]
     }
-    set extra [list [list VINP $front(west) $slots_east] [list RST $front(west) [expr {[front_slot 1] + 3.2}]] \
+    set extra [list [list VINP $front(west)] [list RST $front(west)] \
         [list far [expr {[front_slot 1] + 1.6}] $front(east)]]
     front_bank front_bank_south $modules $spines [concat $rails $extra] $power
 
@@ -439,7 +443,7 @@ proc front_mcs {} {
     foreach {col rows} {1 ab 2 ab 4 a 7 ab} {
         lappend spines [list $col [expr {[front_slot $col] - 3.9}] $rows]
     }
-    set extra [list [list VINN $front(west) $slots_east] [list far [expr {$bus_x(VOUTN) - 0.3}] $front(east)]]
+    set extra [list [list VINN $front(west)] [list far [expr {$bus_x(VOUTN) - 0.3}] $front(east)]]
     front_bank front_bank_north $modules $spines [concat $rails $extra] $power
 
     cellname create mcs_front
@@ -539,5 +543,9 @@ proc front_mcs {} {
 front_mcs
 load mcs_front
 cellname delete (UNNAMED)
+
+# magic renews a timestamp only in a later second than the one it was set in, and otherwise
+# reports the cells made in that second as out of date when it writes them
+after 1000
 writeall force
 quit -noprompt
