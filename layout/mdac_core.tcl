@@ -203,7 +203,7 @@ proc front_tg {cell wn names} {
 # floorplan: a 1 x 8 core in a ring of dummies at the origin, the p-side switches in a bank to
 # the south, the n-side ones in a mirrored bank to the north, bus to the west, the ota to the east
 array set front {
-    pitch_x 13.0 pitch_y 10.1 bank_y 18.5 entry -1.0 bar 16.0
+    pitch_x 13.0 pitch_y 10.1 bank_y 20.5 entry -1.0 bar 16.0
     row_a -2.0 row_b -22.0 east 65.0 west -86.6
 }
 
