@@ -1,13 +1,13 @@
-# units are um; magic works on a 5 nm internal grid
+# coordinates in um, on magic's internal grid of 5 nm
 snap internal
 
-proc front_i {v} {
+proc front_internal {v} {
     return [expr {int(round($v * 200.0))}]
 }
 
 proc front_box {x1 y1 x2 y2} {
-    box values [front_i [expr {min($x1, $x2)}]] [front_i [expr {min($y1, $y2)}]] \
-        [front_i [expr {max($x1, $x2)}]] [front_i [expr {max($y1, $y2)}]]
+    box values [front_internal [expr {min($x1, $x2)}]] [front_internal [expr {min($y1, $y2)}]] \
+        [front_internal [expr {max($x1, $x2)}]] [front_internal [expr {max($y1, $y2)}]]
 }
 
 proc front_paint {layer x1 y1 x2 y2} {
@@ -34,14 +34,6 @@ proc front_via {kind x y} {
     front_paint $lower [expr {$x - $h - $pl}] [expr {$y - $h - $pl}] [expr {$x + $h + $pl}] [expr {$y + $h + $pl}]
     front_paint $upper [expr {$x - $h - $pu}] [expr {$y - $h - $pu}] [expr {$x + $h + $pu}] [expr {$y + $h + $pu}]
     front_paint $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# vias from metal a up to metal b at one point (1 = metal1 ... 5 = metal5)
-proc front_stack {x y a b} {
-    set kinds {{} via1 via2 via3 via4}
-    for {set m $a} {$m < $b} {incr m} {
-        front_via [lindex $kinds $m] $x $y
-    }
 }
 
 # kit device generators, one cell for each set of parameters
@@ -81,7 +73,7 @@ proc front_geometry {cell} {
 # place a cell with its origin at x y
 proc front_place {cell name x y {orient 0}} {
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [front_i $x] [front_i $y]
+    getcell $cell $orient child 0 0 parent [front_internal $x] [front_internal $y]
     identify $name
 }
 
@@ -109,9 +101,9 @@ proc front_mid {rect} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# transmission gate with its own inverter: main devices above, inverter below, so the side
-# toward the array (+y) carries only the B strap; wn is the NMOS width, the PMOS is 2 wn in
-# two fingers; names are the labels of A B EN
+# transmission gate with its own inverter, the inverter below the main devices, so that only
+# the b strap faces the array (+y). The nmos is wn wide, the pmos 2 wn in two fingers. Names
+# are the labels of a, b and en.
 proc front_tg {cell wn names} {
     lassign $names name_a name_b name_en
     cellname create $cell
@@ -306,8 +298,9 @@ proc front_array {} {
     }
 }
 
-# one bank of switches; modules are {col side row kind rail clock}, spines {col tunnel_x rows},
-# rails {name x1 ?x2?}; a rail named far takes the output (VOUTP or VOUTN) along the outer edge
+# one bank of switches, with modules {col side row kind rail clock}, spines {col tunnel_x rows}
+# and rails {name x1 ?x2?}. The rail named far carries the output (VOUTP or VOUTN) along the
+# outer edge.
 proc front_bank {cell modules spines rails power} {
     global front front_rail front_module
     cellname create $cell
@@ -515,12 +508,10 @@ proc front_mcs {} {
         dict set ports $n [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
         set y [expr {$y + 1.8}]
     }
-    foreach n {VINP RST} s {-1 -1} {
-        set y [expr {$s * ($y_bank - $front_rail($n))}]
+    foreach n {VINP RST VINN} y [list [expr {-$y_bank + $front_rail(VINP)}] \
+            [expr {-$y_bank + $front_rail(RST)}] [expr {$y_bank - $front_rail(VINN)}]] {
         dict set ports $n [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
     }
-    set y [expr {$y_bank - $front_rail(VINN)}]
-    dict set ports VINN [list metal4 $w [expr {$y - 0.25}] [expr {$w + 0.5}] [expr {$y + 0.25}]]
     dict set ports XP [list metal5 [expr {$e - 1.6}] [expr {$y_x - 0.8}] $e [expr {$y_x + 0.8}]]
     dict set ports XN [list metal5 [expr {$e - 1.6}] [expr {-$y_x - 0.8}] $e [expr {-$y_x + 0.8}]]
     set y [expr {$y_bank - $front_rail(far)}]
