@@ -407,10 +407,10 @@ proc front_mcs {} {
     lappend rails [list VCM [expr {$bus_x(VCM) - 0.3}] $front(east)]
     set power [list [expr {$bus_x(VDD) - 0.3}] $front(east)]
 
-    # south bank: the p side, the output short and the xn switch
+    # south bank: the p side, the xn switch, and the output short west of the bars
     set modules {
         {0 l a tgate VINP P1} {0 r a tgate VCM SELM2} {0 l b tgate_half VRP SELH2} {0 r b tgate_half VRN SELL2}
-        {1 r a tgate far RST}
+        {-1 l a tgate far RST}
         {3 l a tgate VINP P1} {3 r a tgate far P2}
         {5 l a tgate VINP P1} {5 r a tgate VCM SELM1} {5 l b tgate_half VRP SELH1} {5 r b tgate_half VRN SELL1}
         {6 l a tgate VINP P1} {6 r a tgate VCM SELM3} {6 l b tgate_half VRP SELH3} {6 r b tgate_half VRN SELL3}
@@ -421,7 +421,7 @@ proc front_mcs {} {
         lappend spines [list $col [expr {[front_slot $col] + 3.9}] $rows]
     }
     set extra [list [list VINP $front(west)] [list RST $front(west)] \
-        [list far [expr {[front_slot 1] + 1.6}] $front(east)]]
+        [list far [expr {[front_slot -1] - 4.5}] $front(east)]]
     front_bank front_bank_south $modules $spines [concat $rails $extra] $power
 
     # north bank: the n side and the xp switch
@@ -476,7 +476,7 @@ proc front_mcs {} {
     front_via via3 $bus_x(VSS) $y_dummy
 
     # output short: its b side takes VOUTN from the north edge along the bus
-    set x_rst [expr {[front_slot 1] + 1.4 + 1.1}]
+    set x_rst [expr {[front_slot -1] - 4.7 + 1.1}]
     set y_rst [expr {-$y_bank + $front(row_a) - [lindex $front_module(tgate) 3] + [lindex $front_module(tgate) 5]}]
     set y_voutn [expr {$y_bank - $front_rail(far)}]
     front_paint metal3 [expr {$bus_x(VOUTN) - 0.25}] $y_rst [expr {$bus_x(VOUTN) + 0.25}] $y_voutn
