@@ -36,8 +36,8 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
 
-# Magic runs the script from build/layout, where it writes every cell; stdin is closed so that
-# a Tcl error ends the run instead of waiting at the prompt.
+# Magic runs the script from build/layout and writes every cell there. Its stdin is closed, so a
+# Tcl error ends the run instead of leaving it at the prompt.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/mcs_front.mag
 
