@@ -19,7 +19,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists layout stage tcltest signoff test clean
+.PHONY: all build netlists layout stage tcltest signoff test crossed clean
 all: build stage
 
 build: netlists ctrl
@@ -53,6 +53,10 @@ stage: build
 
 tcltest:
 	tclsh tests/all.tcl
+
+# the crossed corners of crossed/crossed.toml, outside CI; writes doc/crossed.md
+crossed: build layout
+	tclsh scripts/crossed.tcl
 
 # Every configuration in signoff/, whole. The verdict is the last line of each.
 signoff: build

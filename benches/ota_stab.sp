@@ -17,11 +17,11 @@
 * and CMC where the SC loop settles, CMC = V(out CM) - (VCM - VBREF).
 *
 * Prints: pm_deg, ugf_mhz, dc_gain_db (DM loop), a_dc_db (OTA gain from its gates), cm_pm_deg,
-* cm_ugf_mhz, id_in_ua (input device M1), out_cm_v, a_swing_db (OTA DM gain from its gates with
+* cm_ugf_mhz, ota_ua (the OTA's own supply current), out_cm_v, a_swing_db (OTA DM gain from its gates with
 * the outputs held at VCM +- 0.38 V by the bench-only DC loop, the lower of the two signs),
 * a_swing45_db (the same at VCM +- 0.45 V, the architecture's swing), beta (DM feedback factor
 * at 1 MHz).
-* Bounded: an input-pair current under half its design value (120 uA), an output CM more than
+* Bounded: an OTA supply current off its design value (600 uA) by more than a third, an output CM more than
 * 50 mV from VCM, a loop gain that is not positive at low frequency, or any failed measure
 * prints pm_deg = cm_pm_deg = -999.
 
@@ -53,7 +53,9 @@ xbp1  p1_s  0 0 vdd vdd p1  sky130_fd_sc_hd__buf_8
 * the OTA, its CMFB and its bias, wired as in mdac_core
 xbias ibias vbp vbpc vbnc vbn vbref vdd 0 bias_gen
 * OUTP rises with INP: the summing node XP (C1 to VOUTP) goes to INN, XN to INP
-xota gn gp voutp voutn cmc_o vbp vbpc vbnc vbn vdd 0 ota_fc
+* the OTA on a supply source of its own, so that its current is read at the bench
+vvdda vdda 0 {vdd}
+xota gn gp voutp voutn cmc_o vbp vbpc vbnc vbn vdda 0 ota_fc
 xcmfb voutp voutn cmc_f vcm vbref p1 p2 vdd 0 cmfb_sc
 
 * feedback network: the array; C1 (unit 1) to the outputs, units 2..4 to VCM (SELM = P2)
@@ -100,7 +102,7 @@ bcm ecm 0 v = (v(voutp) + v(voutn))/2 - (v(vcm) - v(vbref))
 lcm ecm cmc_f 1e12
 
 .control
-save voutp voutn xp xn gp gn cmc_o cmc_f vcm @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id] vinjp#branch vinjn#branch vinjc#branch
+save voutp voutn xp xn gp gn cmc_o cmc_f vcm vvdda#branch vinjp#branch vinjn#branch vinjc#branch
 * figures are kept in variables (set), which outlive the plots; each starts failing
 set okv = 1
 set id_s = -1
@@ -114,12 +116,15 @@ set adc_s = -999
 set beta_s = -1
 set asw_s = -999
 op
-let id_in_ua = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let ota_ua = -i(vvdda) * 1e6
 let out_cm_v = (v(voutp) + v(voutn))/2
 let cm_err = abs(out_cm_v - v(vcm))
-set id_s = "$&id_in_ua"
+set id_s = "$&ota_ua"
 set cm_s = "$&out_cm_v"
-if id_in_ua < 60
+if ota_ua < 400
+  set okv = 0
+end
+if ota_ua > 800
   set okv = 0
 end
 if cm_err > 0.05
@@ -252,7 +257,7 @@ echo "dc_gain_db = $gdc_s"
 echo "a_dc_db = $adc_s"
 echo "cm_pm_deg = $cmpm_s"
 echo "cm_ugf_mhz = $cmugf_s"
-echo "id_in_ua = $id_s"
+echo "ota_ua = $id_s"
 echo "out_cm_v = $cm_s"
 echo "a_swing_db = $asw_s"
 echo "a_swing45_db = $asw45_s"

@@ -9,6 +9,7 @@
 #                    each the mean of the 1 ns that ends 0.5 ns ahead of the edge's crossing
 #   code_errors      conversions whose D differs from the code their input lies in
 #   strobe_skew_ns   worst |t(LATCH rises) - t(P1E falls)| over those conversions
+#   cm_excursion_mv  worst |output CM - VCM| over every sample of those conversions, gaps included
 #   power_mw         mean power from VDD, VRP, VRN, VCM and the IBIAS supply over them
 #   errK_mv, dK, cmK_v, vinK_v for each of the seven, and cm_convK_v for every conversion
 # Vectors expected in the raw file: time vinp vinn voutp voutn vrp vrn (the stage's pins) p1e
@@ -145,6 +146,18 @@ proc residue::mean_power {t pairs t0 t1} {
     return [expr {$e / ($t1 - $t0)}]
 }
 
+# Worst |(vp + vn)/2 - vcm| over the samples from t0 to t1.
+proc residue::cm_excursion {t vp vn vcm t0 t1} {
+    set worst -1.0
+    foreach tx $t a $vp b $vn c $vcm {
+        if {$tx < $t0 || $tx > $t1} continue
+        set e [expr {abs(($a + $b) / 2.0 - $c)}]
+        if {$e > $worst} { set worst $e }
+    }
+    if {$worst < 0} { return -code error "residue: no sample between t=$t0 and t=$t1" }
+    return $worst
+}
+
 # All figures of one raw plot, as a dict (name -> value).
 proc residue::measure {r} {
     variable nconv
@@ -213,8 +226,11 @@ proc residue::measure {r} {
     dict set out residue_err_mv [format %.4f [expr {$worst * 1e3}]]
     dict set out code_errors $codeerr
     dict set out strobe_skew_ns [format %.4f [worst_abs $skews]]
-    # power over whole conversions: from one period before the first measured read to the last read
+    # power and output CM over whole conversions: from one period before the first measured read
+    # to the last read, so both gap ticks of each measured conversion are in
     set period [expr {([lindex $tr_meas end] - [lindex $tr_meas 0]) / double($nconv - 1)}]
+    dict set out cm_excursion_mv [format %.3f [expr {1e3 * [cm_excursion $t $v(voutp) $v(voutn) $v(vcms) \
+        [expr {[lindex $tr_meas 0] - $period}] [lindex $tr_meas end]]}]]
     set p [mean_power $t [list $v(vdd) $v(ivdd) $v(vrps) $v(ivrp) $v(vrns) $v(ivrn) $v(vcms) $v(ivcm) $v(vib) $v(iib)] \
                [expr {[lindex $tr_meas 0] - $period}] [lindex $tr_meas end]]
     dict set out power_mw [format %.4f [expr {$p * 1e3}]]
@@ -228,7 +244,7 @@ proc residue::table {res} {
         lappend lines [format "%-4d %9s %3s %10s %8s" $j [dict get $res vin${j}_v] [dict get $res d$j] \
                            [dict get $res err${j}_mv] [dict get $res cm${j}_v]]
     }
-    foreach k {residue_err_mv offset_mv code_errors strobe_skew_ns power_mw} {
+    foreach k {residue_err_mv offset_mv code_errors strobe_skew_ns cm_excursion_mv power_mw} {
         lappend lines "$k = [dict get $res $k]"
     }
     return [join $lines \n]

@@ -41,7 +41,7 @@ test residue-known-4 {injection spikes at the sampling and read edges do not ent
 test residue-table-1 {the table has one line a conversion and the figures} -body {
     set lines [split [residue::table [figs good.raw]] \n]
     list [llength $lines] [string match {*-1.200*} [lindex $lines 2]] [lindex $lines 8]
-} -result {13 1 {residue_err_mv = 1.2000}}
+} -result {14 1 {residue_err_mv = 1.2000}}
 
 # --- wrong slope or sign must fail the row (max 3 mV) ----------------------------------------
 test residue-slope-1 {a residue of twice the input slope fails} -body {
@@ -64,6 +64,11 @@ test worst-1 {worst residue error found first in one order and last in the other
 test worst-2 {worst strobe skew, rising and falling sequences} -body {
     list [dict get [figs skew_up.raw] strobe_skew_ns] [dict get [figs skew_down.raw] strobe_skew_ns]
 } -result {0.4500 0.4500}
+
+test worst-cm-1 {worst output CM excursion, both orders, warm-up ignored} -body {
+    list [dict get [figs cm_bump.raw] cm_excursion_mv] [dict get [figs cm_bump_rev.raw] cm_excursion_mv] \
+         [dict get [figs good.raw] cm_excursion_mv]
+} -result {85.000 85.000 0.000}
 
 test worst-3 {worst about the mean, both orders} -body {
     set a [residue::worst_about_mean {0.5 -2.5 1.0 1.0}]

@@ -109,7 +109,7 @@ C {lab_pin.sym} 1540 600 0 0 {name=l62 lab=VBNC}
 C {lab_pin.sym} 1580 630 0 1 {name=l63 lab=NS}
 C {lab_pin.sym} 1580 600 0 1 {name=l64 lab=VSS}
 T {density of M7} 1540 645 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNS W=18 L=1 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNS W=9 L=0.5 nf=2 mult=1 ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l65 lab=NS}
 C {lab_pin.sym} -20 900 0 0 {name=l66 lab=VBREF}
 C {lab_pin.sym} 20 930 0 1 {name=l67 lab=VSS}

@@ -82,13 +82,13 @@ C {lab_pin.sym} 1020 300 0 0 {name=l42 lab=VBNC}
 C {lab_pin.sym} 1060 330 0 1 {name=l43 lab=SP}
 C {lab_pin.sym} 1060 300 0 1 {name=l44 lab=VSS}
 T {twin of M7} 1020 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M9 W=18 L=1 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M9 W=9 L=0.5 nf=2 mult=1 ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 270 0 1 {name=l45 lab=SN}
 C {lab_pin.sym} 1540 300 0 0 {name=l46 lab=CMC}
 C {lab_pin.sym} 1580 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1580 300 0 1 {name=l48 lab=VSS}
-T {cmfb part of the sink, 20 uA as MNS; small gate on CMC} 1540 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 W=18 L=1 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cmfb part of the sink, 20 uA as MNS; L 0.5 keeps CMC light for a fast CM loop} 1540 345 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 W=9 L=0.5 nf=2 mult=1 ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=SP}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=CMC}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VSS}

@@ -62,10 +62,12 @@ proc value_at {s t} {
 }
 
 # opts: gain (on the ideal residue), sign, offset (V), errs (V, one a measured conversion),
-#       skews (ns, one a conversion), dwrong {index code}, format ascii|binary
+#       skews (ns, one a conversion), dwrong {index code}, format ascii|binary,
+#       cmbumps {m tick dv ...}: the output CM moved by dv for one tick (7 or 15) of conversion m
+#       (m < 0 is a warm-up conversion)
 proc make_case {name title opts} {
     global tick per vdd vrp vrn nwarm vins here
-    array set o {gain 1.0 sign 1 offset 0.005 errs {0 0 0 0 0 0 0} skews {} dwrong {} format ascii glitch 0}
+    array set o {gain 1.0 sign 1 offset 0.005 errs {0 0 0 0 0 0 0} skews {} dwrong {} format ascii glitch 0 cmbumps {}}
     array set o $opts
     set vref [expr {$vrp - $vrn}]
     set n [expr {$nwarm + [llength $vins]}]
@@ -88,6 +90,14 @@ proc make_case {name title opts} {
         set d [code_of $vin $vref]
         if {$m >= 0 && [llength $o(dwrong)] == 2 && [lindex $o(dwrong) 0] == $m} { set d [lindex $o(dwrong) 1] }
         foreach b {d0 d1 d2} w {1 2 4} { step sig($b) [expr {$t0 + 7 * $tick}] [expr {($d & $w) ? $vdd : 0.0}] }
+        foreach {bm btick dv} $o(cmbumps) {
+            if {$bm != $m || $btick != 7} continue
+            foreach s {voutp voutn} {
+                set base [lindex $sig($s) end]
+                step sig($s) [expr {$t0 + 7 * $tick}] [expr {$base + $dv}]
+                step sig($s) [expr {$t0 + 8 * $tick - $::edge}] $base
+            }
+        }
         step sig(p2e) [expr {$t0 + 8 * $tick}] $vdd
         step sig(p2e) [expr {$t0 + 14 * $tick}] 0.0
         set k [expr {$d - 3}]
@@ -102,6 +112,14 @@ proc make_case {name title opts} {
             foreach {sname tc} [list voutp [expr {$t0 + 14 * $tick + 0.05e-9}] vinp [expr {$t0 + 6 * $tick + 0.05e-9}]] {
                 set base [lindex $sig($sname) end]
                 lappend sig($sname) [expr {$tc - 0.15e-9}] $base $tc [expr {$base + $o(glitch)}] [expr {$tc + 0.15e-9}] $base
+            }
+        }
+        foreach {bm btick dv} $o(cmbumps) {
+            if {$bm != $m || $btick != 15} continue
+            foreach s {voutp voutn} {
+                set base [lindex $sig($s) end]
+                step sig($s) [expr {$t0 + 15 * $tick}] [expr {$base + $dv}]
+                step sig($s) [expr {$t0 + 16 * $tick - 2 * $::edge}] $base
             }
         }
         # the next conversion's input arrives during P2 of this one
@@ -150,6 +168,8 @@ make_case reversed.raw "known errors in the reverse order" [list errs [lreverse 
 make_case double_slope.raw "residue of twice the slope on the input" {gain 2.0}
 make_case swapped_sign.raw "residue of the wrong sign" {sign -1}
 make_case code_error.raw "input 0.04 V coded as 4" {dwrong {3 4}}
+make_case cm_bump.raw "output CM off by 60 mV in tick 7 and by -85 mV in tick 15, 0.5 V in the warm-up" {cmbumps {-2 7 0.5 2 7 0.06 5 15 -0.085}}
+make_case cm_bump_rev.raw "output CM off by -85 mV in tick 15 and by 60 mV in tick 7" {cmbumps {1 15 -0.085 4 7 0.06}}
 make_case skew_up.raw "LATCH after P1E by 0.1 .. 0.45 ns, rising" {skews {0.1 0.15 0.2 0.25 0.3 0.35 0.45}}
 make_case skew_down.raw "LATCH after P1E by 0.45 .. 0.1 ns, falling" {skews {0.45 0.35 0.3 0.25 0.2 0.15 0.1}}
 
@@ -221,3 +241,65 @@ make_vdrop_case vdrop_good.raw "V_drop = Vref plus known errors, worst 1.4 mV at
 make_vdrop_case vdrop_reversed.raw "the same errors in the reverse order" [list deltas [lreverse $deltas]]
 make_vdrop_case vdrop_double.raw "DAC step twice Vref" {dstep 1.6}
 make_vdrop_case vdrop_swapped.raw "residue of the wrong sign" {sign -1}
+
+# step bench: a warm-up, then four amplify phases (ticks 8-14 high on p2) in which the outputs
+# ramp from VCM to VCM +- 0.38 V and back, at the given slopes (V/us); p side rises in the
+# first and third, falls in the second and fourth.
+# opts: up {V/us for each phase's rising output}, dn {the same, falling}, kick {phase dv},
+#       bump {tick dv}: an output CM bump outside P2 (in a gap tick), which must not count
+proc make_step_case {name title opts} {
+    global tick per vdd
+    array set o {up {100 100 100 100} dn {100 100 100 100} kick {} bump {}}
+    array set o $opts
+    foreach s {voutp voutn p2} { set sig($s) [list 0.0 [expr {$s eq "p2" ? 0.0 : 0.9}]] }
+    for {set c 0} {$c < 5} {incr c} {
+        set t0 [expr {$c * $per}]
+        if {$c > 0} {
+            set m [expr {$c - 1}]
+            if {[llength $o(bump)] == 2 && $m == 1} {
+                foreach s {voutp voutn} {
+                    step sig($s) [expr {$t0 + [lindex $o(bump) 0] * $tick}] [expr {0.9 + [lindex $o(bump) 1]}]
+                    step sig($s) [expr {$t0 + ([lindex $o(bump) 0] + 0.5) * $tick}] 0.9
+                }
+            }
+            set ta [expr {$t0 + 8 * $tick}]
+            step sig(p2) $ta $vdd
+            set rise [expr {$m % 2 == 0 ? "voutp" : "voutn"}]
+            set fall [expr {$m % 2 == 0 ? "voutn" : "voutp"}]
+            set tu [expr {0.38 / ([lindex $o(up) $m] * 1e6)}]
+            set td [expr {0.38 / ([lindex $o(dn) $m] * 1e6)}]
+            lappend sig($rise) [expr {$ta + 0.2e-9}] 0.9 [expr {$ta + 0.2e-9 + $tu}] 1.28
+            lappend sig($fall) [expr {$ta + 0.2e-9}] 0.9 [expr {$ta + 0.2e-9 + $td}] 0.52
+            if {[llength $o(kick)] == 2 && [lindex $o(kick) 0] == $m} {
+                set tk [expr {$ta + 20e-9}]
+                foreach s {voutp voutn} {
+                    set v [lindex $sig($s) end]
+                    lappend sig($s) $tk $v [expr {$tk + 0.5e-9}] [expr {$v + [lindex $o(kick) 1]}] [expr {$tk + 1e-9}] $v
+                }
+            }
+            step sig(p2) [expr {$t0 + 15 * $tick}] 0.0
+            foreach s {voutp voutn} { step sig($s) [expr {$t0 + 15 * $tick}] 0.9 }
+        }
+    }
+    set tend [expr {5 * $per}]
+    set times [list 0.0 $tend]
+    foreach s [array names sig] { foreach {bt bv} $sig($s) { lappend times $bt } }
+    set times [lsort -real -unique $times]
+    set f [open_raw $name $title {time voutp voutn vcms p2} [llength $times]]
+    puts $f "Values:"
+    set p 0
+    foreach t $times {
+        puts $f " $p\t[format %.10e $t]"
+        foreach v [list [value_at $sig(voutp) $t] [value_at $sig(voutn) $t] 0.9 [value_at $sig(p2) $t]] {
+            puts $f "\t[format %.10e $v]"
+        }
+        puts $f ""
+        incr p
+    }
+    close $f
+}
+
+make_step_case step_good.raw "slopes 100 V/us up, 50 to 80 V/us down" {dn {50 60 70 80}}
+make_step_case step_rev.raw "the same slopes in the reverse order" {dn {80 70 60 50}}
+make_step_case step_kick.raw "equal slopes, a 40 mV CM kick in P2, 200 mV in a gap tick" {kick {1 0.04} bump {7 0.2}}
+make_step_case step_flat.raw "an output that does not move" {up {100 100 0.01 100}}

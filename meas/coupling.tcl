@@ -1,0 +1,130 @@
+# coupling.tcl: extracted coupling from the clocked nets of the MDAC core to its summing nodes.
+# Clocked nets are the phase ports and every inverter output that follows one of them.
+
+namespace eval coupling {
+    variable phases {P1 P1E P2 RST SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3}
+    variable rails {VDD VSS}
+}
+
+# Devices {name d g s} and capacitors {a b farad} of a flat SPICE netlist; continuation lines joined.
+proc coupling::parse {text} {
+    set lines {}
+    foreach l [split $text \n] {
+        if {[string match +* $l]} {
+            if {[llength $lines] == 0} { return -code error "coupling: continuation line first" }
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set mos {}
+    set caps {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] == 0 || [string match {[*.]*} [lindex $w 0]]} continue
+        switch -glob -- [string tolower [lindex $w 0]] {
+            c* {
+                if {[llength $w] < 4 || ![string is double -strict [lindex $w 3]]} {
+                    return -code error "coupling: unparsed capacitor line: $l"
+                }
+                lappend caps [lrange $w 1 3]
+            }
+            x* {
+                if {[llength $w] >= 6 && [string match *fet* [lindex $w 5]]} {
+                    lappend mos [list [lindex $w 1] [lindex $w 2] [lindex $w 3]]
+                }
+            }
+        }
+    }
+    return [list $mos $caps]
+}
+
+# Clocked nets, each with the phase it follows and its polarity against it (1 or -1).
+proc coupling::clocked {mos} {
+    variable phases
+    variable rails
+    set pol [dict create]
+    foreach p $phases { dict set pol $p [list $p 1] }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach m $mos {
+            lassign $m d g s
+            if {![dict exists $pol $g]} continue
+            foreach {a b} [list $d $s $s $d] {
+                if {$b in $rails && $a ni $rails && ![dict exists $pol $a]} {
+                    lassign [dict get $pol $g] root sign
+                    dict set pol $a [list $root [expr {-$sign}]]
+                    set grown 1
+                }
+            }
+        }
+    }
+    return $pol
+}
+
+# Figures: for each phase, the differential coupling of all the nets that switch with it, inverted
+# nets counted negative, sum(sign (C(net, XP) - C(net, XN))); the worst of these; the largest
+# coupling of any clocked net to either node; how many clocked nets have no capacitor to a
+# summing node at all.
+proc coupling::measure {text} {
+    lassign [parse $text] mos caps
+    if {[llength $mos] == 0} { return -code error "coupling: no transistor in the netlist" }
+    set pol [clocked $mos]
+    set c [dict create]
+    set seen {}
+    foreach cap $caps {
+        lassign $cap a b f
+        foreach {x o} [list $a $b $b $a] {
+            if {$x in {XP XN}} {
+                dict set c $o,$x [expr {[dict exists $c $o,$x] ? [dict get $c $o,$x] + $f : $f}]
+                lappend seen $x
+            }
+        }
+    }
+    foreach x {XP XN} {
+        if {$x ni $seen} { return -code error "coupling: no capacitor on $x: not an extracted netlist" }
+    }
+    set byphase [dict create]
+    set side 0.0
+    set none 0
+    foreach n [lsort [dict keys $pol]] {
+        lassign [dict get $pol $n] root sign
+        set p [expr {[dict exists $c $n,XP] ? [dict get $c $n,XP] : 0.0}]
+        set q [expr {[dict exists $c $n,XN] ? [dict get $c $n,XN] : 0.0}]
+        if {![dict exists $c $n,XP] && ![dict exists $c $n,XN]} { incr none }
+        set acc [expr {[dict exists $byphase $root] ? [dict get $byphase $root] : 0.0}]
+        dict set byphase $root [expr {$acc + $sign * ($p - $q)}]
+        set side [expr {max($side, $p, $q)}]
+    }
+    set diff 0.0
+    set worst ""
+    dict for {root d} $byphase {
+        if {abs($d) >= $diff} { set diff [expr {abs($d)}]; set worst $root }
+    }
+    return [dict create coupling_diff_max_ff [format %.5f [expr {$diff * 1e15}]] \
+                coupling_side_max_ff [format %.5f [expr {$side * 1e15}]] \
+                clocked_nets [dict size $pol] clocked_nets_uncoupled $none worst_net $worst]
+}
+
+proc coupling::main {argv} {
+    set path [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}]}]
+    if {$path eq "" || ![file readable $path]} {
+        puts stderr "coupling: no readable netlist ($path)"
+        exit 1
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {[catch {measure $text} res]} {
+        puts stderr "coupling: $res"
+        exit 1
+    }
+    puts "worst phase: [dict get $res worst_net]"
+    dict unset res worst_net
+    dict for {k v} $res { puts "$k = $v" }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    coupling::main $::argv
+}
