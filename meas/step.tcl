@@ -23,15 +23,20 @@ proc step::cross {t vals level t0 t1} {
 # Value held just before tx, as the stage reads it.
 proc step::before {t vals tx} { residue::mean_before $t $vals $tx }
 
-# Slope of one output between 10 % and 60 % of its move, in V/us, positive both ways.
+# Largest rate of change of one output in its move's direction, over 0.5 ns spans on a 0.1 ns
+# grid from 0.3 ns after ta (past the switches' feedthrough) to tb, in V/us.
 proc step::slew {t vals ta tb} {
     set v0 [before $t $vals $ta]
     set v1 [before $t $vals $tb]
     set dv [expr {$v1 - $v0}]
     if {abs($dv) < 0.1} { return -code error "step: output moved only [format %.3f $dv] V" }
-    set t10 [cross $t $vals [expr {$v0 + 0.1 * $dv}] $ta $tb]
-    set t60 [cross $t $vals [expr {$v0 + 0.6 * $dv}] $ta $tb]
-    return [expr {abs(0.5 * $dv) / ($t60 - $t10) * 1e-6}]
+    set dir [expr {$dv > 0 ? 1.0 : -1.0}]
+    set best 0.0
+    for {set x [expr {$ta + 0.3e-9}]} {$x + 0.5e-9 <= $tb} {set x [expr {$x + 0.1e-9}]} {
+        set s [expr {$dir * ([residue::at $t $vals [expr {$x + 0.5e-9}]] - [residue::at $t $vals $x]) / 0.5e-9}]
+        if {$s > $best} { set best $s }
+    }
+    return [expr {$best * 1e-6}]
 }
 
 proc step::measure {r} {
