@@ -105,3 +105,45 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   of amplification that 20 MS/s leaves, and the output CM of the last conversion sags to 0.880 V.
   Incomplete settling at full swing is the likely cause; it was not analysed further.
 - Fix: none yet. The row is a stretch row, printed only.
+
+## Output CM running away in the gap ticks
+- Failed: the stage bench's output CM ramped from 0.92 to 1.64 V in tick 7 and from 0.93 to
+  1.50 V in tick 15 at tt (review S1), and P2 started with the PMOS cascodes near triode.
+- Cause: when P1 falls the sampling gates release the bottom plates and their charge
+  injection leaves a differential step on the floating summing nodes (137 mV in a vdrop run
+  at tt, input -0.5 V). With the outputs shorted by RST the OTA sees that step as a large
+  input; with its fold sources (161 uA) below the tail (243 uA) the fold node of one side
+  collapsed and its cascode branch turned off, so the PMOS side delivered 161 uA against 80 uA
+  of sinks into the shorted outputs. Neither CMFB set sensed in the gaps, and the outputs
+  carry only about 0.1 pF there: about 0.1 V/ns.
+- Fix: both causes. cmfb_sc's set A senses whenever P2 is low and set B whenever P1 is low,
+  so the CM loop is closed in every tick; the fold sources carry 1.2 x the tail. The stage
+  bench prints cm_excursion_mv, held to 100 mV by the row cm_excursion.
+
+## Fold current below the tail current
+- Failed: 161 uA fold sources under a 243 uA tail (review S2): a full-scale step turned one
+  cascode branch off and the outputs slewed at about +123 and -38 uA.
+- Cause: a sizing for gain and headroom that never looked at large signals.
+- Fix: tail 250 uA, fold sources 300 uA (1.2 x), so each side's branch keeps 50 uA when one
+  input device takes the whole tail and both outputs slew at about I_tail / 2. The gain that
+  the 3.5 x branch current costs (review T2: about 8 dB at today's sizes) came back from
+  fold sources at L = 2 um run at 0.22 to 0.25 V of V_SD (VBPC diode 10 um -> 7 um), NMOS
+  cascodes at L = 1 um, and a split sink: 155 uA fixed at L = 2 um off the tail bias and
+  20 uA under CMFB control. The step bench prints both slew rates; the row slew_balance holds
+  their ratio within 0.8 to 1.25 at every corner.
+- Cost: the gain with the outputs at VCM +- 0.45 V a side fell to about 61 dB at slow_hot
+  (66.8 dB before), because V_SD(M3) went up; the end codes reach +- 0.38 V, where ota_swing
+  holds 70 dB.
+
+## Fold sources beyond the kit's model bins
+- Failed: ngspice stopped with "could not find a valid modelname" on a 1,080 um pfet_01v8.
+- Cause: the kit's pfet_01v8 bins end at W = 1000 um for one instance.
+- Fix: M3 and M4 are three instances (m = 3) of 900 um, 30 fingers each.
+
+## CM loop slowed by the split sink
+- Failed: with the CMFB part of the sink at 18/1 um the CM loop's unity gain fell to 6.5 MHz
+  (ota_stab) and the output CM needed three conversions to leave the rail at start-up.
+- Cause: the CMFB part carries 20 uA instead of 40, and its gate at L = 1 um doubled the
+  capacitance on CMC, so the charge divider of the sensing caps fell to 0.2.
+- Fix: M9 and M10 at 9/0.5 um (MNS likewise): 15.7 MHz, settled within 25 mV by the third
+  conversion at slow_cold and slow_hot (step bench).
