@@ -60,7 +60,7 @@ xdut vinp vinn voutp voutn vrp vrn vcm ibias p1 p1e rst p2 selh selh selh selm s
 + sell sell sell vdd 0 mdac_core
 xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
 
-.tran 0.05n {tend} 0 0.2n
+.tran 0.1n {tend} 0 0.5n
 
 .control
 save v(voutp) v(voutn) v(vcm_s) v(p2)

@@ -87,7 +87,7 @@ xdut vinp vinn voutp voutn vrp vrn vcm ibias p1 p1e rst p2 selh1 selh2 selh3 sel
 + sell1 sell2 sell3 vdd 0 mdac_core
 xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
 
-.tran 0.05n {tend} 0 0.2n
+.tran 0.1n {tend} 0 0.5n
 
 .control
 save v(voutp) v(voutn) v(vrp) v(vrn) v(p2e) v(vdd)
