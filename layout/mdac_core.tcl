@@ -531,7 +531,662 @@ proc front_mcs {} {
     popstack
 }
 
+# ota_fc: each matched pair interdigitated in rows of unit devices from the kit's generator, a
+# dummy at every row end, a tap line under every row and a ring around each group of rows
+
+# strips (west to east) and gate contacts of a generated cell, in um about its origin
+proc ota_geometry {cell} {
+    global ota_geom
+    if {[info exists ota_geom($cell)]} {
+        return $ota_geom($cell)
+    }
+    writeall force $cell
+    set f [open $cell.mag]
+    set scale 0.01
+    set layer {}
+    set strips {}
+    set gates {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set r [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]
+            if {[lindex $r 3] - [lindex $r 1] > 0.5} {
+                lappend strips $r
+            } else {
+                lappend gates $r
+            }
+        }
+    }
+    close $f
+    set ota_geom($cell) [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates]]
+    return $ota_geom($cell)
+}
+
+proc ota_move {rects dx dy} {
+    return [lmap r $rects {lassign $r x1 y1 x2 y2; list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+        [expr {$x2 + $dx}] [expr {$y2 + $dy}]}]
+}
+
+# a generated unit: cell, strip centre height, and its extent (diffusion and poly) about that
+# centre as {west south east north}
+proc ota_unit {device args} {
+    set cell [front_gencell $device guard 0 {*}$args]
+    lassign [ota_geometry $cell] strips gates
+    set y1 [lindex $strips 0 1]
+    set y2 [lindex $strips 0 3]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set south [expr {$y1 - 0.06}]
+    set north [expr {$y2 + 0.06}]
+    foreach g $gates {
+        set south [expr {min($south, [lindex $g 1] - 0.08)}]
+        set north [expr {max($north, [lindex $g 3] + 0.08)}]
+    }
+    set west [expr {[lindex $strips 0 0] - 0.06}]
+    set east [expr {[lindex $strips end 2] + 0.06}]
+    return [list $cell $yc [list $west [expr {$south - $yc}] $east [expr {$north - $yc}]]]
+}
+
+# tap line: diffusion on the rectangle, contacts along its length
+proc ota_tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    front_paint $diff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set c [expr {($y1 + $y2) / 2.0}]
+        set cut [list [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]]
+        set li [list [expr {$x1 + 0.04}] [expr {$c - 0.085}] [expr {$x2 - 0.04}] [expr {$c + 0.085}]]
+        set m1 [list [expr {$x1 + 0.06}] [expr {$c - 0.145}] [expr {$x2 - 0.06}] [expr {$c + 0.145}]]
+    } else {
+        set c [expr {($x1 + $x2) / 2.0}]
+        set cut [list [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]]
+        set li [list [expr {$c - 0.085}] [expr {$y1 + 0.04}] [expr {$c + 0.085}] [expr {$y2 - 0.04}]]
+        set m1 [list [expr {$c - 0.145}] [expr {$y1 + 0.06}] [expr {$c + 0.145}] [expr {$y2 - 0.06}]]
+    }
+    front_paint locali {*}$li
+    front_paint $contact {*}$cut
+    front_paint mcon {*}$cut
+    front_paint metal1 {*}$m1
+}
+
+# rows bottom to top, each a list of segments {unit pattern ?tapped?}; a pattern has one letter
+# a unit (- for a dummy), and a tapped segment has a tap column between every two units. The
+# rows start at the ring's west side x_west, and the ring's south edge, its north edge or the
+# strip centre of row k lies at y (anchor south, north or k). A tap line runs under every row
+# and a ring of taps goes around them all (p: to vss; n: to vdd, in an n-well). Returns the
+# ring's outline {x1 y1 x2 y2} and each row as {y units tap_y}, a unit as {letter x strips gates}.
+proc ota_array {kind rows x_west anchor y} {
+    set gap 0.3
+    set space 0.3
+    set tap 0.41
+    set segment_gap 2.0
+
+    # each row's width, the height of its tap line and of its strip centre over the ring's edge
+    set width 0
+    set layout {}
+    set h 0
+    foreach row $rows {
+        set w [expr {-$segment_gap}]
+        set south 0
+        set north 0
+        foreach segment $row {
+            lassign $segment unit pattern tapped
+            lassign [lindex $unit 2] west s east n
+            set pitch [expr {$east - $west + ($tapped eq "" ? $gap : 2 * $space + $tap)}]
+            set w [expr {$w + $segment_gap + ([string length $pattern] - 1) * $pitch + $east - $west}]
+            set south [expr {min($south, $s)}]
+            set north [expr {max($north, $n)}]
+        }
+        set width [expr {max($width, $w)}]
+        set yc [expr {$h + $tap + $space - $south}]
+        set h [expr {$yc + $north + $space}]
+        lappend layout [list $w [expr {$yc - $tap - $space + $south}] $yc $h]
+    }
+    set h [expr {$h + $tap}]
+    switch $anchor {
+        south { set y1 $y }
+        north { set y1 [expr {$y - $h}] }
+        default { set y1 [expr {$y - [lindex $layout $anchor 2]}] }
+    }
+    set y2 [expr {$y1 + $h}]
+    set x1 $x_west
+    set x2 [expr {$x_west + $width + 2 * ($space + $tap)}]
+
+    set result {}
+    foreach row $rows geometry $layout {
+        lassign $geometry w tap_y yc top
+        set tap_y [expr {$y1 + $tap_y}]
+        set yc [expr {$y1 + $yc}]
+        ota_tap $kind $x1 $tap_y $x2 [expr {$tap_y + $tap}]
+        set x [expr {$x1 + $tap + $space}]
+        set units {}
+        foreach segment $row {
+            lassign $segment unit pattern tapped
+            lassign $unit cell y_strip extent
+            lassign $extent west - east
+            set pitch [expr {$east - $west + ($tapped eq "" ? $gap : 2 * $space + $tap)}]
+            lassign [ota_geometry $cell] strips gates
+            set n 0
+            foreach letter [split $pattern {}] {
+                set xo [expr {$x - $west}]
+                set yo [expr {$yc - $y_strip}]
+                front_place $cell [ota_name] $xo $yo
+                lappend units [list $letter $xo [ota_move $strips $xo $yo] [ota_move $gates $xo $yo]]
+                set x [expr {$x + $pitch}]
+                if {$tapped ne "" && [incr n] < [string length $pattern]} {
+                    set xt [expr {$x - $space - $tap}]
+                    ota_tap $kind $xt $tap_y [expr {$xt + $tap}] [expr {$y1 + $top + $tap}]
+                }
+            }
+            set x [expr {$x - $pitch + $east - $west + $segment_gap}]
+        }
+        lappend result [list $yc $units $tap_y]
+    }
+
+    # ring
+    ota_tap $kind $x1 [expr {$y2 - $tap}] $x2 $y2
+    ota_tap $kind $x1 $y1 [expr {$x1 + $tap}] $y2
+    ota_tap $kind [expr {$x2 - $tap}] $y1 $x2 $y2
+    if {$kind eq "n"} {
+        front_paint nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    }
+    return [list [list $x1 $y1 $x2 $y2] $result]
+}
+
+proc ota_name {} {
+    global ota_count
+    return d[incr ota_count]
+}
+
+# metal2 bus from xa to xb over a row, with a via1 on every strip of its net; nets maps each
+# letter to its strip nets, west to east
+proc ota_bus {units nets net y1 y2 xa xb} {
+    front_paint metal2 $xa $y1 $xb $y2
+    foreach u $units {
+        lassign $u letter x strips
+        if {![dict exists $nets $letter]} {
+            continue
+        }
+        foreach s $strips n [dict get $nets $letter] {
+            if {$n ne $net} {
+                continue
+            }
+            set xc [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
+            front_paint metal1 [expr {$xc - 0.16}] $y1 [expr {$xc + 0.16}] $y2
+            front_paint via1 [expr {$xc - 0.13}] [expr {$y1 + 0.03}] [expr {$xc + 0.13}] [expr {$y2 - 0.03}]
+        }
+    }
+}
+
+# gate contacts on one side (n or s) of the units of the given letters, each unit's joined
+# under metal1, to a metal2 bus from xa to xb (no bus if xa is empty); returns the bus {y1 y2}
+proc ota_gates {units letters side {xa ""} {xb ""}} {
+    set bus {}
+    foreach u $units {
+        lassign $u letter x strips gates
+        if {[string first $letter $letters] < 0} {
+            continue
+        }
+        set yc [expr {([lindex $strips 0 1] + [lindex $strips 0 3]) / 2.0}]
+        set pads {}
+        foreach g $gates {
+            if {([lindex $g 1] > $yc) == ($side eq "n")} {
+                lappend pads $g
+            }
+        }
+        set gx1 [expr {[lindex $pads 0 0] - 0.06}]
+        set gx2 [expr {[lindex $pads end 2] + 0.06}]
+        if {$gx2 - $gx1 < 0.32} {
+            set c [expr {($gx1 + $gx2) / 2.0}]
+            set gx1 [expr {$c - 0.16}]
+            set gx2 [expr {$c + 0.16}]
+        }
+        if {$side eq "n"} {
+            set v [lindex $pads 0 1]
+            set bus [list [expr {$v - 0.03}] [expr {$v + 0.47}]]
+            set m1 [list [expr {$v - 0.03}] [expr {$v + 0.29}]]
+            set cut [list $v [expr {$v + 0.26}]]
+        } else {
+            set v [lindex $pads 0 3]
+            set bus [list [expr {$v - 0.47}] [expr {$v + 0.03}]]
+            set m1 [list [expr {$v - 0.29}] [expr {$v + 0.03}]]
+            set cut [list [expr {$v - 0.26}] $v]
+        }
+        front_paint metal1 $gx1 [lindex $m1 0] $gx2 [lindex $m1 1]
+        if {$xa ne ""} {
+            front_paint via1 [expr {$gx1 + 0.03}] [lindex $cut 0] [expr {$gx2 - 0.03}] [lindex $cut 1]
+        }
+    }
+    if {$xa ne ""} {
+        front_paint metal2 $xa [lindex $bus 0] $xb [lindex $bus 1]
+    }
+    return $bus
+}
+
+# dummies shorted under metal1 down to the tap line under their row
+proc ota_dummies {units tap_y} {
+    foreach u $units {
+        lassign $u letter x strips gates
+        if {$letter ne "-"} {
+            continue
+        }
+        set top [lindex $strips 0 3]
+        foreach g $gates {
+            set top [expr {max($top, [lindex $g 3])}]
+        }
+        front_paint metal1 [expr {[lindex $strips 0 0] - 0.03}] [expr {$tap_y + 0.2}] \
+            [expr {[lindex $strips end 2] + 0.03}] [expr {$top + 0.03}]
+    }
+}
+
+# a via of any size (the cut area given), with its landing pads
+proc ota_via {kind x1 y1 x2 y2} {
+    switch $kind {
+        via1 { set lower metal1; set upper metal2; set pl 0.03; set pu 0.03 }
+        via2 { set lower metal2; set upper metal3; set pl 0.045; set pu 0.11 }
+        via3 { set lower metal3; set upper metal4; set pl 0.09; set pu 0.03 }
+        via4 { set lower metal4; set upper metal5; set pl 0.03; set pu 0.12 }
+    }
+    front_paint $lower [expr {$x1 - $pl}] [expr {$y1 - $pl}] [expr {$x2 + $pl}] [expr {$y2 + $pl}]
+    front_paint $upper [expr {$x1 - $pu}] [expr {$y1 - $pu}] [expr {$x2 + $pu}] [expr {$y2 + $pu}]
+    front_paint $kind $x1 $y1 $x2 $y2
+}
+
+# west and east ends, with room for a via, of the strips of the units of the given letters
+proc ota_span {units letters} {
+    set x1 1e9
+    set x2 -1e9
+    foreach u $units {
+        lassign $u letter x strips
+        if {[string first $letter $letters] >= 0} {
+            set x1 [expr {min($x1, [lindex $strips 0 0] - 0.2)}]
+            set x2 [expr {max($x2, [lindex $strips end 2] + 0.2)}]
+        }
+    }
+    return [list $x1 $x2]
+}
+
+# centre of the gap between units k and k + 1 of a row
+proc ota_gap {units k} {
+    set x1 [lindex [lindex $units $k] 2 end 2]
+    set x2 [lindex [lindex $units [expr {$k + 1}]] 2 0 0]
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# centres of vias and lines on a 10 nm grid, so that both edges of a minimum cut land on the
+# 5 nm grid alike
+proc ota_grid {v} {
+    return [expr {round($v * 100.0) / 100.0}]
+}
+
+proc ota_via1 {x y} {
+    set x [ota_grid $x]
+    set y [ota_grid $y]
+    ota_via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc ota_via2 {x y} {
+    set x [ota_grid $x]
+    set y [ota_grid $y]
+    ota_via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc ota_via3 {x y} {
+    set x [ota_grid $x]
+    set y [ota_grid $y]
+    ota_via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# vertical line from y1 to y2, w wide, centred on x
+proc ota_vline {layer x y1 y2 w} {
+    set x [ota_grid $x]
+    front_paint $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+proc ota_hline {layer y x1 x2 w} {
+    set y [ota_grid $y]
+    front_paint $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+# the bias trunks east of the core, by net
+proc ota_strap {net y} {
+    global ota_trunk
+    ota_via2 $ota_trunk($net) $y
+}
+
+# floorplan: the input group west, on the axis y = 0, with the tail rows under it; the pmos
+# group north-east and the nmos group south-east, the outputs between them; the outputs leave
+# through a channel between the groups for the west edge, OUTN north and OUTP south of the
+# inputs; biases on the east edge, vdd on the north edge and vss on the south edge
+array set ota {
+    x_east 62.0 channel_p 57.5 channel_n 59.0 fold_n 54.5 fold_p 56.0 west_vbn 53.2
+    y_gap 1.5 y_in 16.0 y_out 58.5 y_vbn -48.0 y_south -63.0
+}
+
+proc ota_fc {} {
+    global ota ota_count ota_trunk
+    set ota_count 0
+    cellname create ota_fc
+    pushstack ota_fc
+
+    # unit devices: finger widths as in the schematic, except the nmos cascodes (28 fingers
+    # of 7.5 um for its 35 of 6 um, so that each side gets whole two-finger units)
+    set pair [ota_unit nfet_01v8_lvt w 8 l 0.5 nf 1]
+    set cascode_in [ota_unit nfet_01v8_lvt w 9 l 0.25 nf 1]
+    set tail [ota_unit nfet_01v8 w 5 l 2 nf 20 botc 0]
+    set fold [ota_unit pfet_01v8 w 30 l 2 nf 2 botc 0]
+    set cascode_p [ota_unit pfet_01v8 w 12.5 l 0.5 nf 2 botc 0]
+    set cascode_n [ota_unit nfet_01v8 w 7.5 l 1 nf 2 botc 0]
+    set sink_cm [ota_unit nfet_01v8 w 4.5 l 1 nf 2 botc 0]
+    set sink [ota_unit nfet_01v8 w 5 l 2 nf 2 botc 0]
+
+    # input group: five tail rows, then the input pair (A = M1, B = M2) with its cascodes
+    # (C = M1C, D = M2C) on the axis
+    set rows [lrepeat 5 [list [list $tail T]]]
+    lappend rows [list [list $pair -ABBAABBAABBAABBAABBA-] [list $cascode_in -CDDC-]]
+    lassign [ota_array p $rows 4.0 5 0.0] ring rows
+    lassign $ring wx1 wy1 wx2 wy2
+    set xr1 [expr {$wx1 + 0.205}]
+    set xr2 [expr {$wx2 - 0.205}]
+    lassign [lindex $rows 5] y units tap_y
+    ota_dummies $units $tap_y
+    set nets [dict create A {DP TAIL} B {DN TAIL} C {FP DP} D {FN DN}]
+    lassign [ota_span $units AB] xa xb
+    lassign [ota_span $units CD] xc xd
+    set x_tail [expr {($xb + $xc) / 2.0}]
+    ota_bus $units $nets DP [expr {$y + 1.9}] [expr {$y + 3.1}] $xa $xd
+    ota_bus $units $nets DN [expr {$y - 3.1}] [expr {$y - 1.9}] $xa $xd
+    ota_bus $units $nets TAIL [expr {$y - 0.6}] [expr {$y + 0.6}] $xa [expr {$x_tail + 0.3}]
+    ota_bus $units $nets FP [expr {$y + 0.45}] [expr {$y + 1.35}] $xc [expr {$ota(fold_p) + 0.3}]
+    ota_bus $units $nets FN [expr {$y - 1.35}] [expr {$y - 0.45}] $xc [expr {$ota(fold_n) + 0.3}]
+
+    # summing-node gates: INN over the pair, INP under it, each to the west edge by a jog
+    # between vss shields
+    set x_jog 1.5
+    lassign [ota_gates $units B n [expr {$x_jog - 0.3}] [expr {$xb - 0.3}]] n1 n2
+    lassign [ota_gates $units A s [expr {$x_jog - 0.3}] [expr {$xb - 0.3}]] s1 s2
+    ota_gates $units A n
+    ota_gates $units B s
+    foreach side {1 -1} y_bus [list [expr {($n1 + $n2) / 2.0}] [expr {($s1 + $s2) / 2.0}]] {
+        set y_port [expr {$side * $ota(y_in)}]
+        ota_via2 $x_jog $y_bus
+        ota_vline metal3 $x_jog [expr {min($y_bus, $y_port)}] [expr {max($y_bus, $y_port)}] 0.5
+        ota_via3 $x_jog $y_port
+        ota_via via4 [expr {$x_jog - 0.59}] [expr {$y_port - 0.59}] [expr {$x_jog + 0.59}] [expr {$y_port + 0.59}]
+        set y_tap [expr {$side > 0 ? $wy2 - 0.205 : $tap_y + 0.205}]
+        front_paint metal1 0.2 [expr {$y_tap - 0.145}] [expr {$xr1 + 0.145}] [expr {$y_tap + 0.145}]
+        foreach xs {0.4 2.6} {
+            ota_via1 $xs $y_tap
+            ota_via2 $xs $y_tap
+            ota_vline metal3 $xs [expr {min($y_tap, $y_port + $side) - 0.2}] [expr {max($y_tap, $y_port + $side) + 0.2}] 0.4
+        }
+    }
+
+    # vss metal2 over the tap lines beside both summing-node buses
+    foreach y_tap [list [expr {$wy2 - 0.205}] [expr {$tap_y + 0.205}]] side {-1 1} {
+        ota_hline metal2 $y_tap 0.2 [expr {$xb - 0.3}] 0.24
+        foreach x [list $xr1 [expr {($xr1 + $xb) / 2.0}] [expr {$xb - 0.6}]] {
+            ota_via1 $x [expr {$y_tap + 0.03 * $side}]
+        }
+    }
+
+    # cascode gates on vdd, from the pmos ring over the channel above the output lanes
+    ota_gates $units CD s
+    lassign [ota_gates $units CD n $xc [expr {$xd + 1.0}]] g1 g2
+    set x_vdd [expr {$xd + 0.7}]
+    set y_vdd [expr {($g1 + $g2) / 2.0}]
+
+    # tail rows: tail to the pair's sources, gates to vbn, sources to the ring
+    set nets [dict create T [lrange [concat {*}[lrepeat 11 {TAIL VSS}]] 0 20]]
+    ota_via2 $x_tail $y
+    set y_low $y
+    foreach row [lrange $rows 0 4] {
+        lassign $row y units
+        ota_bus $units $nets TAIL [expr {$y + 0.4}] [expr {$y + 1.5}] $xr1 $xr2
+        ota_bus $units $nets VSS [expr {$y - 1.5}] [expr {$y - 0.4}] [expr {$xr1 - 0.2}] [expr {$xr2 + 0.2}]
+        ota_via2 $x_tail [expr {$y + 0.95}]
+        set y_low [expr {min($y_low, $y + 0.95)}]
+        foreach x [list $xr1 $xr2] {
+            ota_via1 $x [expr {$y - 0.95}]
+            ota_via2 $x [expr {$y - 0.95}]
+        }
+        lassign [ota_gates $units T n $xr1 [expr {$ota(west_vbn) + 0.3}]] g1 g2
+        ota_via2 $ota(west_vbn) [expr {($g1 + $g2) / 2.0}]
+    }
+    ota_vline metal3 $x_tail $y_low [lindex [lindex $rows 5] 0] 0.5
+    set y_south $ota(y_south)
+    foreach x [list $xr1 $xr2] {
+        ota_vline metal3 $x $y_south [expr {[lindex $rows 4 0] - 0.65}] 1.0
+    }
+    ota_vline metal3 $ota(west_vbn) $ota(y_vbn) [expr {$wy2 - 10.0}] 0.5
+    ota_via3 $ota(west_vbn) $ota(y_vbn)
+
+    # nmos group: the sinks (Y = M9A, Z = M10A) in four rows of odd length, common centroid
+    # by rows (one more Y in rows 0 and 3, one more Z in rows 1 and 2); above them the nmos
+    # cascodes (U = M7, V = M8) beside the cmfb sinks (W = M9, X = M10)
+    set rows {}
+    foreach pattern [list --[string repeat YZ 7]Y-- --[string repeat ZY 7]Z-- \
+            --[string repeat ZY 7]Z-- -[string repeat YZ 8]Y-] {
+        lappend rows [list [list $sink $pattern]]
+    }
+    lappend rows [list [list $cascode_n -[string repeat UVVU 7]-] [list $sink_cm -WXXW-]]
+    lassign [ota_array p $rows $ota(x_east) north [expr {-$ota(y_gap)}]] ring rows
+    lassign $ring nx1 ny1 nx2 ny2
+    set xr1 [expr {$nx1 + 0.205}]
+    set xr2 [expr {$nx2 - 0.205}]
+    set ota_trunk(VBNC) [expr {$nx2 + 1.5}]
+    set ota_trunk(VBN) [expr {$nx2 + 3.0}]
+    set ota_trunk(CMC) [expr {$nx2 + 4.5}]
+    set nets [dict create Y {VSS SN VSS} Z {VSS SP VSS} U {SN OUTN SN} V {SP OUTP SP} \
+        W {VSS SN VSS} X {VSS SP VSS}]
+    set x_sn [list [expr {$xr1 + 30.0}] [expr {$xr1 + 80.0}]]
+    set x_sp [list [expr {$xr1 + 32.0}] [expr {$xr1 + 82.0}]]
+    set y_vbn {}
+    foreach row [lrange $rows 0 3] {
+        lassign $row y units tap_y
+        ota_dummies $units $tap_y
+        ota_bus $units $nets SN [expr {$y + 0.9}] [expr {$y + 1.9}] $xr1 $xr2
+        ota_bus $units $nets SP [expr {$y - 1.9}] [expr {$y - 0.9}] $xr1 $xr2
+        ota_bus $units $nets VSS [expr {$y - 0.5}] [expr {$y + 0.5}] [expr {$xr1 - 0.2}] [expr {$xr2 + 0.2}]
+        foreach x [list $xr1 $xr2] {
+            ota_via1 $x $y
+            ota_via2 $x $y
+        }
+        foreach x $x_sn {
+            ota_via2 $x [expr {$y + 1.4}]
+        }
+        foreach x $x_sp {
+            ota_via2 $x [expr {$y - 1.4}]
+        }
+        lassign [ota_gates $units YZ n $xr1 [expr {$ota_trunk(VBN) + 0.3}]] g1 g2
+        ota_strap VBN [expr {($g1 + $g2) / 2.0}]
+        lappend y_vbn [expr {($g1 + $g2) / 2.0}]
+    }
+    lassign [lindex $rows 4] y units tap_y
+    ota_dummies $units $tap_y
+    lassign [ota_span $units UV] xu xv
+    lassign [ota_span $units WX] xw xx
+    ota_bus $units $nets OUTN [expr {$y + 2.9}] [expr {$y + 3.4}] [expr {$ota(channel_n) - 0.3}] $xv
+    ota_bus $units $nets SN [expr {$y + 1.2}] [expr {$y + 1.7}] $xu $xx
+    ota_bus $units $nets VSS [expr {$y - 0.25}] [expr {$y + 0.25}] $xw [expr {$xr2 + 0.2}]
+    ota_bus $units $nets SP [expr {$y - 1.7}] [expr {$y - 1.2}] $xu $xx
+    ota_bus $units $nets OUTP [expr {$y - 3.4}] [expr {$y - 2.9}] [expr {$ota(channel_p) - 0.3}] $xv
+    ota_via1 $xr2 $y
+    ota_via2 $xr2 $y
+    foreach x $x_sn {
+        ota_via2 $x [expr {$y + 1.45}]
+        ota_vline metal3 $x [expr {[lindex $rows 0 0] + 0.9}] [expr {$y + 1.7}] 0.5
+    }
+    foreach x $x_sp {
+        ota_via2 $x [expr {$y - 1.45}]
+        ota_vline metal3 $x [expr {[lindex $rows 0 0] - 1.9}] [expr {$y - 1.2}] 0.5
+    }
+    set y_out_n [expr {$y + 3.15}]
+    set y_out_p_low [expr {$y - 3.15}]
+    lassign [ota_gates $units WX n $xw [expr {$ota_trunk(CMC) + 0.3}]] g1 g2
+    set y_cmc [expr {($g1 + $g2) / 2.0}]
+    ota_strap CMC $y_cmc
+    lassign [ota_gates $units UV n $xu [expr {$ota_trunk(VBN) + 0.3}]] g1 g2
+    set y_cascode [expr {($g1 + $g2) / 2.0}]
+
+    # nmos cascode gates to their bias
+    ota_strap VBNC $y_cascode
+
+    foreach x [list $xr1 $xr2] {
+        ota_vline metal3 $x $y_south [expr {$ny2 - 0.5}] 1.0
+    }
+    ota_vline metal3 $ota_trunk(VBN) $ota(y_vbn) [expr {$y_cascode + 0.3}] 0.5
+    ota_via3 $ota_trunk(VBN) $ota(y_vbn)
+    ota_hline metal4 $ota(y_vbn) [expr {$ota(west_vbn) - 0.2}] [expr {$ota_trunk(VBN) + 0.2}] 0.6
+    ota_vline metal3 $ota_trunk(VBNC) [expr {$y_cascode - 0.3}] [expr {$y_cascode + 0.3}] 0.5
+    ota_vline metal3 $ota_trunk(CMC) [expr {$y_cmc - 0.3}] [expr {$y_cmc + 0.3}] 0.5
+
+    # pmos group: the cascodes (R = M5, S = M6, ABBA), then the fold sources (P = M3,
+    # Q = M4) in four rows of odd length as the sinks, with a tap column between every two
+    # units because a 30 um finger is otherwise too far from a tap for latch-up
+    set rows [list [list [list $cascode_p -[string repeat RSSR 11]-]]]
+    foreach pattern [list -[string repeat PQ 11]P- -[string repeat QP 11]Q- \
+            -[string repeat QP 11]Q- --[string repeat PQ 10]P--] {
+        lappend rows [list [list $fold $pattern tapped]]
+    }
+    lassign [ota_array n $rows $ota(x_east) south $ota(y_gap)] ring rows
+    lassign $ring px1 py1 px2 py2
+    set xr1 [expr {$px1 + 0.205}]
+    set xr2 [expr {$px2 - 0.205}]
+    set ota_trunk(VBPC) [expr {$px2 + 1.5}]
+    set ota_trunk(VBP) [expr {$px2 + 3.0}]
+    set nets [dict create R {FP OUTN FP} S {FN OUTP FN} P {VDD FP VDD} Q {VDD FN VDD}]
+    set columns [lindex $rows 1 1]
+    set x_fp [list [ota_gap $columns 5] [ota_gap $columns 18]]
+    set x_fn [list [ota_gap $columns 6] [ota_gap $columns 17]]
+    lassign [lindex $rows 0] y units tap_y
+    ota_dummies $units $tap_y
+    lassign [ota_span $units RS] xr xs
+    ota_bus $units $nets FP [expr {$y + 4.9}] [expr {$y + 5.5}] $xr $xs
+    ota_bus $units $nets FN [expr {$y + 2.9}] [expr {$y + 3.5}] $xr $xs
+    ota_bus $units $nets OUTN [expr {$y - 3.5}] [expr {$y - 2.9}] [expr {$ota(channel_n) - 0.3}] $xs
+    ota_bus $units $nets OUTP [expr {$y - 5.5}] [expr {$y - 4.9}] [expr {$ota(channel_p) - 0.3}] $xs
+    set y_out_p [expr {$y - 5.2}]
+    set y_out_n_high [expr {$y - 3.2}]
+    set y_fp [expr {$y + 5.2}]
+    set y_fn [expr {$y + 3.2}]
+    foreach x $x_fp {
+        ota_via2 $x $y_fp
+    }
+    foreach x $x_fn {
+        ota_via2 $x $y_fn
+    }
+    ota_via2 $x_vdd $y_vdd
+    ota_vline metal3 $x_vdd [expr {$y_vdd - 0.25}] [expr {$y + 0.25}] 0.5
+    ota_via2 $x_vdd $y
+    ota_hline metal2 $y [expr {$x_vdd - 0.2}] [expr {$ota(x_east) + 0.5}] 0.5
+    ota_via1 [expr {$ota(x_east) + 0.205}] $y
+    lassign [ota_gates $units RS n $xr [expr {$ota_trunk(VBPC) + 0.3}]] g1 g2
+    set y_vbpc [expr {($g1 + $g2) / 2.0}]
+    ota_strap VBPC $y_vbpc
+    set y_vbp {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row y units tap_y
+        ota_dummies $units $tap_y
+        ota_bus $units $nets FP [expr {$y + 6.2}] [expr {$y + 6.8}] $xr1 $xr2
+        ota_bus $units $nets FN [expr {$y - 6.8}] [expr {$y - 6.2}] $xr1 $xr2
+        ota_bus $units $nets VDD [expr {$y - 1.5}] [expr {$y + 1.5}] [expr {$xr1 - 0.2}] [expr {$xr2 + 0.2}]
+        foreach x [list $xr1 $xr2] {
+            ota_via via1 [expr {$x - 0.13}] [expr {$y - 1.2}] [expr {$x + 0.13}] [expr {$y + 1.2}]
+            ota_via via2 [expr {$x - 0.14}] [expr {$y - 1.2}] [expr {$x + 0.14}] [expr {$y + 1.2}]
+        }
+        foreach x $x_fp {
+            ota_via2 $x [expr {$y + 6.5}]
+        }
+        foreach x $x_fn {
+            ota_via2 $x [expr {$y - 6.5}]
+        }
+        lassign [ota_gates $units PQ n $xr1 [expr {$ota_trunk(VBP) + 0.3}]] g1 g2
+        ota_strap VBP [expr {($g1 + $g2) / 2.0}]
+        lappend y_vbp [expr {($g1 + $g2) / 2.0}]
+        set y_top $y
+    }
+    foreach x $x_fp {
+        ota_vline metal3 $x [expr {$y_fp - 0.3}] [expr {$y_top + 6.8}] 0.5
+    }
+    foreach x $x_fn {
+        ota_vline metal3 $x [expr {$y_fn - 0.3}] [expr {$y_top - 6.2}] 0.5
+    }
+    set y_north [expr {$py2 + 4.0}]
+    foreach x [list $xr1 $xr2] {
+        ota_vline metal3 $x [expr {$py1 + 7.0}] $y_north 1.0
+    }
+    ota_vline metal3 $ota_trunk(VBP) [lindex $y_vbp 0] [lindex $y_vbp end] 0.5
+    ota_vline metal3 $ota_trunk(VBPC) [expr {$y_vbpc - 0.3}] [expr {$y_vbpc + 0.3}] 0.5
+
+    # fold nodes from the input cascodes, over the channel
+    set y_f [expr {[lindex $rows 1 2] + 0.2}]
+    foreach net {FN FP} x [list $ota(fold_n) $ota(fold_p)] y1 {-0.9 0.9} y2 [list [expr {$y_f + 1.2}] $y_f] \
+            x2 [list [lindex $x_fn 0] [lindex $x_fp 0]] {
+        ota_via2 $x $y1
+        ota_via3 $x $y1
+        ota_vline metal4 $x [expr {$y1 - 0.3}] [expr {$y2 + 0.3}] 0.6
+        ota_hline metal4 $y2 [expr {$x - 0.3}] [expr {$x2 + 0.3}] 0.6
+        ota_via3 $x2 $y2
+    }
+
+    # outputs: each from its lanes in both groups along the channel to the west edge
+    ota_via2 $ota(channel_n) $y_out_n
+    ota_via2 $ota(channel_n) $y_out_n_high
+    ota_vline metal3 $ota(channel_n) [expr {$y_out_n - 0.3}] [expr {$ota(y_out) + 0.3}] 0.6
+    ota_via3 $ota(channel_n) $ota(y_out)
+    ota_hline metal4 $ota(y_out) 0.0 [expr {$ota(channel_n) + 0.3}] 0.8
+    ota_via2 $ota(channel_p) $y_out_p
+    ota_via2 $ota(channel_p) $y_out_p_low
+    ota_vline metal3 $ota(channel_p) [expr {-$ota(y_out) - 0.3}] [expr {$y_out_p + 0.3}] 0.6
+    ota_via3 $ota(channel_p) [expr {-$ota(y_out)}]
+    ota_hline metal4 [expr {-$ota(y_out)}] 0.0 [expr {$ota(channel_p) + 0.3}] 0.8
+
+    # supply straps along the north and south edges
+    set x_end [expr {$ota_trunk(VBP) + 1.5}]
+    front_paint metal4 0.0 [expr {$y_north - 3.0}] $x_end $y_north
+    foreach x [list $xr1 $xr2] {
+        ota_via via3 [expr {$x - 0.32}] [expr {$y_north - 2.7}] [expr {$x + 0.32}] [expr {$y_north - 0.3}]
+    }
+    front_paint metal4 0.0 $y_south $x_end [expr {$y_south + 3.0}]
+    foreach x [list $wx1 $wx2 $nx1 $nx2] d {0.205 -0.205 0.205 -0.205} {
+        set x [expr {$x + $d}]
+        ota_via via3 [expr {$x - 0.32}] [expr {$y_south + 0.3}] [expr {$x + 0.32}] [expr {$y_south + 2.7}]
+    }
+
+    # bias trunks out to the east edge
+    set y_vbp [expr {([lindex $y_vbp 0] + [lindex $y_vbp end]) / 2.0}]
+    set y_vbn [expr {([lindex $y_vbn 0] + [lindex $y_vbn end]) / 2.0}]
+    set ports {}
+    foreach net {CMC VBP VBPC VBNC VBN} y [list $y_cmc $y_vbp $y_vbpc $y_cascode $y_vbn] {
+        ota_via3 $ota_trunk($net) $y
+        ota_hline metal4 $y [expr {$ota_trunk($net) - 0.2}] $x_end 0.5
+        dict set ports $net [list metal4 [expr {$x_end - 0.5}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]]
+    }
+
+    # ports
+    foreach net {INP INN} y [list [expr {-$ota(y_in)}] $ota(y_in)] {
+        dict set ports $net [list metal5 0.0 [expr {$y - 0.8}] 2.6 [expr {$y + 0.8}]]
+    }
+    foreach net {OUTP OUTN} y [list [expr {-$ota(y_out)}] $ota(y_out)] {
+        dict set ports $net [list metal4 0.0 [expr {$y - 0.4}] 0.5 [expr {$y + 0.4}]]
+    }
+    dict set ports VDD [list metal4 [expr {$x_end - 3.0}] [expr {$y_north - 3.0}] $x_end $y_north]
+    dict set ports VSS [list metal4 [expr {$x_end - 3.0}] $y_south $x_end [expr {$y_south + 3.0}]]
+    set index 1
+    foreach net {INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VDD VSS} {
+        front_port $net $index {*}[dict get $ports $net]
+        incr index
+    }
+    popstack
+}
+
 front_mcs
+ota_fc
 load mcs_front
 cellname delete (UNNAMED)
 
