@@ -553,7 +553,8 @@ proc ota_geometry {cell} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
-        if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+        if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} \
+            $line -> x1 y1 x2 y2]} {
             set r [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]
             if {[lindex $r 3] - [lindex $r 1] > 0.5} {
                 lappend strips $r
@@ -692,7 +693,8 @@ proc ota_array {kind rows x_west anchor y} {
     ota_tap $kind $x1 $y1 [expr {$x1 + $tap}] $y2
     ota_tap $kind [expr {$x2 - $tap}] $y1 $x2 $y2
     if {$kind eq "n"} {
-        front_paint nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+        front_paint nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] \
+            [expr {$y2 + 0.18}]
     }
     return [list [list $x1 $y1 $x2 $y2] $result]
 }
@@ -717,7 +719,8 @@ proc ota_bus {units nets net y1 y2 xa xb} {
             }
             set xc [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
             front_paint metal1 [expr {$xc - 0.16}] $y1 [expr {$xc + 0.16}] $y2
-            front_paint via1 [expr {$xc - 0.13}] [expr {$y1 + 0.03}] [expr {$xc + 0.13}] [expr {$y2 - 0.03}]
+            front_paint via1 [expr {$xc - 0.13}] [expr {$y1 + 0.03}] [expr {$xc + 0.13}] \
+                [expr {$y2 - 0.03}]
         }
     }
 }
@@ -916,13 +919,15 @@ proc ota_fc {} {
         ota_via2 $x_jog $y_bus
         ota_vline metal3 $x_jog [expr {min($y_bus, $y_port)}] [expr {max($y_bus, $y_port)}] 0.5
         ota_via3 $x_jog $y_port
-        ota_via via4 [expr {$x_jog - 0.59}] [expr {$y_port - 0.59}] [expr {$x_jog + 0.59}] [expr {$y_port + 0.59}]
+        ota_via via4 [expr {$x_jog - 0.59}] [expr {$y_port - 0.59}] [expr {$x_jog + 0.59}] \
+            [expr {$y_port + 0.59}]
         set y_tap [expr {$side > 0 ? $wy2 - 0.205 : $tap_y + 0.205}]
         front_paint metal1 0.2 [expr {$y_tap - 0.145}] [expr {$xr1 + 0.145}] [expr {$y_tap + 0.145}]
         foreach xs {0.4 2.6} {
             ota_via1 $xs $y_tap
             ota_via2 $xs $y_tap
-            ota_vline metal3 $xs [expr {min($y_tap, $y_port + $side) - 0.2}] [expr {max($y_tap, $y_port + $side) + 0.2}] 0.4
+            set y_end [expr {$y_port + $side}]
+            ota_vline metal3 $xs [expr {min($y_tap, $y_end) - 0.2}] [expr {max($y_tap, $y_end) + 0.2}] 0.4
         }
     }
 
@@ -947,7 +952,8 @@ proc ota_fc {} {
     foreach row [lrange $rows 0 4] {
         lassign $row y units
         ota_bus $units $nets TAIL [expr {$y + 0.4}] [expr {$y + 1.5}] $xr1 $xr2
-        ota_bus $units $nets VSS [expr {$y - 1.5}] [expr {$y - 0.4}] [expr {$xr1 - 0.2}] [expr {$xr2 + 0.2}]
+        ota_bus $units $nets VSS [expr {$y - 1.5}] [expr {$y - 0.4}] [expr {$xr1 - 0.2}] \
+            [expr {$xr2 + 0.2}]
         ota_via2 $x_tail [expr {$y + 0.95}]
         set y_low [expr {min($y_low, $y + 0.95)}]
         foreach x [list $xr1 $xr2] {
@@ -991,7 +997,8 @@ proc ota_fc {} {
         ota_dummies $units $tap_y
         ota_bus $units $nets SN [expr {$y + 0.9}] [expr {$y + 1.9}] $xr1 $xr2
         ota_bus $units $nets SP [expr {$y - 1.9}] [expr {$y - 0.9}] $xr1 $xr2
-        ota_bus $units $nets VSS [expr {$y - 0.5}] [expr {$y + 0.5}] [expr {$xr1 - 0.2}] [expr {$xr2 + 0.2}]
+        ota_bus $units $nets VSS [expr {$y - 0.5}] [expr {$y + 0.5}] [expr {$xr1 - 0.2}] \
+            [expr {$xr2 + 0.2}]
         foreach x [list $xr1 $xr2] {
             ota_via1 $x $y
             ota_via2 $x $y
@@ -1094,7 +1101,8 @@ proc ota_fc {} {
         ota_dummies $units $tap_y
         ota_bus $units $nets FP [expr {$y + 6.2}] [expr {$y + 6.8}] $xr1 $xr2
         ota_bus $units $nets FN [expr {$y - 6.8}] [expr {$y - 6.2}] $xr1 $xr2
-        ota_bus $units $nets VDD [expr {$y - 1.5}] [expr {$y + 1.5}] [expr {$xr1 - 0.2}] [expr {$xr2 + 0.2}]
+        ota_bus $units $nets VDD [expr {$y - 1.5}] [expr {$y + 1.5}] [expr {$xr1 - 0.2}] \
+            [expr {$xr2 + 0.2}]
         foreach x [list $xr1 $xr2] {
             ota_via via1 [expr {$x - 0.13}] [expr {$y - 1.2}] [expr {$x + 0.13}] [expr {$y + 1.2}]
             ota_via via2 [expr {$x - 0.14}] [expr {$y - 1.2}] [expr {$x + 0.14}] [expr {$y + 1.2}]
@@ -1125,7 +1133,8 @@ proc ota_fc {} {
 
     # fold nodes from the input cascodes, over the channel
     set y_f [expr {[lindex $rows 1 2] + 0.2}]
-    foreach net {FN FP} x [list $ota(fold_n) $ota(fold_p)] y1 {-0.9 0.9} y2 [list [expr {$y_f + 1.2}] $y_f] \
+    foreach net {FN FP} x [list $ota(fold_n) $ota(fold_p)] y1 {-0.9 0.9} y2 [list \
+        [expr {$y_f + 1.2}] $y_f] \
             x2 [list [lindex $x_fn 0] [lindex $x_fp 0]] {
         ota_via2 $x $y1
         ota_via3 $x $y1
@@ -1150,12 +1159,14 @@ proc ota_fc {} {
     set x_end [expr {$ota_trunk(VBP) + 1.5}]
     front_paint metal4 0.0 [expr {$y_north - 3.0}] $x_end $y_north
     foreach x [list $xr1 $xr2] {
-        ota_via via3 [expr {$x - 0.32}] [expr {$y_north - 2.7}] [expr {$x + 0.32}] [expr {$y_north - 0.3}]
+        ota_via via3 [expr {$x - 0.32}] [expr {$y_north - 2.7}] [expr {$x + 0.32}] \
+            [expr {$y_north - 0.3}]
     }
     front_paint metal4 0.0 $y_south $x_end [expr {$y_south + 3.0}]
     foreach x [list $wx1 $wx2 $nx1 $nx2] d {0.205 -0.205 0.205 -0.205} {
         set x [expr {$x + $d}]
-        ota_via via3 [expr {$x - 0.32}] [expr {$y_south + 0.3}] [expr {$x + 0.32}] [expr {$y_south + 2.7}]
+        ota_via via3 [expr {$x - 0.32}] [expr {$y_south + 0.3}] [expr {$x + 0.32}] \
+            [expr {$y_south + 2.7}]
     }
 
     # bias trunks out to the east edge
@@ -1165,7 +1176,8 @@ proc ota_fc {} {
     foreach net {CMC VBP VBPC VBNC VBN} y [list $y_cmc $y_vbp $y_vbpc $y_cascode $y_vbn] {
         ota_via3 $ota_trunk($net) $y
         ota_hline metal4 $y [expr {$ota_trunk($net) - 0.2}] $x_end 0.5
-        dict set ports $net [list metal4 [expr {$x_end - 0.5}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]]
+        dict set ports $net [list metal4 [expr {$x_end - 0.5}] [expr {$y - 0.25}] $x_end \
+            [expr {$y + 0.25}]]
     }
 
     # ports
