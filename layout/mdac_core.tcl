@@ -884,7 +884,7 @@ proc ota_fc {} {
     set fold [ota_unit pfet_01v8 w 30 l 2 nf 2 botc 0]
     set cascode_p [ota_unit pfet_01v8 w 12.5 l 0.5 nf 2 botc 0]
     set cascode_n [ota_unit nfet_01v8 w 7.5 l 1 nf 2 botc 0]
-    set sink_cm [ota_unit nfet_01v8 w 4.5 l 1 nf 2 botc 0]
+    set sink_cm [ota_unit nfet_01v8 w 4.5 l 0.5 nf 1 botc 0]
     set sink [ota_unit nfet_01v8 w 5 l 2 nf 2 botc 0]
 
     # input group: five tail rows, then the input pair (A = M1, B = M2) with its cascodes
@@ -988,7 +988,7 @@ proc ota_fc {} {
     set ota_trunk(VBN) [expr {$nx2 + 3.0}]
     set ota_trunk(CMC) [expr {$nx2 + 4.5}]
     set nets [dict create Y {VSS SN VSS} Z {VSS SP VSS} U {SN OUTN SN} V {SP OUTP SP} \
-        W {VSS SN VSS} X {VSS SP VSS}]
+        W {VSS SN} X {VSS SP}]
     set x_sn [list [expr {$xr1 + 30.0}] [expr {$xr1 + 80.0}]]
     set x_sp [list [expr {$xr1 + 32.0}] [expr {$xr1 + 82.0}]]
     set y_vbn {}
