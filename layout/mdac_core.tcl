@@ -531,7 +531,619 @@ proc front_mcs {} {
     popstack
 }
 
+# a generated device with its channels centred on x y; returns its terminals on metal1 in um:
+# s the source/drain strips and g the gate pads, each west to east
+proc bias_device {name device x y args} {
+    set cell [front_gencell $device {*}$args]
+    set geometry [front_geometry $cell]
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    set y2 -1e9
+    foreach layer {nmos pmos nmoslvt pmoslvt} {
+        if {[dict exists $geometry $layer]} {
+            foreach r [dict get $geometry $layer] {
+                set x1 [expr {min($x1, [lindex $r 0])}]
+                set y1 [expr {min($y1, [lindex $r 1])}]
+                set x2 [expr {max($x2, [lindex $r 2])}]
+                set y2 [expr {max($y2, [lindex $r 3])}]
+            }
+        }
+    }
+    set x [expr {$x - ($x1 + $x2) / 2.0}]
+    set y [expr {$y - ($y1 + $y2) / 2.0}]
+    front_place $cell $name $x $y
+    set strips {}
+    set gates {}
+    foreach r [dict get $geometry viali] {
+        lassign $r rx1 ry1 rx2 ry2
+        if {$ry1 >= $y1 && $ry2 <= $y2} {
+            lappend strips [list [expr {$x + $rx1 - 0.03}] [expr {$y + $ry1 - 0.06}] \
+                [expr {$x + $rx2 + 0.03}] [expr {$y + $ry2 + 0.06}]]
+        } else {
+            lappend gates [list [expr {$x + $rx1 - 0.06}] [expr {$y + $ry1 - 0.03}] \
+                [expr {$x + $rx2 + 0.06}] [expr {$y + $ry2 + 0.03}]]
+        }
+    }
+    return [dict create s [lsort -real -index 0 $strips] g [lsort -real -index 0 $gates]]
+}
+
+# one side of a tap ring, horizontal (h) or vertical (v), centred on y (or x) from a to b;
+# with metal it gets mcon and a metal1 rail, without it metal1 can cross it
+proc bias_side {kind dir c a b metal} {
+    set h 0.085
+    set m 0.145
+    set e 0.34
+    if {$dir eq "h"} {
+        set r [list [expr {$a - $h}] [expr {$c - $h}] [expr {$b + $h}] [expr {$c + $h}]]
+        set inner [list [expr {$a + $e}] [expr {$c - $h}] [expr {$b - $e}] [expr {$c + $h}]]
+        set rail [list [expr {$a - $m}] [expr {$c - $m}] [expr {$b + $m}] [expr {$c + $m}]]
+    } else {
+        set r [list [expr {$c - $h}] [expr {$a - $h}] [expr {$c + $h}] [expr {$b + $h}]]
+        set inner [list [expr {$c - $h}] [expr {$a + $e}] [expr {$c + $h}] [expr {$b - $e}]]
+        set rail [list [expr {$c - $m}] [expr {$a - $m}] [expr {$c + $m}] [expr {$b + $m}]]
+    }
+    front_paint ${kind}subdiff {*}$r
+    front_paint locali {*}$r
+    front_paint ${kind}subdiffcont {*}$inner
+    if {$metal} {
+        front_paint metal1 {*}$rail
+        front_paint mcon {*}$inner
+    }
+}
+
+# tap ring on the centre line x1 y1 x2 y2, p to the substrate or n with its well; the sides
+# named in metal get a metal1 rail
+proc bias_ring {kind x1 y1 x2 y2 metal} {
+    if {$kind eq "n"} {
+        set e [expr {0.085 + 0.18}]
+        front_paint nwell [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    }
+    bias_side $kind h $y1 $x1 $x2 [expr {"s" in $metal}]
+    bias_side $kind h $y2 $x1 $x2 [expr {"n" in $metal}]
+    bias_side $kind v $x1 $y1 $y2 [expr {"w" in $metal}]
+    bias_side $kind v $x2 $y1 $y2 [expr {"e" in $metal}]
+}
+
+# vias from layer from up to layer to, centred on x y
+proc bias_stack {x y from to} {
+    set kinds {mcon via1 via2 via3 via4}
+    for {set i $from} {$i < $to} {incr i} {
+        front_via [lindex $kinds $i] $x $y
+    }
+}
+
+# cmfb_sc: the p half west of the axis, the n half its mirror image east of it, the local
+# inverters on the axis. From the south: gate lines, nmos switches, a channel of signal lines,
+# pmos switches, gate lines, sensing caps. Each set is a chain of single-finger switches whose
+# neighbours share a node.
+array set cmfb {
+    pitch 1.3 inv 0.8 first 2.2 centre 6.75 cap 2.85
+    y_n 0.0 y_p 5.4 y_via 1.55 y_cap 11.675
+    ring_s -3.3 ring_n 0.9 well_s 4.4 well_n 8.95 ring_x 12.3 well_x 9.8
+    link_P1 12.9 link_P2 13.8 edge 14.5
+}
+
+# line heights: gates of the nmos (n,) and of the pmos (p,), signals in the channel
+array set cmfb_line {
+    n,P2 -1.2 n,P2B -1.7 n,P1B -2.2 n,P1 -2.7
+    VCM 2.15 OUTp 2.65 OUTn 2.65 VBREF 3.15 CMC 3.65
+    p,P2B 6.8 p,P2 7.3 p,P1 7.8 p,P1B 8.3
+}
+
+proc cmfb_paint {s layer u1 y1 u2 y2} {
+    front_paint $layer [expr {$s * $u1}] $y1 [expr {$s * $u2}] $y2
+}
+
+# each line is drawn once both halves are placed, from its first to its last user
+proc cmfb_reach {line x} {
+    global cmfb_reach
+    if {[info exists cmfb_reach($line)]} {
+        lassign $cmfb_reach($line) x1 x2
+        set cmfb_reach($line) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set cmfb_reach($line) [list $x $x]
+    }
+}
+
+proc cmfb_tap {line x} {
+    global cmfb_line
+    front_via via1 $x $cmfb_line($line)
+    cmfb_reach $line $x
+}
+
+# gate pad down or up to its line
+proc cmfb_gate {pad line} {
+    global cmfb_line
+    lassign $pad x1 y1 x2 y2
+    set y $cmfb_line($line)
+    front_paint metal1 $x1 [expr {min($y1, $y - 0.16)}] $x2 [expr {max($y2, $y + 0.16)}]
+    cmfb_tap $line [expr {($x1 + $x2) / 2.0}]
+}
+
+# distance from the axis of a device's strip nearer to it or further from it
+proc cmfb_u {s device which} {
+    set us {}
+    foreach r [dict get $device s] {
+        lappend us [expr {$s * ([lindex $r 0] + [lindex $r 2]) / 2.0}]
+    }
+    set us [lsort -real $us]
+    return [expr {$which eq "inner" ? [lindex $us 0] : [lindex $us end]}]
+}
+
+proc cmfb_half {s} {
+    global cmfb cmfb_line
+    set side [expr {$s > 0 ? "n" : "p"}]
+    set yn $cmfb(y_n)
+    set yp $cmfb(y_p)
+    set yv $cmfb(y_via)
+
+    # nmos switches from the axis out: gate, inner node, outer node
+    set u $cmfb(first)
+    set k 0
+    foreach {gate inner outer} {
+        P2 VBREF BA  P2B BA CMC  P2 VCM AA  P2B AA OUT
+        P1B OUT AB  P1 AB VCM  P1B CMC BB  P1 BB VBREF
+    } {
+        set device [bias_device mn$side$k nfet_01v8_lvt [expr {$s * $u}] $yn \
+            w 0.42 l 0.15 nf 1 topc 0 botc 1 guard 0]
+        cmfb_gate [lindex [dict get $device g] 0] n,$gate
+        lappend nstrip($inner) [cmfb_u $s $device inner]
+        lappend nstrip($outer) [cmfb_u $s $device outer]
+        set u [expr {$u + $cmfb(pitch)}]
+        incr k
+    }
+
+    # pmos halves of the output-plate switches, above their nmos
+    set u [expr {$cmfb(first) + 2 * $cmfb(pitch)}]
+    set k 0
+    foreach {gate inner outer} {P2B VCM AA  P2 AA OUT  P1 OUT AB  P1B AB VCM} {
+        set device [bias_device mp$side$k pfet_01v8_lvt [expr {$s * $u}] $yp \
+            w 0.84 l 0.35 nf 1 topc 1 botc 0 guard 0]
+        cmfb_gate [lindex [dict get $device g] 0] p,$gate
+        lappend pstrip($inner) [cmfb_u $s $device inner]
+        lappend pstrip($outer) [cmfb_u $s $device outer]
+        set u [expr {$u + $cmfb(pitch)}]
+        incr k
+    }
+
+    # sensing caps: top plates on the cmc side, bottom plates on the output side
+    set cap [front_gencell cap_mim_m3_1 w 3.35 l 3.35 nx 1 ny 1]
+    set u_a [expr {$cmfb(centre) - $cmfb(cap)}]
+    set u_b [expr {$cmfb(centre) + $cmfb(cap)}]
+    front_place $cap ca$side [expr {$s * $u_a}] $cmfb(y_cap) [expr {$s > 0 ? 0 : "h"}]
+    front_place $cap cb$side [expr {$s * $u_b}] $cmfb(y_cap) [expr {$s > 0 ? "h" : 0}]
+    set y_plate [expr {$cmfb(y_cap) - 1.875}]
+
+    # reference, cmc and vcm nodes: one vertical a strip, up to its line
+    foreach net {VBREF CMC VCM} {
+        foreach un [lsort -real $nstrip($net)] i {0 1} {
+            set u1 [expr {$un - 0.115}]
+            set u2 [expr {$un + 0.115}]
+            set top [expr {$cmfb_line($net) + 0.16}]
+            if {[info exists pstrip($net)]} {
+                set up [lindex [lsort -real $pstrip($net)] $i]
+                set u1 [expr {min($un, $up) - 0.115}]
+                set u2 [expr {max($un, $up) + 0.115}]
+                set top $yp
+            }
+            cmfb_paint $s metal1 $u1 $yn $u2 $top
+            cmfb_tap $net [expr {$s * ($u1 + $u2) / 2.0}]
+        }
+    }
+
+    # shared nodes: bridges at each row, one vertical between them
+    foreach net {BA AA OUT AB BB} {
+        lassign [lsort -real $nstrip($net)] ua ub
+        cmfb_paint $s metal1 [expr {$ua - 0.115}] [expr {$yn - 0.21}] [expr {$ub + 0.115}] [expr {$yn + 0.21}]
+        set uc [expr {($ua + $ub) / 2.0}]
+        set xc [expr {$s * $uc}]
+        set top [expr {$yv + 0.16}]
+        if {[info exists pstrip($net)]} {
+            lassign [lsort -real $pstrip($net)] pa pb
+            cmfb_paint $s metal1 [expr {$pa - 0.115}] [expr {$yp - 0.42}] [expr {$pb + 0.115}] [expr {$yp + 0.42}]
+            set top $yp
+        }
+        cmfb_paint $s metal1 [expr {$uc - 0.15}] $yn [expr {$uc + 0.15}] $top
+        switch $net {
+            OUT {
+                cmfb_tap OUT$side $xc
+            }
+            AA - AB {
+                bias_stack $xc $yv 1 3
+                cmfb_paint $s metal3 [expr {$uc - 0.15}] $yv [expr {$uc + 0.15}] [expr {$y_plate + 0.4}]
+            }
+            BA - BB {
+                bias_stack $xc $yv 1 4
+                cmfb_paint $s metal4 [expr {$uc - 0.2}] $yv [expr {$uc + 0.2}] [expr {$cmfb(y_cap) - 1.0}]
+            }
+        }
+    }
+
+    # local inverter of P1 (p half) or P2 (n half)
+    set gate [expr {$s > 0 ? "P2" : "P1"}]
+    set x [expr {$s * $cmfb(inv)}]
+    set dn [bias_device mi${side}n nfet_01v8 $x $yn w 0.42 l 0.15 nf 1 topc 0 botc 1 guard 0]
+    set dp [bias_device mi${side}p pfet_01v8 $x $yp w 0.84 l 0.15 nf 1 topc 1 botc 0 guard 0]
+    cmfb_gate [lindex [dict get $dn g] 0] n,$gate
+    cmfb_gate [lindex [dict get $dp g] 0] p,$gate
+
+    # its output up to metal3, which joins the two lines of the complement
+    set uo [cmfb_u $s $dn inner]
+    set xo [expr {$s * $uo}]
+    cmfb_paint $s metal1 [expr {$uo - 0.115}] $yn [expr {$uo + 0.115}] $yp
+    bias_stack $xo $yv 1 3
+    set lo $cmfb_line(n,${gate}B)
+    set hi $cmfb_line(p,${gate}B)
+    cmfb_paint $s metal3 [expr {$uo - 0.15}] $lo [expr {$uo + 0.15}] $hi
+    front_via via2 $xo $lo
+    front_via via2 $xo $hi
+    cmfb_reach n,${gate}B $xo
+    cmfb_reach p,${gate}B $xo
+
+    # its sources to the rings on local interconnect
+    set us [cmfb_u $s $dn outer]
+    cmfb_paint $s locali [expr {$us - 0.085}] [expr {$yn - 0.085}] [expr {$us + 0.45}] [expr {$yn + 0.085}]
+    cmfb_paint $s locali [expr {$us + 0.28}] $cmfb(ring_s) [expr {$us + 0.45}] [expr {$yn + 0.085}]
+    cmfb_paint $s locali [expr {$us - 0.085}] [expr {$yp - 0.085}] [expr {$us + 0.45}] [expr {$yp + 0.085}]
+    cmfb_paint $s locali [expr {$us + 0.28}] [expr {$yp - 0.085}] [expr {$us + 0.45}] $cmfb(well_n)
+}
+
+proc cmfb_sc {} {
+    global cmfb cmfb_line cmfb_reach
+    array unset cmfb_reach
+    cellname create cmfb_sc
+    pushstack cmfb_sc
+    cmfb_half -1
+    cmfb_half 1
+
+    # lines, the clocks and the shared signals out to the west edge
+    set e $cmfb(edge)
+    foreach line {n,P1 n,P2 VCM VBREF CMC OUTp} {
+        cmfb_reach $line -$e
+    }
+    cmfb_reach OUTn $e
+    cmfb_reach p,P1 -$cmfb(link_P1)
+    cmfb_reach p,P2 -$cmfb(link_P2)
+    foreach line [array names cmfb_reach] {
+        lassign $cmfb_reach($line) x1 x2
+        set y $cmfb_line($line)
+        front_paint metal2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
+    }
+
+    # each clock joins its pmos line at the west edge
+    foreach gate {P1 P2} {
+        set x -$cmfb(link_$gate)
+        front_paint metal3 [expr {$x - 0.15}] $cmfb_line(n,$gate) [expr {$x + 0.15}] $cmfb_line(p,$gate)
+        front_via via2 $x $cmfb_line(n,$gate)
+        front_via via2 $x $cmfb_line(p,$gate)
+    }
+
+    # guard rings: vss under the nmos, vdd over the pmos
+    bias_ring p -$cmfb(ring_x) $cmfb(ring_s) $cmfb(ring_x) $cmfb(ring_n) {s w e}
+    bias_ring n -$cmfb(well_x) $cmfb(well_s) $cmfb(well_x) $cmfb(well_n) {n w e}
+
+    set index 1
+    foreach {name layer x1 y} [list OUTP metal2 -$e $cmfb_line(OUTp) OUTN metal2 [expr {$e - 0.3}] $cmfb_line(OUTn) \
+            CMC metal2 -$e $cmfb_line(CMC) VCM metal2 -$e $cmfb_line(VCM) VBREF metal2 -$e $cmfb_line(VBREF) \
+            P1 metal2 -$e $cmfb_line(n,P1) P2 metal2 -$e $cmfb_line(n,P2) \
+            VDD metal1 -0.15 $cmfb(well_n) VSS metal1 -0.15 $cmfb(ring_s)] {
+        front_port $name $index $layer $x1 [expr {$y - 0.14}] [expr {$x1 + 0.3}] [expr {$y + 0.14}]
+        incr index
+    }
+    popstack
+}
+
+# bias_gen: the four pmos references interdigitated in one row under vdd, a bus of the bias
+# lines below them, then the cascodes with the vbpc diode in a well of their own and the nmos
+# mirrors with their cascodes in a ring to vss. Devices on metal1, bars across them on metal2,
+# risers to the bus on metal3.
+array set bias {
+    ref_lo 9.9 ref_mid 18.1 ref_hi 26.3 ring_top 34.9 ring_ref 1.2 band_top -5.0 band_bottom -19.4
+    casc_y -12.05 low_y -16.3 high_y -9.6 east 68.5
+}
+
+array set bias_line {
+    VBP 0.0 VBPC -0.8 VBNC -1.6 VBN -2.4 VBREF -3.2 IBIAS -4.0
+}
+
+proc bias_reach {line x} {
+    global bias_reach
+    if {[info exists bias_reach($line)]} {
+        lassign $bias_reach($line) x1 x2
+        set bias_reach($line) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set bias_reach($line) [list $x $x]
+    }
+}
+
+proc bias_mid {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# riser on metal3 from a via2 at x y up to its bus line
+proc bias_riser {line x y} {
+    global bias_line
+    set top $bias_line($line)
+    front_via via2 $x $y
+    front_paint metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+    front_via via2 $x $top
+    bias_reach $line $x
+}
+
+# metal2 bar across a device at height y, with a via1 on each strip listed, out to x if given
+proc bias_bar {device strips y {x ""}} {
+    set s [dict get $device s]
+    set x1 1e9
+    set x2 -1e9
+    if {$x ne ""} {
+        set x1 $x
+        set x2 $x
+    }
+    foreach i $strips {
+        set x [lindex [bias_mid [lindex $s $i]] 0]
+        front_via via1 $x $y
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x)}]
+    }
+    front_paint metal2 [expr {$x1 - 0.16}] [expr {$y - 0.2}] [expr {$x2 + 0.16}] [expr {$y + 0.2}]
+}
+
+# metal1 bar joining the gate pads from first to last
+proc bias_gates {device first last} {
+    set g [dict get $device g]
+    lassign [lindex $g $first] x1 y1
+    lassign [lindex $g $last] - - x2 y2
+    front_paint metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# strips run on to a rail at height y
+proc bias_extend {device strips y} {
+    set s [dict get $device s]
+    foreach i $strips {
+        lassign [lindex $s $i] x1 y1 x2 y2
+        front_paint metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
+    }
+}
+
+# dummy finger: its gate pad joined to the strip beyond it
+proc bias_dummy {device gate strip} {
+    lassign [lindex [dict get $device g] $gate] gx1 gy1 gx2 gy2
+    lassign [lindex [dict get $device s] $strip] sx1 sy1 sx2 sy2
+    front_paint metal1 [expr {min($gx1, $sx1)}] $gy1 [expr {max($gx2, $sx2)}] $gy2
+    front_paint metal1 $sx1 [expr {min($sy1, $gy1)}] $sx2 [expr {max($sy2, $gy2)}]
+}
+
+proc bias_list {first last step} {
+    set l {}
+    for {set i $first} {$i <= $last} {incr i $step} {
+        lappend l $i
+    }
+    return $l
+}
+
+# the references in two rows of 15 um fingers, each row one diffusion with sources on every odd
+# strip, a drain strip (two fingers) at a time for each device and a dummy finger at each end;
+# the upper row in the opposite order, so each device is centred on the middle of the block.
+# The sources meet on a vdd rail between the rows, whose well taps keep every finger within
+# 7.5 um of a tap.
+proc bias_references {x} {
+    global bias
+    set order {A T S R R T A S S R A T}
+    set lower [bias_device mpref0 pfet_01v8 $x $bias(ref_lo) w 15 l 2 nf 26 topc 0 botc 1 guard 0]
+    set upper [bias_device mpref1 pfet_01v8 $x $bias(ref_hi) w 15 l 2 nf 26 topc 1 botc 0 guard 0]
+    set sources [concat 0 [bias_list 1 25 2] 26]
+    foreach device [list $lower $upper] {
+        bias_extend $device $sources $bias(ref_mid)
+        bias_dummy $device 0 0
+        bias_dummy $device 25 26
+    }
+    set bar_lo [bias_gates $lower 1 24]
+    set bar_hi [bias_gates $upper 1 24]
+
+    # drains on one bar each in each row
+    set k 0
+    foreach d {R A T S} {
+        foreach device [list $lower $upper] row {lo hi} o [list $order [lreverse $order]] {
+            set strips {}
+            foreach name $o i [bias_list 2 24 2] {
+                if {$name eq $d} {
+                    lappend strips $i
+                }
+            }
+            set y [expr {$bias(ref_$row) + ($row eq "lo" ? -1 : 1) * (5.0 - 1.5 * $k)}]
+            bias_bar $device $strips $y [expr {$x - 29.0}]
+            lappend bar_y($d) $y
+        }
+        incr k
+    }
+
+    # gates of both rows down to vbp
+    set xg [expr {$x + 1.145}]
+    set y_lo [lindex [bias_mid $bar_lo] 1]
+    set y_hi [lindex [bias_mid $bar_hi] 1]
+    bias_stack $xg $y_lo 1 3
+    bias_stack $xg $y_hi 1 3
+    front_paint metal3 [expr {$xg - 0.15}] $y_lo [expr {$xg + 0.15}] $y_hi
+    front_paint metal2 [expr {$xg - 0.2}] 0 [expr {$xg + 0.2}] $y_lo
+    bias_reach VBP $xg
+    return [array get bar_y]
+}
+
+# pmos cascodes from x, each from its reference's drain to its output; the vbpc diode after them
+proc bias_cascodes {x bar_ys} {
+    global bias
+    array set bar_y $bar_ys
+    set k 0
+    foreach d {R A T S} out {VBP VBNC VBN VBREF} {
+        set xc [expr {$x + 2.12 + $k * 5.24}]
+        set device [bias_device mpc$k pfet_01v8 $xc $bias(casc_y) w 12.5 l 0.5 nf 5 topc 0 botc 1 guard 0]
+        set gates [bias_gates $device 0 4]
+        if {$k == 0} {
+            set first [lindex $gates 0]
+            set y_gate [lindex [bias_mid $gates] 1]
+        }
+        set last [lindex $gates 2]
+        bias_bar $device {0 2 4} $bias(high_y)
+        bias_bar $device {1 3 5} $bias(low_y)
+
+        # source up to its reference, output to its line
+        set xs [expr {$xc - 1.0}]
+        front_via via2 $xs $bias(high_y)
+        front_paint metal3 [expr {$xs - 0.15}] $bias(high_y) [expr {$xs + 0.15}] [lindex $bar_y($d) 1]
+        foreach y $bar_y($d) {
+            front_via via2 $xs $y
+        }
+        bias_riser $out [expr {$xc + 1.0}] $bias(low_y)
+        incr k
+    }
+
+    # vbpc diode, its gate on the cascodes' gate line
+    set xb [expr {$xc + 2.12 + 1.0 + 0.79}]
+    set device [bias_device mpb pfet_01v8 $xb [expr {$bias(casc_y) - 6.25 + 3.5}] w 7 l 1 nf 1 topc 0 botc 1 guard 0]
+    bias_extend $device 1 $bias(band_top)
+    lassign [lindex [dict get $device g] 0] gx1 gy1 gx2 gy2
+    front_paint metal1 $first [expr {$y_gate - 0.115}] [expr {($gx1 + $gx2) / 2.0}] [expr {$y_gate + 0.115}]
+    front_paint metal1 [expr {($gx1 + $gx2) / 2.0 - 0.115}] [expr {min($gy1, $y_gate - 0.115)}] \
+        [expr {($gx1 + $gx2) / 2.0 + 0.115}] [expr {max($gy2, $y_gate + 0.115)}]
+    lassign [bias_mid [lindex [dict get $device s] 0]] xd yd
+    front_via via1 $xd $yd
+    bias_riser VBPC $xd $yd
+    set xg [expr {$x + 2.12 + 2.62}]
+    bias_stack $xg $y_gate 1 2
+    bias_riser VBPC $xg $y_gate
+    return [expr {$xb + 0.79}]
+}
+
+# nmos: the ibias mirror with its dummies, the vbnc diode, the vbref and tail references
+# under their cascodes
+proc bias_nmos {x} {
+    global bias
+    set y_low [expr {$bias(band_bottom) + 0.6}]
+
+    # ibias diode in the middle of its two copies, into vbp and vbpc
+    set xm [expr {$x + 5.305}]
+    set device [bias_device mnm nfet_01v8 $xm [expr {$y_low + 2.5}] w 5 l 1 nf 8 topc 1 botc 0 guard 0]
+    bias_extend $device {0 1 3 5 7 8} $bias(band_bottom)
+    bias_dummy $device 0 0
+    bias_dummy $device 7 8
+    set bar [bias_gates $device 1 6]
+    set s [dict get $device s]
+    foreach i {2 4 6} line {VBP IBIAS VBPC} {
+        lassign [bias_mid [lindex $s $i]] xs ys
+        front_via via1 $xs $ys
+        bias_riser $line $xs $ys
+    }
+    bias_extend $device 4 [lindex [bias_mid $bar] 1]
+    set x [expr {$xm + 5.305 + 1.2}]
+
+    # vbnc diode
+    set xd [expr {$x + 1.04}]
+    set device [bias_device mnb nfet_01v8 $xd [expr {$y_low + 1.0}] w 2 l 1.5 nf 1 topc 1 botc 0 guard 0]
+    bias_extend $device 0 $bias(band_bottom)
+    lassign [bias_mid [lindex [dict get $device s] 1]] xs ys
+    lassign [bias_mid [lindex [dict get $device g] 0]] xg yg
+    front_via via1 $xs $ys
+    front_via via1 $xg $yg
+    front_paint metal2 [expr {$xs - 0.16}] $ys [expr {$xs + 0.16}] $yg
+    front_paint metal2 $xg [expr {$yg - 0.16}] $xs [expr {$yg + 0.16}]
+    bias_riser VBNC $xg $yg
+    set x [expr {$xd + 1.04 + 1.2}]
+
+    # vbref: MNS under its cascode MNSC
+    set xs [expr {$x + 2.725}]
+    bias_stacked $xs {w 4.5 l 1 nf 4} {w 6 l 1 nf 4} VBREF
+    set x [expr {$xs + 2.725 + 1.2}]
+
+    # tail reference: MNT under its cascode MNTC
+    set xt [expr {$x + 9.305}]
+    bias_stacked $xt {w 5 l 2 nf 8} {w 6 l 1 nf 8} VBN
+    return [expr {$xt + 9.305}]
+}
+
+# a reference with its cascode above it: the middle node on metal2, the reference's gate and
+# the cascode's drain on one riser, the cascode's gate on another
+proc bias_stacked {x low high line} {
+    global bias
+    set y_low [expr {$bias(band_bottom) + 0.6}]
+    set n [dict get $low nf]
+    set w [dict get $low w]
+    set device [bias_device mn${line}r nfet_01v8 $x [expr {$y_low + $w / 2.0}] {*}$low topc 1 botc 0 guard 0]
+    bias_extend $device [bias_list 0 $n 2] $bias(band_bottom)
+    set gate [bias_gates $device 0 [expr {$n - 1}]]
+    set y_mid [expr {$y_low + $w / 2.0}]
+    bias_bar $device [bias_list 1 [expr {$n - 1}] 2] $y_mid
+    lassign [lindex [dict get $device s] [expr {$n / 2 - 1}]] xm1 - xm2
+
+    set nc [dict get $high nf]
+    set wc [dict get $high w]
+    set yc [expr {$bias(band_top) - 1.6 - $wc / 2.0}]
+    set cascode [bias_device mn${line}c nfet_01v8 $x $yc {*}$high topc 1 botc 0 guard 0]
+    set cgate [bias_gates $cascode 0 [expr {$nc - 1}]]
+    set y_source [expr {$yc - $wc / 4.0}]
+    set y_drain [expr {$yc + $wc / 4.0}]
+    bias_bar $cascode [bias_list 0 $nc 2] $y_source
+    bias_bar $cascode [bias_list 1 [expr {$nc - 1}] 2] $y_drain
+
+    # middle node
+    set xm [expr {($xm1 + $xm2) / 2.0}]
+    front_paint metal2 [expr {$xm - 0.2}] $y_mid [expr {$xm + 0.2}] $y_source
+
+    # reference gate and cascode drain to the line, cascode gate to vbnc
+    set xr [expr {$x + 0.65}]
+    bias_stack $xr [lindex [bias_mid $gate] 1] 1 3
+    front_via via2 $xr $y_drain
+    bias_riser $line $xr [lindex [bias_mid $gate] 1]
+    set xc [expr {$x - 1.935}]
+    bias_stack $xc [lindex [bias_mid $cgate] 1] 1 2
+    bias_riser VBNC $xc [lindex [bias_mid $cgate] 1]
+}
+
+proc bias_gen {} {
+    global bias bias_line bias_reach
+    array unset bias_reach
+    cellname create bias_gen
+    pushstack bias_gen
+
+    set bar_ys [bias_references 30.615]
+    bias_ring n 0 $bias(ring_ref) 61.23 $bias(ring_top) {s n w e}
+    bias_side n h $bias(ref_mid) 0 61.23 1
+    set x_casc [bias_cascodes 0.9 $bar_ys]
+    set east_casc [expr {$x_casc + 0.9}]
+    bias_ring n 0 $bias(band_bottom) $east_casc $bias(band_top) {s n w e}
+    set x_nmos [expr {$east_casc + 0.265 + 0.6}]
+    set east [bias_nmos [expr {$x_nmos + 0.9}]]
+    bias_ring p $x_nmos $bias(band_bottom) [expr {$east + 0.9}] $bias(band_top) {s n w e}
+
+    # the two wells' rings joined on the west edge
+    front_paint metal1 -0.145 $bias(band_top) 0.145 $bias(ring_ref)
+
+    # bias lines, out to the east edge
+    foreach line [array names bias_line] {
+        bias_reach $line $bias(east)
+        lassign $bias_reach($line) x1 x2
+        set y $bias_line($line)
+        front_paint metal2 [expr {$x1 - 0.25}] [expr {$y - 0.2}] [expr {$x2 + 0.25}] [expr {$y + 0.2}]
+    }
+
+    set e $bias(east)
+    set index 1
+    foreach name {IBIAS VBP VBPC VBNC VBN VBREF} {
+        set y $bias_line($name)
+        front_port $name $index metal2 [expr {$e - 0.3}] [expr {$y - 0.15}] $e [expr {$y + 0.15}]
+        incr index
+    }
+    front_port VDD 7 metal1 30.0 [expr {$bias(ring_top) - 0.14}] 30.3 [expr {$bias(ring_top) + 0.14}]
+    front_port VSS 8 metal1 [expr {$x_nmos + 1.0}] [expr {$bias(band_bottom) - 0.14}] \
+        [expr {$x_nmos + 1.3}] [expr {$bias(band_bottom) + 0.14}]
+    popstack
+}
+
 front_mcs
+cmfb_sc
+bias_gen
 load mcs_front
 cellname delete (UNNAMED)
 
