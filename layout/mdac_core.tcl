@@ -1054,7 +1054,7 @@ proc bias_nmos {x} {
 
     # vbref: MNS under its cascode MNSC
     set xs [expr {$x + 2.725}]
-    bias_stacked $xs {w 4.5 l 1 nf 4} {w 6 l 1 nf 4} VBREF
+    bias_stacked $xs {w 4.5 l 0.5 nf 2} {w 6 l 1 nf 4} VBREF
     set x [expr {$xs + 2.725 + 1.2}]
 
     # tail reference: MNT under its cascode MNTC
@@ -1074,8 +1074,8 @@ proc bias_stacked {x low high line} {
     bias_extend $device [bias_list 0 $n 2] $bias(band_bottom)
     set gate [bias_gates $device 0 [expr {$n - 1}]]
     set y_mid [expr {$y_low + $w / 2.0}]
-    bias_bar $device [bias_list 1 [expr {$n - 1}] 2] $y_mid
-    lassign [lindex [dict get $device s] [expr {$n / 2 - 1}]] xm1 - xm2
+    set xm [expr {$x - 1.5}]
+    bias_bar $device [bias_list 1 [expr {$n - 1}] 2] $y_mid $xm
 
     set nc [dict get $high nf]
     set wc [dict get $high w]
@@ -1088,11 +1088,10 @@ proc bias_stacked {x low high line} {
     bias_bar $cascode [bias_list 1 [expr {$nc - 1}] 2] $y_drain
 
     # middle node
-    set xm [expr {($xm1 + $xm2) / 2.0}]
     front_paint metal2 [expr {$xm - 0.2}] $y_mid [expr {$xm + 0.2}] $y_source
 
     # reference gate and cascode drain to the line, cascode gate to vbnc
-    set xr [expr {$x + 0.65}]
+    set xr [lindex [bias_mid [lindex [dict get $device g] [expr {$n / 2}]]] 0]
     bias_stack $xr [lindex [bias_mid $gate] 1] 1 3
     front_via via2 $xr $y_drain
     bias_riser $line $xr [lindex [bias_mid $gate] 1]
