@@ -531,8 +531,8 @@ proc front_mcs {} {
     popstack
 }
 
-# a generated device with its channels centred on x y; returns its terminals on metal1 in um:
-# s the source/drain strips and g the gate pads, each west to east
+# a generated device centred on its channels at x y; returns its strips (s) and gate pads (g)
+# on metal1, west to east
 proc bias_device {name device x y args} {
     set cell [front_gencell $device {*}$args]
     set geometry [front_geometry $cell]
@@ -568,8 +568,8 @@ proc bias_device {name device x y args} {
     return [dict create s [lsort -real -index 0 $strips] g [lsort -real -index 0 $gates]]
 }
 
-# one side of a tap ring, horizontal (h) or vertical (v), centred on y (or x) from a to b;
-# with metal it gets mcon and a metal1 rail, without it metal1 can cross it
+# one side of a tap ring, horizontal (h) or vertical (v). A side without metal stays on local
+# interconnect, so that metal1 can cross it.
 proc bias_side {kind dir c a b metal} {
     set h 0.085
     set m 0.145
@@ -592,8 +592,7 @@ proc bias_side {kind dir c a b metal} {
     }
 }
 
-# tap ring on the centre line x1 y1 x2 y2, p to the substrate or n with its well; the sides
-# named in metal get a metal1 rail
+# tap ring, p or n with its well
 proc bias_ring {kind x1 y1 x2 y2 metal} {
     if {$kind eq "n"} {
         set e [expr {0.085 + 0.18}]
@@ -605,7 +604,7 @@ proc bias_ring {kind x1 y1 x2 y2 metal} {
     bias_side $kind v $x2 $y1 $y2 [expr {"e" in $metal}]
 }
 
-# vias from layer from up to layer to, centred on x y
+# via stack, metal index from to
 proc bias_stack {x y from to} {
     set kinds {mcon via1 via2 via3 via4}
     for {set i $from} {$i < $to} {incr i} {
@@ -613,10 +612,8 @@ proc bias_stack {x y from to} {
     }
 }
 
-# cmfb_sc: the p half west of the axis, the n half its mirror image east of it, the local
-# inverters on the axis. From the south: gate lines, nmos switches, a channel of signal lines,
-# pmos switches, gate lines, sensing caps. Each set is a chain of single-finger switches whose
-# neighbours share a node.
+# cmfb_sc: the p half west of the axis, the n half its mirror image, the inverters on the axis.
+# From the south: gate lines, nmos switches, signal lines, pmos switches, gate lines, caps.
 array set cmfb {
     pitch 1.3 inv 0.8 first 2.2 centre 6.75 cap 2.85
     y_n 0.0 y_p 5.4 y_via 1.55 y_cap 11.675
@@ -624,7 +621,7 @@ array set cmfb {
     link_P1 12.9 link_P2 13.8 edge 14.5
 }
 
-# line heights: gates of the nmos (n,) and of the pmos (p,), signals in the channel
+# line heights: nmos gates (n,), pmos gates (p,), signals
 array set cmfb_line {
     n,P2 -1.2 n,P2B -1.7 n,P1B -2.2 n,P1 -2.7
     VCM 2.15 OUTp 2.65 OUTn 2.65 VBREF 3.15 CMC 3.65
@@ -635,7 +632,7 @@ proc cmfb_paint {s layer u1 y1 u2 y2} {
     front_paint $layer [expr {$s * $u1}] $y1 [expr {$s * $u2}] $y2
 }
 
-# each line is drawn once both halves are placed, from its first to its last user
+# span of each line over both halves
 proc cmfb_reach {line x} {
     global cmfb_reach
     if {[info exists cmfb_reach($line)]} {
@@ -652,7 +649,7 @@ proc cmfb_tap {line x} {
     cmfb_reach $line $x
 }
 
-# gate pad down or up to its line
+# gate pad to its line
 proc cmfb_gate {pad line} {
     global cmfb_line
     lassign $pad x1 y1 x2 y2
@@ -661,7 +658,7 @@ proc cmfb_gate {pad line} {
     cmfb_tap $line [expr {($x1 + $x2) / 2.0}]
 }
 
-# distance from the axis of a device's strip nearer to it or further from it
+# distance of an inner or outer strip from the axis
 proc cmfb_u {s device which} {
     set us {}
     foreach r [dict get $device s] {
@@ -678,7 +675,7 @@ proc cmfb_half {s} {
     set yp $cmfb(y_p)
     set yv $cmfb(y_via)
 
-    # nmos switches from the axis out: gate, inner node, outer node
+    # nmos switches from the axis out: gate, inner and outer node
     set u $cmfb(first)
     set k 0
     foreach {gate inner outer} {
@@ -694,7 +691,7 @@ proc cmfb_half {s} {
         incr k
     }
 
-    # pmos halves of the output-plate switches, above their nmos
+    # pmos of the output-plate switches
     set u [expr {$cmfb(first) + 2 * $cmfb(pitch)}]
     set k 0
     foreach {gate inner outer} {P2B VCM AA  P2 AA OUT  P1 OUT AB  P1B AB VCM} {
@@ -707,7 +704,7 @@ proc cmfb_half {s} {
         incr k
     }
 
-    # sensing caps: top plates on the cmc side, bottom plates on the output side
+    # sensing caps, top plates on the cmc side
     set cap [front_gencell cap_mim_m3_1 w 3.35 l 3.35 nx 1 ny 1]
     set u_a [expr {$cmfb(centre) - $cmfb(cap)}]
     set u_b [expr {$cmfb(centre) + $cmfb(cap)}]
@@ -715,7 +712,7 @@ proc cmfb_half {s} {
     front_place $cap cb$side [expr {$s * $u_b}] $cmfb(y_cap) [expr {$s > 0 ? "h" : 0}]
     set y_plate [expr {$cmfb(y_cap) - 1.875}]
 
-    # reference, cmc and vcm nodes: one vertical a strip, up to its line
+    # vbref, cmc and vcm nodes
     foreach net {VBREF CMC VCM} {
         foreach un [lsort -real $nstrip($net)] i {0 1} {
             set u1 [expr {$un - 0.115}]
@@ -732,7 +729,7 @@ proc cmfb_half {s} {
         }
     }
 
-    # shared nodes: bridges at each row, one vertical between them
+    # nodes shared by neighbours
     foreach net {BA AA OUT AB BB} {
         lassign [lsort -real $nstrip($net)] ua ub
         cmfb_paint $s metal1 [expr {$ua - 0.115}] [expr {$yn - 0.21}] [expr {$ub + 0.115}] [expr {$yn + 0.21}]
@@ -760,7 +757,7 @@ proc cmfb_half {s} {
         }
     }
 
-    # local inverter of P1 (p half) or P2 (n half)
+    # local inverter, P1 on the p half and P2 on the n half
     set gate [expr {$s > 0 ? "P2" : "P1"}]
     set x [expr {$s * $cmfb(inv)}]
     set dn [bias_device mi${side}n nfet_01v8 $x $yn w 0.42 l 0.15 nf 1 topc 0 botc 1 guard 0]
@@ -768,7 +765,7 @@ proc cmfb_half {s} {
     cmfb_gate [lindex [dict get $dn g] 0] n,$gate
     cmfb_gate [lindex [dict get $dp g] 0] p,$gate
 
-    # its output up to metal3, which joins the two lines of the complement
+    # output to both complement lines
     set uo [cmfb_u $s $dn inner]
     set xo [expr {$s * $uo}]
     cmfb_paint $s metal1 [expr {$uo - 0.115}] $yn [expr {$uo + 0.115}] $yp
@@ -781,7 +778,7 @@ proc cmfb_half {s} {
     cmfb_reach n,${gate}B $xo
     cmfb_reach p,${gate}B $xo
 
-    # its sources to the rings on local interconnect
+    # sources to the rings
     set us [cmfb_u $s $dn outer]
     cmfb_paint $s locali [expr {$us - 0.085}] [expr {$yn - 0.085}] [expr {$us + 0.45}] [expr {$yn + 0.085}]
     cmfb_paint $s locali [expr {$us + 0.28}] $cmfb(ring_s) [expr {$us + 0.45}] [expr {$yn + 0.085}]
@@ -797,7 +794,7 @@ proc cmfb_sc {} {
     cmfb_half -1
     cmfb_half 1
 
-    # lines, the clocks and the shared signals out to the west edge
+    # lines, shared ones out to the west edge
     set e $cmfb(edge)
     foreach line {n,P1 n,P2 VCM VBREF CMC OUTp} {
         cmfb_reach $line -$e
@@ -811,7 +808,7 @@ proc cmfb_sc {} {
         front_paint metal2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
     }
 
-    # each clock joins its pmos line at the west edge
+    # clocks to the pmos gate lines
     foreach gate {P1 P2} {
         set x -$cmfb(link_$gate)
         front_paint metal3 [expr {$x - 0.15}] $cmfb_line(n,$gate) [expr {$x + 0.15}] $cmfb_line(p,$gate)
@@ -819,7 +816,7 @@ proc cmfb_sc {} {
         front_via via2 $x $cmfb_line(p,$gate)
     }
 
-    # guard rings: vss under the nmos, vdd over the pmos
+    # guard rings
     bias_ring p -$cmfb(ring_x) $cmfb(ring_s) $cmfb(ring_x) $cmfb(ring_n) {s w e}
     bias_ring n -$cmfb(well_x) $cmfb(well_s) $cmfb(well_x) $cmfb(well_n) {n w e}
 
@@ -834,10 +831,8 @@ proc cmfb_sc {} {
     popstack
 }
 
-# bias_gen: the four pmos references interdigitated in one row under vdd, a bus of the bias
-# lines below them, then the cascodes with the vbpc diode in a well of their own and the nmos
-# mirrors with their cascodes in a ring to vss. Devices on metal1, bars across them on metal2,
-# risers to the bus on metal3.
+# bias_gen: the pmos references on top, the bias lines under them, then the pmos cascodes and
+# the nmos. Bars across the devices on metal2, risers to the lines on metal3.
 array set bias {
     ref_lo 9.9 ref_mid 18.1 ref_hi 26.3 ring_top 34.9 ring_ref 1.2 band_top -5.0 band_bottom -19.4
     casc_y -12.05 low_y -16.3 high_y -9.6 east 68.5
@@ -862,7 +857,7 @@ proc bias_mid {rect} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# riser on metal3 from a via2 at x y up to its bus line
+# riser from x y up to a bias line
 proc bias_riser {line x y} {
     global bias_line
     set top $bias_line($line)
@@ -872,7 +867,7 @@ proc bias_riser {line x y} {
     bias_reach $line $x
 }
 
-# metal2 bar across a device at height y, with a via1 on each strip listed, out to x if given
+# bar across the strips listed, out to x if given
 proc bias_bar {device strips y {x ""}} {
     set s [dict get $device s]
     set x1 1e9
@@ -890,7 +885,7 @@ proc bias_bar {device strips y {x ""}} {
     front_paint metal2 [expr {$x1 - 0.16}] [expr {$y - 0.2}] [expr {$x2 + 0.16}] [expr {$y + 0.2}]
 }
 
-# metal1 bar joining the gate pads from first to last
+# gate pads joined
 proc bias_gates {device first last} {
     set g [dict get $device g]
     lassign [lindex $g $first] x1 y1
@@ -899,7 +894,7 @@ proc bias_gates {device first last} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# strips run on to a rail at height y
+# strips on to a rail
 proc bias_extend {device strips y} {
     set s [dict get $device s]
     foreach i $strips {
@@ -908,7 +903,7 @@ proc bias_extend {device strips y} {
     }
 }
 
-# dummy finger: its gate pad joined to the strip beyond it
+# dummy gate to the outer strip
 proc bias_dummy {device gate strip} {
     lassign [lindex [dict get $device g] $gate] gx1 gy1 gx2 gy2
     lassign [lindex [dict get $device s] $strip] sx1 sy1 sx2 sy2
@@ -924,11 +919,9 @@ proc bias_list {first last step} {
     return $l
 }
 
-# the references in two rows of 15 um fingers, each row one diffusion with sources on every odd
-# strip, a drain strip (two fingers) at a time for each device and a dummy finger at each end;
-# the upper row in the opposite order, so each device is centred on the middle of the block.
-# The sources meet on a vdd rail between the rows, whose well taps keep every finger within
-# 7.5 um of a tap.
+# references, interdigitated by drain strips of two fingers, the upper row in reverse order.
+# The 30 um fingers of the schematic are drawn as two rows of 15 um with a well tap between
+# them, because a 30 um finger breaks the 15 um latch-up rule (LU.3) at its middle.
 proc bias_references {x} {
     global bias
     set order {A T S R R T A S S R A T}
@@ -943,7 +936,7 @@ proc bias_references {x} {
     set bar_lo [bias_gates $lower 1 24]
     set bar_hi [bias_gates $upper 1 24]
 
-    # drains on one bar each in each row
+    # drains
     set k 0
     foreach d {R A T S} {
         foreach device [list $lower $upper] row {lo hi} o [list $order [lreverse $order]] {
@@ -960,7 +953,7 @@ proc bias_references {x} {
         incr k
     }
 
-    # gates of both rows down to vbp
+    # gates to vbp
     set xg [expr {$x + 1.145}]
     set y_lo [lindex [bias_mid $bar_lo] 1]
     set y_hi [lindex [bias_mid $bar_hi] 1]
@@ -972,7 +965,7 @@ proc bias_references {x} {
     return [array get bar_y]
 }
 
-# pmos cascodes from x, each from its reference's drain to its output; the vbpc diode after them
+# pmos cascodes and the vbpc diode
 proc bias_cascodes {x bar_ys} {
     global bias
     array set bar_y $bar_ys
@@ -989,7 +982,7 @@ proc bias_cascodes {x bar_ys} {
         bias_bar $device {0 2 4} $bias(high_y)
         bias_bar $device {1 3 5} $bias(low_y)
 
-        # source up to its reference, output to its line
+        # source to its reference, drain to its line
         set xs [expr {$xc - 1.0}]
         front_via via2 $xs $bias(high_y)
         front_paint metal3 [expr {$xs - 0.15}] $bias(high_y) [expr {$xs + 0.15}] [lindex $bar_y($d) 1]
@@ -1000,7 +993,7 @@ proc bias_cascodes {x bar_ys} {
         incr k
     }
 
-    # vbpc diode, its gate on the cascodes' gate line
+    # vbpc diode
     set xb [expr {$xc + 2.12 + 1.0 + 0.79}]
     set device [bias_device mpb pfet_01v8 $xb [expr {$bias(casc_y) - 6.25 + 3.5}] w 7 l 1 nf 1 topc 0 botc 1 guard 0]
     bias_extend $device 1 $bias(band_top)
@@ -1017,13 +1010,12 @@ proc bias_cascodes {x bar_ys} {
     return [expr {$xb + 0.79}]
 }
 
-# nmos: the ibias mirror with its dummies, the vbnc diode, the vbref and tail references
-# under their cascodes
+# nmos mirrors and references
 proc bias_nmos {x} {
     global bias
     set y_low [expr {$bias(band_bottom) + 0.6}]
 
-    # ibias diode in the middle of its two copies, into vbp and vbpc
+    # ibias diode between its copies
     set xm [expr {$x + 5.305}]
     set device [bias_device mnm nfet_01v8 $xm [expr {$y_low + 2.5}] w 5 l 1 nf 8 topc 1 botc 0 guard 0]
     bias_extend $device {0 1 3 5 7 8} $bias(band_bottom)
@@ -1052,19 +1044,18 @@ proc bias_nmos {x} {
     bias_riser VBNC $xg $yg
     set x [expr {$xd + 1.04 + 1.2}]
 
-    # vbref: MNS under its cascode MNSC
+    # vbref reference
     set xs [expr {$x + 2.725}]
     bias_stacked $xs {w 4.5 l 0.5 nf 2} {w 6 l 1 nf 4} VBREF
     set x [expr {$xs + 2.725 + 1.2}]
 
-    # tail reference: MNT under its cascode MNTC
+    # tail reference
     set xt [expr {$x + 9.305}]
     bias_stacked $xt {w 5 l 2 nf 8} {w 6 l 1 nf 8} VBN
     return [expr {$xt + 9.305}]
 }
 
-# a reference with its cascode above it: the middle node on metal2, the reference's gate and
-# the cascode's drain on one riser, the cascode's gate on another
+# reference under its cascode
 proc bias_stacked {x low high line} {
     global bias
     set y_low [expr {$bias(band_bottom) + 0.6}]
@@ -1090,7 +1081,7 @@ proc bias_stacked {x low high line} {
     # middle node
     front_paint metal2 [expr {$xm - 0.2}] $y_mid [expr {$xm + 0.2}] $y_source
 
-    # reference gate and cascode drain to the line, cascode gate to vbnc
+    # risers
     set xr [lindex [bias_mid [lindex [dict get $device g] [expr {$n / 2}]]] 0]
     bias_stack $xr [lindex [bias_mid $gate] 1] 1 3
     front_via via2 $xr $y_drain
@@ -1116,10 +1107,10 @@ proc bias_gen {} {
     set east [bias_nmos [expr {$x_nmos + 0.9}]]
     bias_ring p $x_nmos $bias(band_bottom) [expr {$east + 0.9}] $bias(band_top) {s n w e}
 
-    # the two wells' rings joined on the west edge
+    # wells joined
     front_paint metal1 -0.145 $bias(band_top) 0.145 $bias(ring_ref)
 
-    # bias lines, out to the east edge
+    # bias lines
     foreach line [array names bias_line] {
         bias_reach $line $bias(east)
         lassign $bias_reach($line) x1 x2

@@ -10,16 +10,15 @@
 * The OTA's INP input device folds into its OUTN branch (OUTP - OUTN rises with INP - INN),
 * so XP goes to INN and XN to INP: C1 then closes a negative loop from each output to the
 * summing node of its own side.
-*
-* Estimated wire loads (removed once the core is drawn and extracted), metal over field at
-* about 0.1 fF/um with fringe, lengths from an array of about 60 x 60 um beside the OTA:
-*   summing nodes: a 60 um strap from the array's top plates to the OTA gates, beside
-*     shields, 10 fF each;
-*   outputs: 150 um of M3 to C1's tgate, the CMFB, the RST gate and the next stage, 20 fF;
-*   bottom plates: M3 under the MIM unit (72 um2 at about 0.04 fF/um2) plus a 30 um strap to
-*     its switches, 6 fF each;
-*   phase lines: P1 runs past ten gates, 200 um, 20 fF; P2, P1E and RST 100 um, 10 fF;
-*   each SEL line to two sw3, 80 um, 8 fF.
+
+.include ../build/xschem/mcs_array.spice
+.include ../build/xschem/tgate.spice
+.include ../build/xschem/sw3.spice
+.include ../build/xschem/topsw.spice
+.include ../build/xschem/ota_fc.spice
+.include ../build/xschem/cmfb_sc.spice
+.include ../build/xschem/bias_gen.spice
+
 .subckt mdac_core VINP VINN VOUTP VOUTN VRP VRN VCM IBIAS P1 P1E RST P2
 + SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3 VDD VSS
 
@@ -62,31 +61,4 @@ xcmfb VOUTP VOUTN CMC VCM VBREF P1 P2 VDD VSS cmfb_sc
 * output short while P2 is low
 xrst VOUTP VOUTN RST VDD VSS tgate
 
-* estimated wire loads (see the header)
-cwxp XP VSS 10f
-cwxn XN VSS 10f
-cwop VOUTP VSS 20f
-cwon VOUTN VSS 20f
-cwbp1 BP1 VSS 6f
-cwbp2 BP2 VSS 6f
-cwbp3 BP3 VSS 6f
-cwbp4 BP4 VSS 6f
-cwbn1 BN1 VSS 6f
-cwbn2 BN2 VSS 6f
-cwbn3 BN3 VSS 6f
-cwbn4 BN4 VSS 6f
-cwcmc CMC VSS 4f
-cwp1 P1 VSS 20f
-cwp2 P2 VSS 10f
-cwp1e P1E VSS 10f
-cwrst RST VSS 10f
-cwsh1 SELH1 VSS 8f
-cwsh2 SELH2 VSS 8f
-cwsh3 SELH3 VSS 8f
-cwsm1 SELM1 VSS 8f
-cwsm2 SELM2 VSS 8f
-cwsm3 SELM3 VSS 8f
-cwsl1 SELL1 VSS 8f
-cwsl2 SELL2 VSS 8f
-cwsl3 SELL3 VSS 8f
 .ends mdac_core
