@@ -834,8 +834,8 @@ proc cmfb_sc {} {
 # bias_gen: the pmos references on top, the bias lines under them, then the pmos cascodes and
 # the nmos. Bars across the devices on metal2, risers to the lines on metal3.
 array set bias {
-    ref_lo 9.9 ref_mid 18.1 ref_hi 26.3 ring_top 34.9 ring_ref 1.2 band_top -5.0 band_bottom -19.4
-    casc_y -12.05 low_y -16.3 high_y -9.6 east 68.5
+    ref_y 17.4 ring_top 33.1 ring_ref 1.2 band_top -5.0 band_bottom -19.4
+    casc_y -12.05 low_y -16.3 high_y -9.6 east 74.5
 }
 
 array set bias_line {
@@ -919,48 +919,50 @@ proc bias_list {first last step} {
     return $l
 }
 
-# references, interdigitated by drain strips of two fingers, the upper row in reverse order.
-# The 30 um fingers of the schematic are drawn as two rows of 15 um with a well tap between
-# them, because a 30 um finger breaks the 15 um latch-up rule (LU.3) at its middle.
+# references, interdigitated by drain strips of two fingers, in three diffusions of 30 um
+# fingers with a dummy at each end. Well taps stand between the diffusions, because a finger
+# further than 15 um from a tap breaks the latch-up rule LU.3.
 proc bias_references {x} {
     global bias
     set order {A T S R R T A S S R A T}
-    set lower [bias_device mpref0 pfet_01v8 $x $bias(ref_lo) w 15 l 2 nf 26 topc 0 botc 1 guard 0]
-    set upper [bias_device mpref1 pfet_01v8 $x $bias(ref_hi) w 15 l 2 nf 26 topc 1 botc 0 guard 0]
-    set sources [concat 0 [bias_list 1 25 2] 26]
-    foreach device [list $lower $upper] {
-        bias_extend $device $sources $bias(ref_mid)
+    set k 0
+    foreach segment {0 1 2} {
+        set xs [expr {$x + 11.595 + $segment * 24.39}]
+        set device [bias_device mpref$segment pfet_01v8 $xs $bias(ref_y) w 30 l 2 nf 10 topc 0 botc 1 guard 0]
+        bias_extend $device {0 1 3 5 7 9 10} $bias(ring_top)
         bias_dummy $device 0 0
-        bias_dummy $device 25 26
+        bias_dummy $device 9 10
+        set bar [bias_gates $device 1 8]
+        lassign [bias_mid [lindex [dict get $device g] 4]] xg yg
+        front_via via1 $xg $yg
+        lappend gates $xg
+        foreach i {2 4 6 8} {
+            lappend drains([lindex $order $k]) [list $device $i]
+            incr k
+        }
+        if {$segment > 0} {
+            bias_side n v [expr {$xs - 12.195}] $bias(ring_ref) $bias(ring_top) 0
+        }
     }
-    set bar_lo [bias_gates $lower 1 24]
-    set bar_hi [bias_gates $upper 1 24]
 
     # drains
-    set k 0
+    set y 4.0
     foreach d {R A T S} {
-        foreach device [list $lower $upper] row {lo hi} o [list $order [lreverse $order]] {
-            set strips {}
-            foreach name $o i [bias_list 2 24 2] {
-                if {$name eq $d} {
-                    lappend strips $i
-                }
-            }
-            set y [expr {$bias(ref_$row) + ($row eq "lo" ? -1 : 1) * (5.0 - 1.5 * $k)}]
-            bias_bar $device $strips $y [expr {$x - 29.0}]
-            lappend bar_y($d) $y
+        foreach strip $drains($d) {
+            lassign $strip device i
+            lassign [bias_mid [lindex [dict get $device s] $i]] xs
+            front_via via1 $xs $y
         }
-        incr k
+        front_paint metal2 [expr {$x + 1.0}] [expr {$y - 0.2}] [expr {$x + 72.0}] [expr {$y + 0.2}]
+        set bar_y($d) $y
+        set y [expr {$y + 1.5}]
     }
 
     # gates to vbp
-    set xg [expr {$x + 1.145}]
-    set y_lo [lindex [bias_mid $bar_lo] 1]
-    set y_hi [lindex [bias_mid $bar_hi] 1]
-    bias_stack $xg $y_lo 1 3
-    bias_stack $xg $y_hi 1 3
-    front_paint metal3 [expr {$xg - 0.15}] $y_lo [expr {$xg + 0.15}] $y_hi
-    front_paint metal2 [expr {$xg - 0.2}] 0 [expr {$xg + 0.2}] $y_lo
+    front_paint metal2 [expr {[lindex $gates 0] - 0.16}] [expr {$yg - 0.16}] \
+        [expr {[lindex $gates end] + 0.16}] [expr {$yg + 0.16}]
+    set xg [lindex $gates 1]
+    front_paint metal2 [expr {$xg - 0.2}] 0 [expr {$xg + 0.2}] $yg
     bias_reach VBP $xg
     return [array get bar_y]
 }
@@ -985,10 +987,8 @@ proc bias_cascodes {x bar_ys} {
         # source to its reference, drain to its line
         set xs [expr {$xc - 1.0}]
         front_via via2 $xs $bias(high_y)
-        front_paint metal3 [expr {$xs - 0.15}] $bias(high_y) [expr {$xs + 0.15}] [lindex $bar_y($d) 1]
-        foreach y $bar_y($d) {
-            front_via via2 $xs $y
-        }
+        front_paint metal3 [expr {$xs - 0.15}] $bias(high_y) [expr {$xs + 0.15}] $bar_y($d)
+        front_via via2 $xs $bar_y($d)
         bias_riser $out [expr {$xc + 1.0}] $bias(low_y)
         incr k
     }
@@ -1097,9 +1097,8 @@ proc bias_gen {} {
     cellname create bias_gen
     pushstack bias_gen
 
-    set bar_ys [bias_references 30.615]
-    bias_ring n 0 $bias(ring_ref) 61.23 $bias(ring_top) {s n w e}
-    bias_side n h $bias(ref_mid) 0 61.23 1
+    set bar_ys [bias_references 0.7]
+    bias_ring n 0 $bias(ring_ref) 73.37 $bias(ring_top) {s n w e}
     set x_casc [bias_cascodes 0.9 $bar_ys]
     set east_casc [expr {$x_casc + 0.9}]
     bias_ring n 0 $bias(band_bottom) $east_casc $bias(band_top) {s n w e}
