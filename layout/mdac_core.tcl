@@ -1130,6 +1130,220 @@ proc bias_gen {} {
     popstack
 }
 
+# ports of a drawn cell, read back from its saved view
+proc core_ports {cell} {
+    writeall force $cell
+    set f [open $cell.mag]
+    set ports [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            dict set ports $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    close $f
+    return $ports
+}
+
+# port of a placed cell, orientation 0, h or 270
+proc core_port {ports name orient dx dy} {
+    lassign [dict get $ports $name] layer x1 y1 x2 y2
+    switch $orient {
+        0 { set r [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] }
+        h { set r [list [expr {$dx - $x2}] [expr {$y1 + $dy}] [expr {$dx - $x1}] [expr {$y2 + $dy}]] }
+        270 { set r [list [expr {$dx - $y2}] [expr {$x1 + $dy}] [expr {$dx - $y1}] [expr {$x2 + $dy}]] }
+    }
+    return [concat $layer $r]
+}
+
+proc core_hline {layer x1 x2 y w} {
+    front_paint $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc core_vline {layer x y1 y2 w} {
+    front_paint $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# mdac_core: the ota level with the array's summing nodes and outputs, cmfb_sc east of it turned
+# a quarter so that VOUTP arrives from the south and VOUTN from the north, bias_gen above. The
+# phases reach the cmfb by a channel south of the array and the ota, away from XP and XN.
+array set core {
+    ota_x 69.0 gap_vcm 65.6 gap_vss 66.5 gap_vdd 67.8 out_via 66.5
+    rail_vss -63.75 line_P1 -67.0 line_VCM -68.2 line_P2 -69.4 west_P1 -88.0 west_P2 -89.2
+    west_vss -92.0 cmfb_dx 23.0 bias_dx 82.0 bias_dy 80.5 riser 1.2
+}
+
+proc mdac_core {} {
+    global core
+    set front [core_ports mcs_front]
+    set ota [core_ports ota_fc]
+    set cmfb [core_ports cmfb_sc]
+    set bias [core_ports bias_gen]
+
+    cellname create mdac_core
+    pushstack mdac_core
+    set xo $core(ota_x)
+    front_place mcs_front front 0 0
+    front_place ota_fc ota $xo 0
+    set xe [lindex [core_port $ota VBP 0 $xo 0] 3]
+    set xc [expr {$xe + $core(cmfb_dx)}]
+    front_place cmfb_sc cmfb $xc 0 270
+    set xb [expr {$xe + $core(bias_dx)}]
+    set yb $core(bias_dy)
+    front_place bias_gen bias $xb $yb h
+
+    # summing nodes and outputs across the gap
+    foreach {a b layer} {XP INN metal5 XN INP metal5 VOUTP OUTP metal4 VOUTN OUTN metal4} {
+        lassign [core_port $front $a 0 0 0] - - y1 x1 y2
+        lassign [core_port $ota $b 0 $xo 0] - x2
+        front_paint $layer $x1 $y1 $x2 $y2
+        set yat($a) [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # outputs over the ota to the cmfb
+    lassign [core_port $cmfb OUTP 270 $xc 0] - xp1 yp1 xp2
+    lassign [core_port $cmfb OUTN 270 $xc 0] - - - - yn2
+    set xout [expr {($xp1 + $xp2) / 2.0}]
+    foreach a {VOUTP VOUTN} s {-1 1} yport [list $yp1 $yn2] {
+        front_via via4 $core(out_via) $yat($a)
+        core_hline metal5 [expr {$core(out_via) - 0.8}] [expr {$xout + 0.8}] $yat($a) 1.6
+        set ye [expr {$s * 19.5}]
+        core_vline metal5 $xout [expr {$ye - $s * 0.8}] $yat($a) 1.6
+        bias_stack $xout $ye 2 5
+        core_vline metal2 $xout $yport $ye 0.3
+    }
+
+    # cmfb ports, vias staggered
+    foreach name {CMC VBREF VCM P1 P2} {
+        lassign [core_port $cmfb $name 270 $xc 0] - x1 - x2 y2
+        set xs($name) [expr {($x1 + $x2) / 2.0}]
+        set ys($name) $y2
+    }
+    foreach name {CMC VBREF VCM} y_end {-17.0 -18.0 -16.0} {
+        core_vline metal2 $xs($name) $y_end $ys($name) 0.3
+        front_via via2 $xs($name) $y_end
+        set yj($name) $y_end
+    }
+
+    # bias lines
+    set k 0
+    foreach name {VBP VBPC VBNC VBN VBREF} {
+        set x [expr {$xe + $core(riser) * ($k + 1)}]
+        lassign [core_port $bias $name h $xb $yb] - x1 y1 x2 y2
+        set yl [expr {($y1 + $y2) / 2.0}]
+        front_paint metal2 [expr {$x - 0.2}] [expr {$yl - 0.2}] $x2 [expr {$yl + 0.2}]
+        front_via via2 $x $yl
+        if {$name eq "VBREF"} {
+            set yt $yj(VBREF)
+        } else {
+            lassign [core_port $ota $name 0 $xo 0] - px1 py1 - py2
+            set yt [expr {($py1 + $py2) / 2.0}]
+            front_via via3 $x $yt
+            front_paint metal4 $px1 $py1 $x $py2
+        }
+        core_vline metal3 $x [expr {min($yl, $yt) - 0.15}] [expr {max($yl, $yt) + 0.15}] 0.3
+        incr k
+    }
+    set xv [expr {$xe + $core(riser) * 5}]
+    core_hline metal3 [expr {$xv - 0.15}] $xs(VBREF) $yj(VBREF) 0.3
+
+    # cmc to the ota
+    set x [expr {$xe + $core(riser) * 6}]
+    lassign [core_port $ota CMC 0 $xo 0] - px1 py1 - py2
+    set ycmc [expr {($py1 + $py2) / 2.0}]
+    core_hline metal3 [expr {$x - 0.15}] $xs(CMC) $yj(CMC) 0.3
+    core_vline metal3 $x [expr {$yj(CMC) - 0.15}] [expr {$ycmc + 0.15}] 0.3
+    front_via via3 $x $ycmc
+    front_paint metal4 $px1 $py1 $x $py2
+
+    # channel south of the array and the ota
+    set y_chan_top [expr {$core(rail_vss) + 1.25}]
+    front_paint metal4 60.0 [expr {$core(rail_vss) - 1.25}] [expr {$xc + 3.8}] $y_chan_top
+    foreach name {P1 P2} {
+        lassign [core_port $front $name 0 0 0] - x1 y1 x2 y2
+        set xw $core(west_$name)
+        set yl $core(line_$name)
+        front_paint metal4 [expr {$xw - 0.25}] $y1 $x2 $y2
+        core_vline metal4 $xw [expr {$yl - 0.25}] $y2 0.5
+        core_hline metal4 [expr {$xw - 0.25}] [expr {$xs($name) + 0.25}] $yl 0.5
+        core_vline metal2 $xs($name) $yl $ys($name) 0.3
+        bias_stack $xs($name) $yl 2 4
+    }
+    set xvcm [expr {$xc - 0.3}]
+    core_hline metal3 $xs(VCM) [expr {$xvcm + 0.15}] $yj(VCM) 0.3
+    core_vline metal3 $xvcm $core(line_VCM) [expr {$yj(VCM) + 0.15}] 0.3
+    front_via via3 $xvcm $core(line_VCM)
+    core_hline metal4 [expr {$core(gap_vcm) - 0.4}] [expr {$xvcm + 0.4}] $core(line_VCM) 0.8
+
+    # vcm and the array's supplies in the gap
+    lassign [core_port $front VCM 0 0 0] - x1 y1 x2 y2
+    set yv [expr {($y1 + $y2) / 2.0}]
+    front_paint metal4 $x1 $y1 [expr {$core(gap_vcm) + 0.25}] $y2
+    front_via via3 $core(gap_vcm) $yv
+    core_vline metal3 $core(gap_vcm) $core(line_VCM) $yv 0.3
+    front_via via3 $core(gap_vcm) $core(line_VCM)
+    lassign [core_port $front VSS 0 0 0] - x1 y1 x2 y2
+    front_paint metal2 $x1 $y1 [expr {$core(gap_vss) + 0.25}] $y2
+    front_via via2 $core(gap_vss) [expr {($y1 + $y2) / 2.0}]
+    core_vline metal3 $core(gap_vss) $core(rail_vss) [expr {($y1 + $y2) / 2.0}] 0.3
+    front_via via3 $core(gap_vss) $core(rail_vss)
+    lassign [core_port $front VDD 0 0 0] - x1 y1 x2 y2
+    lassign [core_port $ota VDD 0 $xo 0] - - vy1 - vy2
+    set yt [expr {($vy1 + $vy2) / 2.0}]
+    front_paint metal2 $x1 $y1 [expr {$core(gap_vdd) + 0.25}] $y2
+    front_via via2 $core(gap_vdd) [expr {($y1 + $y2) / 2.0}]
+    core_vline metal3 $core(gap_vdd) [expr {($y1 + $y2) / 2.0}] $yt 0.3
+    front_via via3 $core(gap_vdd) $yt
+    front_paint metal4 [expr {$core(gap_vdd) - 0.4}] $vy1 [expr {$xo + 1.0}] $vy2
+
+    # cmfb and bias_gen supplies
+    set x [expr {$xc + 3.3}]
+    core_vline metal1 $x -15.8 15.8 0.29
+    foreach s {-1 1} {
+        bias_stack $x [expr {$s * 15.7}] 1 4
+    }
+    core_vline metal4 $x [expr {$core(rail_vss) - 1.0}] -15.2 1.0
+    set y [expr {$yb - 19.4}]
+    core_vline metal4 $x 15.2 $y 1.0
+    bias_stack $x $y 1 4
+    set x [expr {$xc - 8.95}]
+    core_vline metal1 $x 9.0 15.8 0.29
+    bias_stack $x 15.7 1 4
+    set y [expr {$yb + 1.2}]
+    core_vline metal4 $x 15.2 $y 1.0
+    bias_stack $x $y 1 4
+    set x [expr {$xe + 9.5}]
+    front_paint metal4 [expr {$xe - 1.0}] $vy1 [expr {$x + 0.5}] $vy2
+    set y [expr {$yb + 33.1}]
+    core_vline metal4 $x $y $vy2 1.0
+    bias_stack $x $y 1 4
+
+    # ports, and labels of the summing nodes and cmc
+    set ports {}
+    foreach name {VINP VINN VRP VRN P1 P1E RST P2 SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3 VCM} {
+        dict set ports $name [core_port $front $name 0 0 0]
+    }
+    foreach name {VOUTP VOUTN} {
+        dict set ports $name [list metal4 65.1 [expr {$yat($name) - 0.4}] 65.6 [expr {$yat($name) + 0.4}]]
+    }
+    dict set ports IBIAS [core_port $bias IBIAS h $xb $yb]
+    dict set ports VDD [list metal4 [expr {$core(gap_vdd) - 0.3}] [expr {$yt - 0.5}] [expr {$core(gap_vdd) + 0.3}] [expr {$yt + 0.5}]]
+    dict set ports VSS [list metal4 60.2 [expr {$core(rail_vss) - 0.5}] 61.2 [expr {$core(rail_vss) + 0.5}]]
+    set index 1
+    foreach name {VINP VINN VOUTP VOUTN VRP VRN VCM IBIAS P1 P1E RST P2 SELH1 SELH2 SELH3 SELM1 SELM2
+                  SELM3 SELL1 SELL2 SELL3 VDD VSS} {
+        front_port $name $index {*}[dict get $ports $name]
+        incr index
+    }
+    foreach name {XP XN} {
+        front_paint metal5 65.2 [expr {$yat($name) - 0.5}] 66.2 [expr {$yat($name) + 0.5}]
+        label $name c metal5
+    }
+    front_paint metal4 [expr {$xe + 0.5}] [expr {$ycmc - 0.2}] [expr {$xe + 1.0}] [expr {$ycmc + 0.2}]
+    label CMC c metal4
+    popstack
+}
+
 front_mcs
 cmfb_sc
 bias_gen
