@@ -39,12 +39,13 @@ build/xschem/%.spice: xschem/%.sch
 # Magic runs the script from build/layout and writes every cell there. Its stdin is closed, so a
 # Tcl error ends the run instead of leaving it at the prompt.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/mcs_front.mag
+layout: build/layout/mdac_core.mag
 
-build/layout/mcs_front.mag: layout/mdac_core.tcl
+build/layout/mdac_core.mag: layout/mdac_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac_core.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no mcs_front"; exit 1; }
+	@for c in mcs_front ota_fc cmfb_sc bias_gen mdac_core; do \
+	  test -s build/layout/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
 
 # The whole stage on transistors at typical, with its residue table.
 stage: build
@@ -59,7 +60,7 @@ crossed: build layout
 	tclsh scripts/crossed.tcl
 
 # Every configuration in signoff/, whole. The verdict is the last line of each.
-signoff: build
+signoff: build layout
 	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: build tcltest signoff
