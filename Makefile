@@ -19,7 +19,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists layout stage tcltest signoff test crossed clean
+.PHONY: all build netlists layout plot stage tcltest signoff test crossed clean
 all: build stage
 
 build: netlists ctrl
@@ -46,6 +46,11 @@ build/layout/mdac_core.mag: layout/mdac_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac_core.tcl < /dev/null
 	@for c in mcs_front ota_fc cmfb_sc bias_gen mdac_core; do \
 	  test -s build/layout/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
+
+# plot of the drawn core, from the GDS that signoff extract writes
+plot: build/layout/mdac_core.mag
+	signoff extract signoff/mdac_core.toml mdac_core
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/mdac_core.gds doc/mdac_core.png 1400
 
 # The whole stage on transistors at typical, with its residue table.
 stage: build

@@ -1,4 +1,4 @@
-"""Plot of a drawn cell: python3 scripts/layout_png.py CELL.gds OUT.png [WIDTH]"""
+"""Plot of a drawn cell from its GDS: layout_png.py CELL.gds OUT.png [WIDTH]"""
 import os
 import sys
 
@@ -6,6 +6,8 @@ import klayout.lay as lay
 
 
 def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: layout_png.py CELL.gds OUT.png [WIDTH]")
     gds, png = sys.argv[1], sys.argv[2]
     width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
     view = lay.LayoutView()
@@ -17,8 +19,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(200, int(width * box.height() / box.width()))
-    view.save_image(png, width, height)
+    view.save_image(png, width, max(200, int(width * box.height() / box.width())))
 
 
 if __name__ == "__main__":
