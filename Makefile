@@ -4,6 +4,7 @@
 #   make test    the project's test command: build, tcltest, then signoff run on each
 #                configuration in signoff/
 #   make layout  the drawn MDAC core in Magic, from layout/mdac_core.tcl, into build/layout
+#   make plot    doc/mdac_core.png from the drawn core
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: the kit (sky130A) is found under it)

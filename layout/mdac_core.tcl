@@ -1836,7 +1836,7 @@ proc core_vline {layer x y1 y2 w} {
 array set core {
     ota_x 69.0 gap_vcm 65.6 gap_vss 66.5 gap_vdd 67.8 out_via 66.5
     rail_vss -63.75 line_P1 -67.0 line_VCM -68.2 line_P2 -69.4 west_P1 -88.0 west_P2 -89.2
-    west_vss -92.0 cmfb_dx 23.0 bias_dx 82.0 bias_dy 80.5 riser 1.2
+    cmfb_dx 23.0 bias_dx 82.0 bias_dy 80.5 riser 1.2
 }
 
 proc mdac_core {} {
