@@ -4,6 +4,7 @@
 #   make test    the project's test command: build, tcltest, then signoff run on each
 #                configuration in signoff/
 #   make layout  the drawn MDAC core in Magic, from layout/mdac_core.tcl, into build/layout
+#   make plot    doc/mdac_core.png from the drawn core
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: the kit (sky130A) is found under it)
@@ -19,7 +20,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists layout stage tcltest signoff test crossed clean
+.PHONY: all build netlists layout plot stage tcltest signoff test crossed clean
 all: build stage
 
 build: netlists ctrl
@@ -39,12 +40,18 @@ build/xschem/%.spice: xschem/%.sch
 # Magic runs the script from build/layout and writes every cell there. Its stdin is closed, so a
 # Tcl error ends the run instead of leaving it at the prompt.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/mcs_front.mag
+layout: build/layout/mdac_core.mag
 
-build/layout/mcs_front.mag: layout/mdac_core.tcl
+build/layout/mdac_core.mag: layout/mdac_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac_core.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no mcs_front"; exit 1; }
+	@for c in mcs_front ota_fc cmfb_sc bias_gen mdac_core; do \
+	  test -s build/layout/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
+
+# plot of the drawn core, from the GDS that signoff extract writes
+plot: build/layout/mdac_core.mag
+	signoff extract signoff/mdac_core.toml mdac_core
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/mdac_core.gds doc/mdac_core.png 1400
 
 # The whole stage on transistors at typical, with its residue table.
 stage: build
@@ -59,7 +66,7 @@ crossed: build layout
 	tclsh scripts/crossed.tcl
 
 # Every configuration in signoff/, whole. The verdict is the last line of each.
-signoff: build
+signoff: build layout
 	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: build tcltest signoff
