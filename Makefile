@@ -20,7 +20,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists layout plot stage tcltest signoff test crossed clean
+.PHONY: all build netlists layout pex plot stage tcltest signoff test crossed clean
 all: build stage
 
 build: netlists ctrl
@@ -47,6 +47,19 @@ build/layout/mdac_core.mag: layout/mdac_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac_core.tcl < /dev/null
 	@for c in mcs_front ota_fc cmfb_sc bias_gen mdac_core; do \
 	  test -s build/layout/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
+
+# flat extraction of each drawn cell, parallel fingers merged into m (one model instance each,
+# with mult = m so that its mismatch is that of m fingers); signoff checks it against the schematic
+DRAWN := ota_fc cmfb_sc bias_gen mdac_core
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/mdac_core.mag scripts/extract.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && CELL=$* LAYOUT=../layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../scripts/extract.tcl < /dev/null > $*.log 2>&1
+	sed -i -e 's/^\.subckt $*_flat /.subckt $* /' -e 's/^\.ends.*/.ends $*/' \
+	  -e 's/ M=\([0-9]*\)$$/ mult=\1 m=\1/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
 
 # plot of the drawn core, from the GDS that signoff extract writes
 plot: build/layout/mdac_core.mag

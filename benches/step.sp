@@ -60,6 +60,8 @@ xdut vinp vinn voutp voutn vrp vrn vcm ibias p1 p1e rst p2 selh selh selh selm s
 + sell sell sell vdd 0 mdac_core
 xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
 
+* klu: half the time of the default solver on the extracted core
+.option klu
 .tran 0.1n {tend} 0 0.5n
 
 .control

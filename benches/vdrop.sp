@@ -87,6 +87,8 @@ xdut vinp vinn voutp voutn vrp vrn vcm ibias p1 p1e rst p2 selh1 selh2 selh3 sel
 + sell1 sell2 sell3 vdd 0 mdac_core
 xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
 
+* klu: half the time of the default solver on the extracted core
+.option klu
 .tran 0.1n {tend} 0 0.5n
 
 .control

@@ -6,7 +6,18 @@ namespace eval coupling {
     variable rails {VDD VSS}
 }
 
-# Devices {name d g s} and capacitors {a b farad} of a flat SPICE netlist; continuation lines joined.
+# A SPICE number with its scale suffix (0.3f, 2.1e-16), or an error.
+proc coupling::number {x} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[string is double -strict $x]} { return $x }
+    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])[a-z]*$} $x -> v s] && [string is double -strict $v]} {
+        return [expr {$v * [dict get $scale [string tolower $s]]}]
+    }
+    return -code error "coupling: not a number: $x"
+}
+
+# Devices {d g s} and capacitors {a b farad} of a flat SPICE netlist, net names in upper case;
+# continuation lines joined, comments after a $ dropped.
 proc coupling::parse {text} {
     set lines {}
     foreach l [split $text \n] {
@@ -20,17 +31,18 @@ proc coupling::parse {text} {
     set mos {}
     set caps {}
     foreach l $lines {
-        set w [regexp -all -inline {\S+} $l]
+        regsub {\$.*} $l {} l
+        set w [regexp -all -inline {\S+} [string toupper $l]]
         if {[llength $w] == 0 || [string match {[*.]*} [lindex $w 0]]} continue
         switch -glob -- [string tolower [lindex $w 0]] {
             c* {
-                if {[llength $w] < 4 || ![string is double -strict [lindex $w 3]]} {
+                if {[llength $w] < 4 || [catch {number [lindex $w 3]} f]} {
                     return -code error "coupling: unparsed capacitor line: $l"
                 }
-                lappend caps [lrange $w 1 3]
+                lappend caps [list [lindex $w 1] [lindex $w 2] $f]
             }
             x* {
-                if {[llength $w] >= 6 && [string match *fet* [lindex $w 5]]} {
+                if {[llength $w] >= 6 && [string match *FET* [lindex $w 5]]} {
                     lappend mos [list [lindex $w 1] [lindex $w 2] [lindex $w 3]]
                 }
             }

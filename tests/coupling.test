@@ -20,6 +20,12 @@ test coupling-known-1 {per-phase differential coupling, inverted nets counted ne
          [dict get $f clocked_nets] [dict get $f clocked_nets_uncoupled]
 } -result {0.01000 P1E 0.37000 16 11}
 
+test coupling-known-2 {scale suffixes, lower-case names and trailing comments read alike} -body {
+    set t [string map {{XP 3.7e-16} {xp 0.37f} {XN VSS 3.0e-14} {xn VSS 30f $ **FLOATING}} [netlist]]
+    set f [figs $t]
+    list [dict get $f coupling_diff_max_ff] [dict get $f worst_net]
+} -result {0.01000 P1E}
+
 test coupling-worst-1 {worst phase found in both orders} -body {
     set t [string map {3.6e-16 3.65e-16 1.0e-18 1.3e-17} [netlist]]
     set a [figs $t]
