@@ -30,9 +30,11 @@ proc coupling::parse {text} {
     }
     set mos {}
     set caps {}
+    set ports {}
     foreach l $lines {
         regsub {\$.*} $l {} l
         set w [regexp -all -inline {\S+} [string toupper $l]]
+        if {[lindex $w 0] eq ".SUBCKT"} { set ports [lrange $w 2 end] }
         if {[llength $w] == 0 || [string match {[*.]*} [lindex $w 0]]} continue
         switch -glob -- [string tolower [lindex $w 0]] {
             c* {
@@ -43,12 +45,42 @@ proc coupling::parse {text} {
             }
             x* {
                 if {[llength $w] >= 6 && [string match *FET* [lindex $w 5]]} {
-                    lappend mos [list [lindex $w 1] [lindex $w 2] [lindex $w 3]]
+                    lappend mos [lrange $w 1 4]
                 }
             }
         }
     }
-    return [list $mos $caps]
+    return [list $mos $caps $ports]
+}
+
+# Capacitors with every floating net (no transistor terminal, no port) taken out: a net A that
+# reaches X only through floating metal F gets C(A,F) C(F,X) / C(F) in series.
+proc coupling::unfloat {mos caps ports} {
+    set fixed [dict create]
+    foreach p $ports { dict set fixed $p 1 }
+    foreach m $mos { foreach n $m { dict set fixed $n 1 } }
+    set direct {}
+    set onf [dict create]
+    foreach cap $caps {
+        lassign $cap a b f
+        set fa [expr {![dict exists $fixed $a]}]
+        set fb [expr {![dict exists $fixed $b]}]
+        if {!$fa && !$fb} { lappend direct $cap; continue }
+        if {$fa && $fb} continue
+        if {$fa} { dict lappend onf $a [list $b $f] } else { dict lappend onf $b [list $a $f] }
+    }
+    dict for {net list} $onf {
+        set total 0.0
+        foreach e $list { set total [expr {$total + [lindex $e 1]}] }
+        foreach e1 $list {
+            foreach e2 $list {
+                lassign $e1 a f1
+                lassign $e2 b f2
+                if {$a < $b} { lappend direct [list $a $b [expr {$f1 * $f2 / $total}]] }
+            }
+        }
+    }
+    return $direct
 }
 
 # Clocked nets, each with the phase it follows and its polarity against it (1 or -1).
@@ -80,8 +112,9 @@ proc coupling::clocked {mos} {
 # coupling of any clocked net to either node; how many clocked nets have no capacitor to a
 # summing node at all.
 proc coupling::measure {text} {
-    lassign [parse $text] mos caps
+    lassign [parse $text] mos caps ports
     if {[llength $mos] == 0} { return -code error "coupling: no transistor in the netlist" }
+    set caps [unfloat $mos $caps $ports]
     set pol [clocked $mos]
     set c [dict create]
     set seen {}
