@@ -26,6 +26,13 @@ test coupling-known-2 {scale suffixes, lower-case names and trailing comments re
     list [dict get $f coupling_diff_max_ff] [dict get $f worst_net]
 } -result {0.01000 P1E}
 
+# P2 reaches XP only through a floating strip FL: 0.1 fF x 0.1 fF / 0.4 fF = 0.025 fF
+test coupling-float-1 {coupling through floating metal counts in series} -body {
+    set t [string map {{.ends core} "Cw20 P2 FL 1.0e-16\nCw21 FL XP 1.0e-16\nCw22 FL VSS 2.0e-16\n.ends core"} [netlist]]
+    set f [figs $t]
+    list [dict get $f coupling_diff_max_ff] [dict get $f worst_net]
+} -result {0.02500 P2}
+
 test coupling-worst-1 {worst phase found in both orders} -body {
     set t [string map {3.6e-16 3.65e-16 1.0e-18 1.3e-17} [netlist]]
     set a [figs $t]
