@@ -1,0 +1,134 @@
+Design review
+=============
+
+Every finding of the reviews of the plan and of the first whole-stage run, with the case that
+fails, its severity, the fix, and the run or test that covers it. A figure names its run and
+says whether it comes from the schematic (xschem leaf cells) or the extracted layout (the drawn
+MDAC core, Magic's extraction with parallel fingers merged, checked against the schematic by
+signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 24 24 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1 flash strobed a tick after the MDAC sampled
+     - full-scale Nyquist input: the flash reads 157 mV away from the sample
+     - high
+     - the comparators sample their own input on the P1E net at its fall, as the MDAC's top
+       plates do, and LATCH decides a tick later on the held sample
+     - flash and stage benches at every corner; ``stage.strobe_skew_ns``
+     - @R1
+   * - R2 stability bench without an operating point, plain break
+     - the .op puts the summing nodes near 0 V and a dead OTA reads a margin
+     - high
+     - Tian's double injection, bench-only DC paths, bounded prints; the bound reads the OTA's
+       own supply current and the output CM, no device probe (review T1)
+     - ``ota_stab`` at every corner on the extracted OTA; fault ``ota_cascode_bias_swap``
+     - @R2
+   * - R3 top-plate switch without overdrive at slow_cold
+     - plain NMOS at 0.9 V: 20 kOhm, 75 mV of residue error
+     - high
+     - LVT transmission gate
+     - ``stage.topsw_ron_ohm`` at every corner; residue and codes rows
+     - @R3
+   * - R4 next stage sampled on the edge that opened this stage's switches
+     - charge of edge 15 on the output as the next stage samples
+     - medium
+     - P2E falls at edge 14; the load has its own top-plate switch; the residue is read there
+     - stage bench at every corner
+     - @R4
+   * - R5 budgets at 3 sigma and exact sums
+     - trip worst of 180 draws at 3.6 sigma; residue 3.03 mV
+     - medium
+     - offset budget 7 mV at slow_cold; gain 70 dB at every corner
+     - rows trip, trip_cm, residue, ota_swing
+     - @R5
+   * - R6 CI could not fit
+     - 120 trip runs by alterparam; minutes a stage run
+     - medium
+     - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
+       merged (937 transistors of the core become 196 devices)
+     - run times printed by CI
+     - @R6
+   * - R7 gate lines coupled into the floating summing nodes
+     - 0.02 fF from a switching gate line is 0.5 mV of residue
+     - high
+     - transmission gates with local inverters; in the layout no clocked net beside or over
+       XP/XN, VSS shields, gates and inverters on the far side of the switches
+     - row ``coupling`` of ``signoff/mdac_core.toml`` on the extracted core (target 0.005 fF
+       differential, each phase with the inverters that follow it, floating metal in series)
+     - @R7
+   * - lesser: OTA released open-loop in the gap ticks
+     - the OTA starts amplification from a rail
+     - low
+     - RST shorts the outputs while P2 is low
+     - stage bench
+     - done
+   * - lesser: CMFB start state set by capacitor charge
+     - a short warm-up reads residues while the output CM still moves
+     - low
+     - three warm-up conversions; every conversion's output CM printed
+     - stage bench, ``cm_convK_v``
+     - @CMSTART
+   * - second reading: no bench drives the OTA to full swing
+     - +-0.4 V a side may collapse the gain unseen
+     - medium
+     - end inputs +-0.79 V; row ota_swing at +-0.38 V a side
+     - ``ota_stab.a_swing_db`` at every corner
+     - @SWING
+   * - S1 output CM runs away in the gap ticks
+     - 0.92 to 1.64 V in tick 7 at tt
+     - high
+     - both CMFB sets sense through the gaps (set A while P2 is low, set B while P1 is low);
+       fold sources above the tail (S2)
+     - row ``cm_excursion`` (stage, every corner, 100 mV); row ``step_cm``
+     - @S1
+   * - S2 fold current below the tail current
+     - one cascode branch turns off under a full-scale step, slewing +120 / -40 uA
+     - high
+     - fold sources 1.2 x the tail, gain recovered by longer devices and a split sink
+     - step bench: row ``slew_balance`` (0.8 to 1.25) and ``step_cm`` at every corner
+     - @S2
+   * - S3 leaf schematics are netlists in xschem's format
+     - the topology can't be read from the schematic view
+     - medium
+     - to be redrawn with the model and controller work
+     - none yet
+     - open
+   * - S4 skew figure measures driver crossings, not sampling instants
+     - the MDAC samples about 0.5 ns before P1E's 50 % crossing
+     - medium
+     - both sample on the same P1E net; the effective skew goes to the model
+     - none yet
+     - open
+   * - S5 flash thresholds follow the input CM
+     - +50 mV of input CM moves the +-0.5 V thresholds by 103 mV
+     - high
+     - sampled comparator input on its own capacitors, compared with the taps from there
+     - row ``trip_cm`` (30 samples at every corner, input CM VCM +- 50 mV)
+     - @S5
+   * - T1 device probes void the extracted benches
+     - ``@m.xota.xm1`` does not exist in an extracted OTA
+     - high
+     - probes removed; bounds on bench-level currents; faults patch the layout script and
+       rebuild the extraction (``make pex``)
+     - ``ota_stab``; faults ``ota_cascode_bias_swap`` and ``ota_inputs_swapped``
+     - @T1
+   * - T2 more fold current costs gain
+     - 1.2 x the tail at today's sizes costs about 8 dB
+     - high
+     - fold sources at L = 2 um and 0.22 to 0.25 V, NMOS cascodes at L = 1 um, a split sink
+     - row ``ota_swing`` at every corner
+     - @T2
+   * - T3 a single-ended model gets the sigma ratio wrong
+     - ratio 1.41 instead of 1.1726
+     - high
+     - to be built with the model
+     - none yet
+     - open
