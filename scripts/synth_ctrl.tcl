@@ -29,13 +29,6 @@ yosys synth -top pincas_ctrl -flatten
 yosys dfflibmap -liberty $lib {*}$du
 yosys abc -liberty $lib {*}$du
 yosys opt_clean -purge
-# The sampling edge (p1e falling) and the comparator strobe (latch rising) leave the same edge
-# from flops of equal drive. dfrtp_2: into 50 fF its rise and fall delays differ by about 0.04 ns
-# (dfrtp_1: 0.17 ns), and latch still follows p1e, so the stage's 0.5 ns skew budget is left to
-# the matched drivers downstream.
-set strobe {w:p1e w:latch %u %ci1 t:sky130_fd_sc_hd__dfrtp_1 %i}
-yosys select -assert-count 2 {*}$strobe
-yosys chtype -map sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrtp_2 {*}$strobe
 # The one constant (the reset synchroniser's D = 1) comes from a tie cell. A port fed by another
 # port's net would get a buffer; with one flop per output there is none, and the check below
 # fails the build if any output is driven by anything but a flip-flop.
