@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem wants $HOME/.xschem; CI runs with an empty HOME, so xschem gets one in build/.
 XHOME := $(CURDIR)/build/home
 
-LEAVES := tgate sw3 topsw mcs_array ota_fc cmfb_sc bias_gen strongarm ladder
+LEAVES := tgate sw3 topsw mcs_array ota_fc cmfb_sc bias_gen strongarm flash_phase ladder
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)

@@ -1,43 +1,51 @@
-* flash: the stage's 2.5-bit sub-ADC. A res_high_po ladder (16 x 50 mV from VRN to VRP) and six
-* StrongARM comparators with a signal pair and a tap pair. Comparator i trips at the differential
-* threshold th_i = (-0.5, -0.3, -0.1, +0.1, +0.3, +0.5 V) for i = 0..5: its tap pair (REFP, REFN) is
-* (T3,T13), (T5,T11), (T7,T9), (T9,T7), (T11,T5), (T13,T3), so REFP - REFN = (kp - kn) x 50 mV.
-* CMPi is the comparator's Q: 1 when VINP - VINN > th_i, held by its SR latch until the next LATCH.
+* flash: ladder and six comparators
 *
-* flash_core gives each comparator its own input pins (for a bench that searches six trip points
-* at once); flash is the stage's view, every comparator on the one input pair.
+* Comparator i trips at (-0.5, -0.3, -0.1, +0.1, +0.3, +0.5 V) with REFP - REFN from taps
+* (T3,T13) (T5,T11) (T7,T9) (T9,T7) (T11,T5) (T13,T3). All six sample on P1E's fall through
+* one phase generator. flash_core gives each comparator its own input pins for the trip
+* search, flash puts all six on the stage's input.
 *
-* Wire loads are estimates for the schematic (removed once the flash is drawn and extracted):
-* metal-2 over field at about 0.1 fF/um with fringe and neighbours, lengths from a column of six
-* comparators at about 20 um pitch beside the ladder (the taps' MIM caps sit in metal 3/4 above both).
+* Wire loads are estimates of metal 2 at about 0.1 fF/um for a column of six comparators at
+* about 20 um pitch beside the ladder.
 
 .subckt flash_core VINP0 VINN0 VINP1 VINN1 VINP2 VINN2 VINP3 VINN3 VINP4 VINN4 VINP5 VINN5
-+ VRP VRN LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS
++ VRP VRN P1E LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS
 XL VRP VRN T3 T5 T7 T9 T11 T13 VSS ladder
-*         INP   INN   REFP REFN LATCH Q    QB    VDD VSS
-XC0 VINP0 VINN0 T3  T13 LATCH CMP0 CMPB0 VDD VSS strongarm
-XC1 VINP1 VINN1 T5  T11 LATCH CMP1 CMPB1 VDD VSS strongarm
-XC2 VINP2 VINN2 T7  T9  LATCH CMP2 CMPB2 VDD VSS strongarm
-XC3 VINP3 VINN3 T9  T7  LATCH CMP3 CMPB3 VDD VSS strongarm
-XC4 VINP4 VINN4 T11 T5  LATCH CMP4 CMPB4 VDD VSS strongarm
-XC5 VINP5 VINN5 T13 T3  LATCH CMP5 CMPB5 VDD VSS strongarm
-* LATCH: one line down the column of six (about 150 um) plus 100 um from the controller's buffer.
-CWLATCH LATCH VSS 25f
-* Taps: each runs about 60 um from the ladder to its two comparators.
+XP P1E P1EB TRK TRKB HLD VDD VSS flash_phase
+*     INP   INN   REFP REFN phases            LATCH Q    QB    VDD VSS
+XC0 VINP0 VINN0 T3  T13 P1EB TRK TRKB HLD LATCH CMP0 CMPB0 VDD VSS strongarm
+XC1 VINP1 VINN1 T5  T11 P1EB TRK TRKB HLD LATCH CMP1 CMPB1 VDD VSS strongarm
+XC2 VINP2 VINN2 T7  T9  P1EB TRK TRKB HLD LATCH CMP2 CMPB2 VDD VSS strongarm
+XC3 VINP3 VINN3 T9  T7  P1EB TRK TRKB HLD LATCH CMP3 CMPB3 VDD VSS strongarm
+XC4 VINP4 VINN4 T11 T5  P1EB TRK TRKB HLD LATCH CMP4 CMPB4 VDD VSS strongarm
+XC5 VINP5 VINN5 T13 T3  P1EB TRK TRKB HLD LATCH CMP5 CMPB5 VDD VSS strongarm
+
+* clock lines, 150 um down the column
+CWLATCH LATCH VSS 15f
+CWP1EB P1EB VSS 15f
+CWTRK TRK VSS 15f
+CWTRKB TRKB VSS 15f
+CWHLD HLD VSS 15f
+* P1E, 20 um to the phase generator
+CWP1E P1E VSS 2f
+
+* taps, about 60 um to their two comparators
 CWT3 T3 VSS 6f
 CWT5 T5 VSS 6f
 CWT7 T7 VSS 6f
 CWT9 T9 VSS 6f
 CWT11 T11 VSS 6f
 CWT13 T13 VSS 6f
-* Outputs: about 150 um each to the controller's registers.
+
+* outputs, about 150 um to the controller
 CWQ0 CMP0 VSS 15f
 CWQ1 CMP1 VSS 15f
 CWQ2 CMP2 VSS 15f
 CWQ3 CMP3 VSS 15f
 CWQ4 CMP4 VSS 15f
 CWQ5 CMP5 VSS 15f
-* Input stubs: about 30 um from the input trunk to each comparator's gates.
+
+* input stubs, about 30 um from the trunk
 CWIP0 VINP0 VSS 3f
 CWIN0 VINN0 VSS 3f
 CWIP1 VINP1 VSS 3f
@@ -52,10 +60,10 @@ CWIP5 VINP5 VSS 3f
 CWIN5 VINN5 VSS 3f
 .ends flash_core
 
-.subckt flash VINP VINN VRP VRN LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS
+.subckt flash VINP VINN VRP VRN P1E LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS
 XF VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN
-+ VRP VRN LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS flash_core
-* Input trunk: about 150 um along the column, each side.
++ VRP VRN P1E LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS flash_core
+* input trunk, about 150 um a side
 CWINP VINP VSS 15f
 CWINN VINN VSS 15f
 .ends flash

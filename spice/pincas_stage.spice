@@ -1,11 +1,5 @@
-* pincas_stage: the Pincas front 2.5-bit MCS stage. mdac_core (array, switches, OTA, CMFB,
-* bias), flash (ladder and six comparators) and pincas_ctrl (the synthesised controller as kit
-* cells), with the switch drivers between the controller and the analog blocks.
-*
-* Ports: VINP VINN (input, CM 0.9 V), VRP VRN VCM (references), IBIAS (20 uA in), CLK (16 fs),
-* RST_N, VOUTP VOUTN (residue), D0 D1 D2 (code), P1_OUT P2_OUT P2E_OUT (next stage's phases).
-*
-* Includes: the levels below, written by hand, and the controller's netlist from the build.
+* pincas_stage: MDAC core, flash and controller, with the switch drivers between them
+
 .include mdac_core.spice
 .include flash.spice
 .include ../build/ctrl/pincas_ctrl.spice
@@ -17,11 +11,11 @@ xctrl CLK RST_N CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 p1_r p1e_r latch_r rst_r p2_r p2e_
 + p1o_r p2o_r p2eo_r VDD VSS pincas_ctrl
 
 * Switch drivers, kit buffers (ports A VGND VNB VPB VPWR X).
-* P1E and LATCH leave their flops on the same edge and go through the same driver type, so
-* the comparators strobe within the skew budget (0.5 ns) of the sampling instant.
-* P1E: two top-plate switches (about 20 fF of gate) and a 100 um line; buf_4.
+* P1E opens the MDAC's top plates and, through the flash's phase generator, the comparators'
+* from this one driver, so both sample on the same edge: two topsw, the generator's input
+* and 200 um of line, about 50 fF; buf_4.
 xdp1e  p1e_r   VSS VSS VDD VDD P1E   sky130_fd_sc_hd__buf_4
-* LATCH: six comparator clock inputs and a 250 um line (about 60 fF); buf_4, as P1E.
+* LATCH: six comparator clock inputs and a 250 um line (about 60 fF); buf_4.
 xdlat  latch_r VSS VSS VDD VDD LATCH sky130_fd_sc_hd__buf_4
 * P1: eight sampling gates (each an LVT NMOS of 10x0.15 um and an inverter, about 20 fF),
 * the CMFB refresh switches and a 200 um line: about 0.25 pF; buf_8.
@@ -53,11 +47,11 @@ cwr3 latch_r VSS 15f
 cwr4 p2_r VSS 15f
 cwr5 rst_r VSS 15f
 * The line from the drivers to the analog blocks is in each block's own wire estimate,
-* except the long P1E and LATCH runs: 100 um and 250 um.
+* except the runs from the drivers to the flash: 100 um each.
 cwp1e P1E VSS 10f
-cwlat LATCH VSS 25f
+cwlat LATCH VSS 10f
 
 xmdac VINP VINN VOUTP VOUTN VRP VRN VCM IBIAS P1 P1E RST P2 SELH1 SELH2 SELH3
 + SELM1 SELM2 SELM3 SELL1 SELL2 SELL3 VDD VSS mdac_core
-xflash VINP VINN VRP VRN LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS flash
+xflash VINP VINN VRP VRN P1E LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS flash
 .ends pincas_stage

@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Reference ladder: 16 equal res_high_po segments from VRN (node 0) to VRP (node 16), 50 mV each at V_rp - V_rn = 0.8 V.
-Tap Tk sits at VRN + k x 50 mV; the flash takes T3..T13 (thresholds +-0.1, +-0.3, +-0.5 V as tap pairs).
-Each used tap has a MIM cap to VSS that soaks up comparator kickback; resistor bodies to VSS.} -40 -360 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p0 lab=VRP}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VRN}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=T3}
@@ -15,17 +12,17 @@ C {iopin.sym} -300 -40 0 0 {name=p4 lab=T7}
 C {iopin.sym} -300 0 0 0 {name=p5 lab=T9}
 C {iopin.sym} -300 40 0 0 {name=p6 lab=T11}
 C {iopin.sym} -300 80 0 0 {name=p7 lab=T13}
-C {iopin.sym} -300 140 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -300 120 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 1200 0 0 {name=R1 L=7.5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} 0 1230 0 1 {name=l2 lab=VRN}
 C {lab_pin.sym} -20 1200 0 1 {name=l3 lab=VSS}
-T {R1: unit segment, res_high_po_2p85 L=7.5 um: about 982 ohm (130 ohm ends + 113.6 ohm/um), 16 of them = 15.7 kOhm >= 8 kOhm, 51 uA and 41 uW from 0.8 V (budget 100 uW); W = 2.85 um for matching: sigma(R)/R about 0.75 %, mid-ladder tap sigma about 0.75 mV} 40 1180 0 0 0.2 0.2 {}
+T {about 980 ohm, 15.7 kOhm in all} 40 1180 0 0 0.2 0.2 {}
+T {W = 2.85 um for matching} 40 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 200 1200 0 0 {name=R2 L=7.5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1170 0 1 {name=l4 lab=N2}
 C {lab_pin.sym} 200 1230 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} 180 1200 0 1 {name=l6 lab=VSS}
-T {R2: as R1: every segment is its own instance so each draws its own mismatch} 240 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 400 1200 0 0 {name=R3 L=7.5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 1 {name=l7 lab=T3}
 C {lab_pin.sym} 400 1230 0 1 {name=l8 lab=N2}
@@ -82,27 +79,4 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 600 300 0 0 {name=R16 L=7.5 model=res_high
 C {lab_pin.sym} 600 270 0 1 {name=l46 lab=VRP}
 C {lab_pin.sym} 600 330 0 1 {name=l47 lab=N15}
 C {lab_pin.sym} 580 300 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l49 lab=T3}
-C {lab_pin.sym} 1200 630 0 1 {name=l50 lab=VSS}
-T {C3: kickback cap, 4 MIM units of 30 x 30 um in parallel (MF: a decoupling cap, not a matched unit; units under the 40 um capm limit), about 7.2 pF. When LATCH rises each comparator's tail pulls charge through its tap gates; while it decides (first 0.5 ns) a tap moves < 1.2 mV a comparator and a pair's two taps differ by < 1.5 mV, and the trip error from it is < 2 mV at every corner (1.8 pF left 10 to 12 mV). Back within 0.1 mV before the next conversion through the ladder's <= 4 kOhm (tau <= 30 ns). Bottom plate (M3) on VSS so its parasitic is shorted} 1240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 1 {name=l51 lab=T5}
-C {lab_pin.sym} 1400 630 0 1 {name=l52 lab=VSS}
-T {C5: as the cap on T3} 1440 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 1 {name=l53 lab=T7}
-C {lab_pin.sym} 1600 630 0 1 {name=l54 lab=VSS}
-T {C7: as the cap on T3} 1640 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 1 {name=l55 lab=T9}
-C {lab_pin.sym} 1800 630 0 1 {name=l56 lab=VSS}
-T {C9: as the cap on T3} 1840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 1 {name=l57 lab=T11}
-C {lab_pin.sym} 2000 630 0 1 {name=l58 lab=VSS}
-T {C11: as the cap on T3} 2040 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 600 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2200 570 0 1 {name=l59 lab=T13}
-C {lab_pin.sym} 2200 630 0 1 {name=l60 lab=VSS}
-T {C13: as the cap on T3} 2240 580 0 0 0.2 0.2 {}
+T {no tap caps: the taps only charge the comparators' reference caps while they track} -300 200 0 0 0.2 0.2 {}
