@@ -3,7 +3,7 @@ flash trip points, all six searched in one transient
 * Each comparator has its own differential source, centred on VCM + cmoff, through 100 ohm a
 * side. A binary search moves it after every decision: down by s_n if Q = 1, up if Q = 0, with
 * s_n = 64, 32 ... 0.5 mV, so the accumulated move ends within 0.5 mV of the trip point and is
-* the trip error. Conversion 0 only sets the SR latches. The search elements are bench logic.
+* the trip error. The search elements are bench logic.
 
 .include $ROOT/spice/flash.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -11,7 +11,7 @@ flash trip points, all six searched in one transient
 .param cmoff = 0
 .param tick = {1/(16*fs)}
 .param tconv = {16*tick}
-.param ncyc = 9
+.param ncyc = 8
 .param tstop = {ncyc*tconv}
 .param vref = {vrp-vrn}
 .param th0 = {-10*vref/16} th1 = {-6*vref/16} th2 = {-2*vref/16}
@@ -52,7 +52,9 @@ XLD5 cmp5 0 0 vddd vddd ld5 sky130_fd_sc_hd__inv_1
 
 * search steps in ticks 9 to 11, while the SR latches hold and the bottom plates sit on the taps
 VWIN win 0 PULSE(0 1 {9*tick} 0.5n 0.5n {2*tick} {tconv})
-BSTP stp 0 V = time < {tconv} ? 0 : 0.128 * pow(2, -floor(time / {tconv}))
+* The decision of conversion 0, made exactly at the threshold, takes the first step but is not
+* checked: with no mismatch it has no imbalance to resolve and may stay metastable for ns.
+BSTP stp 0 V = 0.064 * pow(2, -floor(time / {tconv}))
 VCHK chk 0 PULSE(0 1 {7.65*tick} 0.1n 0.1n {0.2*tick} {tconv})
 
 * comparator 0
@@ -117,8 +119,9 @@ BFLT 0 flt I = 1u * (time > {tconv}) * (
 CFLT flt 0 1p
 RFLT flt 0 1e12
 
-* gear: trapezoidal integration stalled at clock edges
-.options method=gear
+* gear: trapezoidal integration stalled at clock edges. trtol=3: at the default 7 the time step
+* grew enough in a decision to move trip points by 2 to 3 mV at slow_hot
+.options method=gear trtol=3
 
 .csparam tstopv = {tstop}
 .csparam tconvv = {tconv}
@@ -165,7 +168,7 @@ if ok eq 0
 end
 let decision_flag_ns = 1000 * fl
 
-* power over the eight conversions after the warm-up; a failed measure leaves -1 A
+* power over the last seven conversions; a failed measure leaves -1 A
 let idd_avg = -1
 let irp_avg = -1
 meas tran idd_avg avg i(vdd) from=$&tconvv to=$&tstopv
