@@ -21,7 +21,7 @@ T {GL holds VDD - a (INN + REFP) and GR holds VDD - a (INP + REFN), so GL > GR w
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CIL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l1 lab=GL}
 C {lab_pin.sym} 0 230 0 1 {name=l2 lab=BIL}
-T {a = C / (2 C + C_gate), about 0.47} 40 180 0 0 0.2 0.2 {}
+T {a = C / (2C + C_gate), about 0.47} 40 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CRL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l3 lab=GL}
 C {lab_pin.sym} 100 230 0 1 {name=l4 lab=BRL}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1720 570 0 1 {name=l97 lab=DL}
 C {lab_pin.sym} 1680 600 0 0 {name=l98 lab=GL}
 C {lab_pin.sym} 1720 630 0 1 {name=l99 lab=TAIL}
 C {lab_pin.sym} 1720 600 0 1 {name=l100 lab=VSS}
-T {input pair: 2.2 mV of offset, over a} 1750 580 0 0 0.2 0.2 {}
+T {input pair: 2.2 mV of offset, divided by a} 1750 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=M2 W=8 L=0.6 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 570 0 1 {name=l101 lab=DR}
 C {lab_pin.sym} 1880 600 0 0 {name=l102 lab=GR}

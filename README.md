@@ -22,9 +22,9 @@ Transactions C, 2012, eq. 5 and 10): the middle level of every segment, on both 
 
 | level | file | what |
 |---|---|---|
-| leaf cells (xschem) | xschem/tgate.sch, sw3.sch, topsw.sch, mcs_array.sch, ota_fc.sch, cmfb_sc.sch, bias_gen.sch, strongarm.sch, ladder.sch | one block a file, each device's size with its reason beside it |
+| leaf cells (xschem) | xschem/tgate.sch, sw3.sch, topsw.sch, mcs_array.sch, ota_fc.sch, cmfb_sc.sch, bias_gen.sch, strongarm.sch, flash_phase.sch, ladder.sch | one block a file, each device's size with its reason beside it |
 | MDAC core | spice/mdac_core.spice | array, switches, OTA, CMFB, bias, estimated wire loads |
-| flash | spice/flash.spice | ladder and six comparators |
+| flash | spice/flash.spice | ladder, phase generator and six sampling comparators |
 | stage | spice/pincas_stage.spice | MDAC core, flash, controller (synthesised), switch drivers |
 | next-stage load | spice/nextstage_load.spice | half an array with its own sampling gates and top-plate switches |
 | controller | rtl/pincas_ctrl.sv, scripts/synth_ctrl.tcl, scripts/ctrl_spice.tcl, ctrl.mk | Yosys onto sky130_fd_sc_hd, then a SPICE netlist of the kit's cells |

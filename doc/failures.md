@@ -105,3 +105,59 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   of amplification that 20 MS/s leaves, and the output CM of the last conversion sags to 0.880 V.
   Incomplete settling at full swing is the likely cause; it was not analysed further.
 - Fix: none yet. The row is a stretch row, printed only.
+
+## Flash thresholds that followed the input CM
+- Failed: with every comparator's input centred on VCM + 50 mV, trip errors of 103.5 mV at the
+  +-0.5 V thresholds (flash bench, tt, no mismatch), and four code errors in the stage at an
+  input CM of 0.95 V (review finding S5).
+- Cause: the two-pair StrongARM compares the currents of its signal pair and its tap pair,
+  whose gm differ as soon as their common modes differ.
+- Fix: comparators that sample the input on their own capacitors when P1E falls (below).
+  Trip errors at VCM +- 50 mV are within 0.5 mV of those at VCM, and the stage at 0.95 V makes
+  no code error.
+
+## Sampling comparator with one capacitor a side
+- Failed: trip errors of 11.5 to 12.5 mV at +-0.5 V with no mismatch (flash bench, tt), in
+  proportion to the threshold; 6.5 mV with four times wider tap switches, 20.5 mV with twenty.
+- Cause: after the sample the two bottom plates sit on REFP and REFN, up to 0.5 V apart. The
+  LATCH kick on the floating gates passes through the capacitors into switches whose
+  resistance and junction capacitance differ at the two levels: the bottom plates dipped 24
+  and 13 mV, and the gates moved 10 mV apart during the decision.
+- Fix: an input capacitor and a reference capacitor on each gate, every bottom plate taken to
+  one level after the sample, so both gates see the same circuit at the decision.
+
+## Tap capacitors too slow for sampling comparators
+- Failed: 3.5 mV of trip error in proportion to the threshold with the 7.2 pF tap capacitors
+  (flash bench, tt), 0.5 mV without them.
+- Cause: the reference capacitors are charged from the taps at the start of every tracking
+  phase; 7.2 pF behind 2.4 to 3.9 kOhm of tap resistance is 17 to 28 ns, not settled when
+  P1E falls.
+- Fix: no tap capacitors. The decisions no longer kick the taps.
+
+## Comparator gates not reset at slow_cold
+- Failed: the two gates 1.2 mV apart at the end of P1E (flash bench, slow_cold), where they
+  should be equal.
+- Cause: a lone LVT NMOS (1/0.15) to VCM, driven by 1.71 V, has almost no overdrive at -40 C
+  and did not reset the gates in 37.5 ns.
+- Fix: the gates are reset to VDD through a PMOS with the whole supply as gate drive.
+
+## Offset from the hold switches at slow_cold
+- Failed: offset sigma 6.4 mV and worst trip error 21.5 mV over 30 samples at slow_cold, with
+  the bottom plates held at VCM by LVT transmission gates; a twice wider input pair left the
+  worst sample at 21.5 mV.
+- Cause: in that sample the input pair gave 5.7 mV of gate offset, and the LATCH kick added
+  5.8 mV: the hold switches of one side had about 20 mV more V_T than those of the other, which
+  at 0.9 V and -40 C is a large part of their 0.2 V of overdrive, so the kick current dropped
+  the two sides' bottom plates by 33 and 27 mV.
+- Fix: bottom plates held at VSS through NMOS switches and gates reset to VDD, both with the
+  whole supply as drive, so V_T mismatch moves their resistance by about 1 %. Sigma fell to
+  about 5 mV, the worst of 30 samples to 14.5 mV at slow_cold.
+
+## Flash bench: time step and the first decision
+- Failed: with a 2 ns maximum step the trip errors at slow_hot read 2.5 mV where 0.2 ns read
+  0.5 mV, and with no mismatch the first decision, made exactly at the threshold, was flagged
+  as undecided (1.8 ns of flag).
+- Cause: at the default trtol the step grew too far in a decision, which then resolved a gate
+  difference of 0.3 mV the wrong way. The first decision has no imbalance at all when there is
+  no mismatch, so it may stay metastable for ns.
+- Fix: trtol=3, and the first decision takes the first search step without being checked.
