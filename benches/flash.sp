@@ -50,7 +50,7 @@ XLD3 cmp3 0 0 vddd vddd ld3 sky130_fd_sc_hd__inv_1
 XLD4 cmp4 0 0 vddd vddd ld4 sky130_fd_sc_hd__inv_1
 XLD5 cmp5 0 0 vddd vddd ld5 sky130_fd_sc_hd__inv_1
 
-* search steps in ticks 9 to 11, while the SR latches hold and the bottom plates sit on the taps
+* search steps in ticks 9 to 11, while the SR latches hold and the comparators are not tracking
 VWIN win 0 PULSE(0 1 {9*tick} 0.5n 0.5n {2*tick} {tconv})
 * The decision of conversion 0, made exactly at the threshold, takes the first step but is not
 * checked: with no mismatch it has no imbalance to resolve and may stay metastable for ns.
