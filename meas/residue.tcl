@@ -8,7 +8,8 @@
 #                    switches), Vout, D and the references just before P2E falls at the load:
 #                    each the mean of the 1 ns that ends 0.5 ns ahead of the edge's crossing
 #   code_errors      conversions whose D differs from the code their input lies in
-#   strobe_skew_ns   worst |t(LATCH rises) - t(P1E falls)| over those conversions
+#   latch_delay_ns   worst t(LATCH rises) - t(P1E falls) over those conversions: the comparators
+#                    sample at P1E's fall and decide on the held sample when LATCH rises
 #   cm_excursion_mv  worst |output CM - VCM| over every sample of those conversions, gaps included
 #   power_mw         mean power from VDD, VRP, VRN, VCM and the IBIAS supply over them
 #   errK_mv, dK, cmK_v, vinK_v for each of the seven, and cm_convK_v for every conversion
@@ -225,7 +226,7 @@ proc residue::measure {r} {
     dict set out offset_mv [format %.3f [expr {$mean * 1e3}]]
     dict set out residue_err_mv [format %.4f [expr {$worst * 1e3}]]
     dict set out code_errors $codeerr
-    dict set out strobe_skew_ns [format %.4f [worst_abs $skews]]
+    dict set out latch_delay_ns [format %.4f [worst_abs $skews]]
     # power and output CM over whole conversions: from one period before the first measured read
     # to the last read, so both gap ticks of each measured conversion are in
     set period [expr {([lindex $tr_meas end] - [lindex $tr_meas 0]) / double($nconv - 1)}]
@@ -244,7 +245,7 @@ proc residue::table {res} {
         lappend lines [format "%-4d %9s %3s %10s %8s" $j [dict get $res vin${j}_v] [dict get $res d$j] \
                            [dict get $res err${j}_mv] [dict get $res cm${j}_v]]
     }
-    foreach k {residue_err_mv offset_mv code_errors strobe_skew_ns cm_excursion_mv power_mw} {
+    foreach k {residue_err_mv offset_mv code_errors latch_delay_ns cm_excursion_mv power_mw} {
         lappend lines "$k = [dict get $res $k]"
     }
     return [join $lines \n]

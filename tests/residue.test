@@ -17,7 +17,7 @@ proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 test residue-known-1 {exact MCS residue with known errors: worst is 1.2 mV, offset removed} -body {
     set f [figs good.raw]
     list [near [dict get $f residue_err_mv] 1.2 1e-3] [near [dict get $f offset_mv] 5.0 1e-3] \
-         [dict get $f code_errors] [near [dict get $f strobe_skew_ns] 0.3 1e-3] \
+         [dict get $f code_errors] [near [dict get $f latch_delay_ns] 6.55 1e-3] \
          [near [dict get $f power_mw] 1.93 1e-3]
 } -result {1 1 0 1 1}
 
@@ -61,9 +61,9 @@ test worst-1 {worst residue error found first in one order and last in the other
     list [dict get [figs good.raw] residue_err_mv] [dict get [figs reversed.raw] residue_err_mv]
 } -result {1.2000 1.2000}
 
-test worst-2 {worst strobe skew, rising and falling sequences} -body {
-    list [dict get [figs skew_up.raw] strobe_skew_ns] [dict get [figs skew_down.raw] strobe_skew_ns]
-} -result {0.4500 0.4500}
+test worst-2 {worst LATCH delay, rising and falling sequences} -body {
+    list [dict get [figs skew_up.raw] latch_delay_ns] [dict get [figs skew_down.raw] latch_delay_ns]
+} -result {6.7000 6.7000}
 
 test worst-cm-1 {worst output CM excursion, both orders, warm-up ignored} -body {
     list [dict get [figs cm_bump.raw] cm_excursion_mv] [dict get [figs cm_bump_rev.raw] cm_excursion_mv] \

@@ -1,9 +1,6 @@
-# make_cases.tcl: writes the synthetic stage and vdrop raw files that tests/residue.test and
-# tests/vdrop.test read. The raw files are generated, not committed: each test file runs
-#   tclsh tests/cases/make_cases.tcl OUTDIR
-# first (OUTDIR defaults to build/tests/cases), and each file's Title line says it came from here. The waveforms are piecewise linear with 0.1 ns edges, shaped as the
-# stage bench's: 16 ticks of 6.25 ns a conversion, P1E high in ticks 0-5, LATCH in tick 6
-# (plus a skew), P2E in ticks 8-13, D set at edge 7, the input stepping during P2.
+# synthetic raw files for the tests, written to OUTDIR (default build/tests/cases), never
+# committed; each names this script in its Title line. 16 ticks of 6.25 ns a conversion, as the
+# benches: P1E in ticks 0-5, LATCH in tick 7, D at edge 8, P2E in ticks 8-13.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set here [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : [file join $root build tests cases]}]
@@ -85,8 +82,8 @@ proc make_case {name title opts} {
         if {$m >= 0 && [llength $o(skews)] > 0} { set sk [lindex $o(skews) $m] }
         if {$c > 0} { step sig(p1e) $t0 $vdd }
         step sig(p1e) [expr {$t0 + 6 * $tick}] 0.0
-        step sig(latch) [expr {$t0 + 6 * $tick + $sk * 1e-9}] $vdd
-        step sig(latch) [expr {$t0 + 7 * $tick + $sk * 1e-9}] 0.0
+        step sig(latch) [expr {$t0 + 7 * $tick + $sk * 1e-9}] $vdd
+        step sig(latch) [expr {$t0 + 8 * $tick + $sk * 1e-9}] 0.0
         set d [code_of $vin $vref]
         if {$m >= 0 && [llength $o(dwrong)] == 2 && [lindex $o(dwrong) 0] == $m} { set d [lindex $o(dwrong) 1] }
         foreach b {d0 d1 d2} w {1 2 4} { step sig($b) [expr {$t0 + 7 * $tick}] [expr {($d & $w) ? $vdd : 0.0}] }
@@ -170,8 +167,8 @@ make_case swapped_sign.raw "residue of the wrong sign" {sign -1}
 make_case code_error.raw "input 0.04 V coded as 4" {dwrong {3 4}}
 make_case cm_bump.raw "output CM off by 60 mV in tick 7 and by -85 mV in tick 15, 0.5 V in the warm-up" {cmbumps {-2 7 0.5 2 7 0.06 5 15 -0.085}}
 make_case cm_bump_rev.raw "output CM off by -85 mV in tick 15 and by 60 mV in tick 7" {cmbumps {1 15 -0.085 4 7 0.06}}
-make_case skew_up.raw "LATCH after P1E by 0.1 .. 0.45 ns, rising" {skews {0.1 0.15 0.2 0.25 0.3 0.35 0.45}}
-make_case skew_down.raw "LATCH after P1E by 0.45 .. 0.1 ns, falling" {skews {0.45 0.35 0.3 0.25 0.2 0.15 0.1}}
+make_case skew_up.raw "LATCH a tick and 0.1 .. 0.45 ns after P1E, rising" {skews {0.1 0.15 0.2 0.25 0.3 0.35 0.45}}
+make_case skew_down.raw "LATCH a tick and 0.45 .. 0.1 ns after P1E, falling" {skews {0.45 0.35 0.3 0.25 0.2 0.15 0.1}}
 
 # damaged copies of good.raw and good_bin.raw
 foreach {src dst cut} {good.raw trunc.raw 2000 good_bin.raw trunc_bin.raw 2000} {
