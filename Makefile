@@ -1,17 +1,10 @@
-# Pincas: build from source and run the stage at typical.
-#   make         leaf netlists (xschem), controller synthesis and its SPICE, then the stage
-#                bench at tt, printing its residue table
-#   make test    the project's test command: build, tcltest, then signoff run on each
-#                configuration in signoff/
-#   make layout  the drawn MDAC core in Magic, from layout/mdac_core.tcl, into build/layout
-#   make plot    doc/mdac_core.png from the drawn core
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: the kit (sky130A) is found under it)
 endif
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-# xschem wants $HOME/.xschem; CI runs with an empty HOME, so xschem gets one in build/.
+# xschem wants $HOME/.xschem; CI runs with an empty HOME, so xschem gets one in build/
 XHOME := $(CURDIR)/build/home
 
 LEAVES := tgate sw3 topsw mcs_array ota_fc cmfb_sc bias_gen strongarm flash_phase ladder
@@ -29,7 +22,7 @@ netlists: $(NETLISTS)
 
 include ctrl.mk
 
-# xschem runs one after another: several started in one second can exit 1 with no netlist.
+# xschem runs one after another: several started in one second can exit 1 with no netlist
 .NOTPARALLEL:
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(XHOME)/.xschem
@@ -37,8 +30,8 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
 
-# Magic runs the script from build/layout and writes every cell there. Its stdin is closed, so a
-# Tcl error ends the run instead of leaving it at the prompt.
+# magic runs the script from build/layout and writes every cell there; its stdin is closed, so a
+# Tcl error ends the run instead of leaving it at the prompt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/mdac_core.mag
 
@@ -66,8 +59,8 @@ plot: build/layout/mdac_core.mag
 	signoff extract signoff/mdac_core.toml mdac_core
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/mdac_core.gds doc/mdac_core.png 1400
 
-# The whole stage on transistors at typical, with its residue table.
-stage: build
+# the whole stage at typical, with its residue table
+stage: build pex
 	signoff sim signoff/pincas.toml stage --corner tt --out build/signoff/stage_tt
 	tclsh meas/residue.tcl --table build/signoff/stage_tt/spec/stage/tt/stage.raw
 
@@ -75,11 +68,11 @@ tcltest:
 	tclsh tests/all.tcl
 
 # the crossed corners of crossed/crossed.toml, outside CI; writes doc/crossed.md
-crossed: build layout
+crossed: build pex
 	tclsh scripts/crossed.tcl
 
-# Every configuration in signoff/, whole. The verdict is the last line of each.
-signoff: build layout
+# every configuration in signoff/, whole; the verdict is the last line of each
+signoff: build pex
 	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: build tcltest signoff

@@ -1,29 +1,5 @@
-* ota_stab: loop gain of ota_fc in the amplify (P2) configuration, DM and CM, by Tian's method
-*
-* The OTA works as in P2: C1 of the real array from each summing node to its output through
-* its tgate, C2..C4 through their sw3 on VCM (code D = 3; every reference is an AC ground), the
-* next stage's half array on the outputs through its own switches, and cmfb_sc in its P2
-* state (P2 high, P1 low) so that both its caps load the outputs and CMC.
-* The phase sources are the stage's own clock pulses, timed so that t = 0 is the first instant
-* of P2; .op, .ac and .dc see that instant. The output short RST (off in P2) is not drawn.
-*
-* Loop breaks (Tian's method: one voltage and one current injection at the same point, each
-* in its own .ac, combined as T = (Tv Ti - 1) / (Tv + Ti + 2), exact for a bilateral break):
-*   DM: between each summing node XP/XN (return side) and its OTA input gate (forward side),
-*       anti-phase on the two sides, so the CM loop is not excited.
-*   CM: between the CMC output of cmfb_sc (return side) and the CMC gate input of ota_fc.
-* Bench-only DC paths (1e12 H: a short at DC, open above 1 Hz) give the .op of P2: the summing
-* nodes at VCM (plus the input offset, which a DC-only loop cancels so that VOUTP = VOUTN),
-* and CMC where the SC loop settles, CMC = V(out CM) - (VCM - VBREF).
-*
-* Prints: pm_deg, ugf_mhz, dc_gain_db (DM loop), a_dc_db (OTA gain from its gates), cm_pm_deg,
-* cm_ugf_mhz, ota_ua (the OTA's own supply current), out_cm_v, a_swing_db (OTA DM gain from its gates with
-* the outputs held at VCM +- 0.38 V by the bench-only DC loop, the lower of the two signs),
-* a_swing45_db (the same at VCM +- 0.45 V, the architecture's swing), beta (DM feedback factor
-* at 1 MHz).
-* Bounded: an OTA supply current off its design value (600 uA) by more than a third, an output CM more than
-* 50 mV from VCM, a loop gain that is not positive at low frequency, or any failed measure
-* prints pm_deg = cm_pm_deg = -999.
+ota_stab: loop gain of ota_fc in the amplify configuration, DM and CM, by Tian's method
+* the OTA as in P2, t = 0 the first instant of P2
 
 .include $ROOT/spice/nextstage_load.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -104,6 +80,8 @@ lcm ecm cmc_f 1e12
 .control
 save voutp voutn xp xn gp gn cmc_o cmc_f vcm vvdda#branch vinjp#branch vinjn#branch vinjc#branch
 * figures are kept in variables (set), which outlive the plots; each starts failing
+* an OTA off its bias point (supply current off 600 uA by a third, output CM 50 mV off VCM), a
+* loop gain not positive at low frequency, or a failed measure prints pm_deg = cm_pm_deg = -999
 set okv = 1
 set id_s = -1
 set cm_s = -1

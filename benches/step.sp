@@ -1,7 +1,5 @@
 step: full-swing steps of the MDAC core's residue, both slew rates and the output CM kick
-* mdac_core with its switch controls forced as in vdrop; after the warm-up, codes 6, 0, 6, 0 at
-* inputs +0.79, -0.79, +0.79, -0.79 V: every P2 starts from the shorted outputs and ends at
-* +-0.76 V differential, +-0.38 V a side. meas/step.tcl reads step.raw.
+* codes 6, 0, 6, 0 at +-0.79 V: every P2 goes from the shorted outputs to +-0.38 V a side
 
 .include $ROOT/spice/mdac_core.spice
 .include $ROOT/spice/nextstage_load.spice

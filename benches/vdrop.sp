@@ -1,12 +1,5 @@
-* vdrop: matching of the MCS DAC steps on the MDAC core (array, switches, OTA, CMFB, bias)
-*
-* The switch controls are forced by the bench through kit cells (real edges): the phases from
-* pulse sources through buffers, each SEL line the AND of P2 with its code's flag. After NWARM
-* conversions (CMFB convergence), twelve conversions: for each code boundary b = 0..5 the input
-* sits at the threshold (2b - 5) Vref / 8 and is converted with code D = b, then D = b + 1.
-* The step between the two residues is V_drop_b, ideally V_rp - V_rn; meas/vdrop.tcl reads
-* vdrop.raw and prints each V_drop and err_max_mv. With the row's 30 fixed-seed samples each
-* run draws the array's, switches' and OTA's mismatch. All in one transient.
+vdrop: V_drop at the six code boundaries of the MDAC core, in one transient
+* after the warm-up the input sits at each threshold and converts with the codes either side
 
 .include $ROOT/spice/mdac_core.spice
 .include $ROOT/spice/nextstage_load.spice

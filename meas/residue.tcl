@@ -1,23 +1,8 @@
-# residue.tcl: the stage bench's measurement.
-#
-# Reads stage.raw from the run folder ($SIGNOFF_DIR, or the path given as the first
-# argument) and prints, as "name = number":
-#   residue_err_mv   worst |e_i - mean(e)| over the last seven conversions, where
-#                    e_i = Vout_i - (4 Vin_i - k_i (V_rp - V_rn)), k_i = D_i - 3;
-#                    Vin is read just before the sampling instant (P1E falls at the top-plate
-#                    switches), Vout, D and the references just before P2E falls at the load:
-#                    each the mean of the 1 ns that ends 0.5 ns ahead of the edge's crossing
-#   code_errors      conversions whose D differs from the code their input lies in
-#   latch_delay_ns   worst t(LATCH rises) - t(P1E falls) over those conversions: the comparators
-#                    sample at P1E's fall and decide on the held sample when LATCH rises
-#   cm_excursion_mv  worst |output CM - VCM| over every sample of those conversions, gaps included
-#   power_mw         mean power from VDD, VRP, VRN, VCM and the IBIAS supply over them
-#   errK_mv, dK, cmK_v, vinK_v for each of the seven, and cm_convK_v for every conversion
-# Vectors expected in the raw file: time vinp vinn voutp voutn vrp vrn (the stage's pins) p1e
-# latch p2e d0 d1 d2 and, for power, the pairs (vdd ivdd) (vrps ivrp) (vrns ivrn) (vcms ivcm)
-# (vib iib): each source's own voltage and its current into its + terminal (ngspice's sign),
-# so its power is -v*i.
-# Anything missing or undecidable is an error (exit 1): no figure is printed from part of a run.
+# residue, codes, LATCH delay, output CM excursion and power of the stage bench, from stage.raw
+# in $SIGNOFF_DIR or the path given. Inputs are read just before P1E falls, outputs, codes and
+# references just before P2E falls at the load (the mean of the 1 ns that ends 0.5 ns ahead of
+# the edge, past the switches' charge in flight). One common offset is removed. Anything missing
+# or undecidable is an error: no figure is printed from part of a run.
 
 source [file join [file dirname [info script]] rawfile.tcl]
 

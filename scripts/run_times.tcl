@@ -1,8 +1,5 @@
-# run_times.tcl: each bench's run time in a signoff run, from its run folders.
-#   tclsh scripts/run_times.tcl build/signoff/pincas/spec
-# A run folder's deck (run.sp) is written as the run starts and its log (run.log, or post.log
-# where a measurement script follows) last as it ends; the difference is the run's wall time,
-# with the runs of a bench side by side on the machine's cores.
+# wall time of each bench's runs: a run folder's deck is written as the run starts, its log
+# (or post.log after a measurement) as it ends
 if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
     puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER"
     exit 1
