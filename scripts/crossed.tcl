@@ -49,7 +49,8 @@ if {[lindex $argv 2] eq "collect"} {
     foreach q $queue {
         lassign $q b c
         set log build/crossed/$c/$b/stdout.log
-        set out($b,$c) [expr {[file exists $log] ? [read [set f [open $log]]][close $f] : ""}]
+        set out($b,$c) ""
+        if {[file exists $log]} { set f [open $log]; set out($b,$c) [read $f]; close $f }
         set rc($b,$c) [expr {[file exists build/crossed/$c/$b/spec/values.csv] ? 0 : 1}]
     }
 } else {
@@ -85,7 +86,7 @@ foreach b $benches {
         set f [open $table]; set tl [lrange [split [string trim [read $f]] \n] 2 end]; close $f
         foreach r $rows t $tl {
             lassign [split $r ,] row where value unit netlist
-            set cells [lmap x [split [string trim $t |] |] {string trim $x}]
+            set cells [lmap x [split [string map {\\| /} [string trim $t |]] |] {string trim $x}]
             lappend lines "| $b | $c | $row | $value $unit | [lindex $cells 1] | [lindex $cells 7] | $netlist |"
         }
         foreach l [split $::out($b,$c) \n] {
