@@ -203,3 +203,77 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   difference of 0.3 mV the wrong way. The first decision has no imbalance at all when there is
   no mismatch, so it may stay metastable for ns.
 - Fix: trtol=3, and the first decision takes the first search step without being checked.
+
+## Summing-node strips over the other side's units
+- Failed: the first drawn array (2 x 4: P1 N4 N2 P3 / N3 P2 P4 N1) extracted with 0.32 fF from
+  BP3 to XN against 0.03 fF from BP4: segment 3's differential weight 0.23 % low, about 1.8 mV
+  of V_drop, and 10.7 fF between XP and XN.
+- Cause: in the end columns each summing-node strip crossed a unit of the other side, next to
+  its bottom-plate contact.
+- Fix: one row of eight (P3 N4 N2 P1 N1 P2 P4 N3), N units turned 180 deg, XP strips north and
+  XN strips south, each over its own units only: the four weights agree within 0.012 fF of
+  316 fF.
+
+## Top-plate via on the MIM contact
+- Failed: Magic's own DRC flagged every via4 on a MIM top-plate contact, although the kit's
+  KLayout deck passed.
+- Fix: via4 on a metal4 tab just off the contact.
+
+## Couplings into the summing-node bars
+- Failed: VOUTN to XN 0.058 fF (the output short's strap beside the XN bar), VINP to XN
+  0.026 fF, about 0.004 fF from each local inverted clock net.
+- Cause: these lay within Magic's 8 um side halo of the bars.
+- Fix: the output short moved west of the bars, the input rails lower in the bank, the banks
+  2 um further out: 0.006 fF or less.
+
+## Fold sources too far from a tap
+- Failed: 236 LU.3 errors in Magic's full rules (p-diffusion more than 15 um from an n-tap) in
+  the drawn M3/M4.
+- Cause: the middle of a 30 um finger lies 15.3 um from the tap lines above and below its row.
+- Fix: an n-tap column between every two units of those rows.
+
+## Output wiring of the drawn OTA
+- Failed: the first extracted OTA lost 16 % of loop UGF (57.9 to 48.6 MHz at tt, ota_stab),
+  with 181 fF of wiring on each output.
+- Cause: wide metal 2 lanes across every strip of the cascode rows, the two output lanes of the
+  NMOS cascode row 0.2 um apart, fold trunks over strips of the other side.
+- Fix: 0.5 to 0.6 um lanes spread over each row, the outputs at opposite sides of the M7/M8 row,
+  fold trunks over the tap columns: 156 fF a side, 50.5 MHz. Most of what remains is the kit
+  device cell's own contact-to-gate coupling.
+
+## Summing nodes unequal in the drawn OTA
+- Failed: the extracted INP bus had 1.14 fF to VBN, INN none.
+- Cause: INP ran one tap line from the tail rows' VBN gate bus.
+- Fix: VSS metal 2 over the tap lines on both sides of the input pair: INP to VBN 0.08 fF.
+
+## Bias references in fingers unlike the OTA's
+- Failed: bias_gen's PMOS references redrawn as 15 um fingers (for Magic's LU.3) moved the
+  extracted OTA: 584.5 uA against 601 uA, output CM 0.867 V against 0.900 V (ota_stab, tt).
+- Cause: at equal bias a 15 um finger carries 3.1 % more current than a 30 um one in the kit's
+  model, so the references no longer copied M3/M4.
+- Fix: 30 um fingers as M3/M4, three diffusions of ten with well-tap columns between them:
+  601.3 uA, 0.8998 V. The same holds for a finger against a multi-finger device: the drawn OTA
+  simulated against the schematic bias_gen put its output CM 12 to 47 mV high; the OTA, the
+  CMFB and the bias generator are now all simulated extracted.
+
+## CMFB sinks drawn at their old size
+- Failed: LVS of mdac_core: XM9/XM10 at 18/1 in the layout, 9/0.5 in the schematic.
+- Cause: ota_fc was drawn before M9/M10 (and MNS) went to 9/0.5; the models configuration
+  simulated the extraction without comparing it.
+- Fix: the sink unit is one 4.5/0.5 finger, two a side; the drawn cells are LVS-checked in
+  signoff/mdac_core.toml, and their extraction for simulation is checked against the schematic.
+
+## Sensing cap too close to a bias riser
+- Failed: Magic DRC capm.11 in mdac_core, the CMC riser 1.2 um from a sensing cap.
+- Fix: cmfb_sc placed 1 um further east.
+
+## Extracted core too slow to simulate
+- Failed: one vdrop sample on signoff's extraction of the core took 9 minutes, and ota_stab 3 to
+  5 minutes a corner (gmin stepping at every operating point): 30 vdrop samples alone were 4.6
+  CPU-hours.
+- Cause: Magic's LVS extraction lists every finger as its own device: 937 transistors in the
+  core, 644 in the OTA.
+- Fix: make pex extracts the drawn cells with Magic's own parallel-device merge (one model
+  instance with m fingers, and mult = m so that its mismatch is that of m fingers); signoff
+  compares that netlist with the schematic. The same core: 196 devices, 0.79 mV in both, a vdrop
+  sample in about a minute with KLU, ota_stab in one.
