@@ -1,9 +1,7 @@
 flash trip points, all six searched in one transient
 
-* Each comparator has its own differential source, centred on VCM + cmoff, through 100 ohm a
-* side. A binary search moves it after every decision: down by s_n if Q = 1, up if Q = 0, with
-* s_n = 64, 32 ... 0.5 mV, so the accumulated move ends within 0.5 mV of the trip point and is
-* the trip error. The search elements are bench logic.
+* each comparator's source, centred on VCM + cmoff, moves by a binary search of 64 .. 0.5 mV,
+* one step a decision; the accumulated move is the trip error
 
 .include $ROOT/spice/flash.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,8 +1,5 @@
-# residue, codes, LATCH delay, output CM excursion and power of the stage bench, from stage.raw
-# in $SIGNOFF_DIR or the path given. Inputs are read just before P1E falls, outputs, codes and
-# references just before P2E falls at the load (the mean of the 1 ns that ends 0.5 ns ahead of
-# the edge, past the switches' charge in flight). One common offset is removed. Anything missing
-# or undecidable is an error: no figure is printed from part of a run.
+# stage bench figures from stage.raw; anything missing or undecidable is an error, so no
+# figure is printed from part of a run
 
 source [file join [file dirname [info script]] rawfile.tcl]
 

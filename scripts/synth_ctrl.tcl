@@ -1,7 +1,4 @@
-# Synthesis of the stage controller onto sky130_fd_sc_hd at tt. Run from the repo root:
-#   TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
-# Reads rtl/pincas_ctrl.sv, writes build/ctrl/pincas_ctrl.v (gate level, kit cells only).
-# Every Yosys command goes through 'yosys ...' so that none of them shadows a Tcl command.
+# every yosys command goes through 'yosys ...' so that none of them shadows a Tcl command
 
 if {![info exists ::env(PDK_ROOT)]} { error "synth_ctrl: PDK_ROOT is not set" }
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

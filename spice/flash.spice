@@ -1,12 +1,5 @@
-* flash: ladder and six comparators
-*
-* Comparator i trips at (-0.5, -0.3, -0.1, +0.1, +0.3, +0.5 V) with REFP - REFN from taps
-* (T3,T13) (T5,T11) (T7,T9) (T9,T7) (T11,T5) (T13,T3). All six sample on P1E's fall through
-* one phase generator. flash_core gives each comparator its own input pins for the trip
-* search, flash puts all six on the stage's input.
-*
-* Wire loads are estimates of metal 2 at about 0.1 fF/um for a column of six comparators at
-* about 20 um pitch beside the ladder.
+* comparator i trips at -0.5, -0.3, -0.1, +0.1, +0.3, +0.5 V; flash_core gives each its own
+* input pins for the trip search
 
 .subckt flash_core VINP0 VINN0 VINP1 VINN1 VINP2 VINN2 VINP3 VINN3 VINP4 VINN4 VINP5 VINN5
 + VRP VRN P1E LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS

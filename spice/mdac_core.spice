@@ -1,15 +1,4 @@
-* mdac_core: the MCS MDAC of the Pincas stage: array, every switch, OTA, CMFB and bias.
-*
-* P1 (ticks 0-6): every bottom plate tracks its side's input through a tgate; P1E (ticks 0-5)
-* holds both summing nodes XP/XN at VCM through topsw; the top plates float from edge 6 (the
-* sample). P2 (ticks 8-14): C1 of each side closes from its bottom plate to its output;
-* C2..C4 go by the code to VRP, VCM or VRN (sw3; the n side mirrored, so V_Y = V_CM: the middle
-* level of both sides is VCM). RST (= not P2) shorts VOUTP to VOUTN so the OTA never runs open.
-* Residue: VOUT = 4 VIN - k (VRP - VRN), k = D - 3, differential.
-*
-* The OTA's INP input device folds into its OUTN branch (OUTP - OUTN rises with INP - INN),
-* so XP goes to INN and XN to INP: C1 then closes a negative loop from each output to the
-* summing node of its own side.
+* mcs mdac: array, switches, OTA, CMFB and bias; its layout is layout/mdac_core.tcl
 
 .include ../build/xschem/mcs_array.spice
 .include ../build/xschem/tgate.spice
@@ -55,6 +44,7 @@ xtn XN VCM P1E VDD VSS topsw
 
 * OTA, its SC CMFB and the bias from IBIAS
 xbias IBIAS VBP VBPC VBNC VBN VBREF VDD VSS bias_gen
+* OUTP rises with INP: XP goes to INN, so that C1 closes a negative loop
 xota XN XP VOUTP VOUTN CMC VBP VBPC VBNC VBN VDD VSS ota_fc
 xcmfb VOUTP VOUTN CMC VCM VBREF P1 P2 VDD VSS cmfb_sc
 
