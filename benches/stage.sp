@@ -1,14 +1,5 @@
-* stage: the whole Pincas stage on transistors (controller as its synthesised kit cells)
-*
-* Seven DC inputs, one inside each code, one conversion each after a warm-up of NWARM
-* conversions at the first input (longer than the CMFB's convergence). The input is driven
-* through 100 ohm a side and steps (1 ns edges) in tick 10 of the conversion before the one
-* that samples it. The next-stage load (half an array, its own sampling gates on P1_OUT and
-* top-plate switches on P2E_OUT) hangs on the outputs; the residue is read when P2E_OUT falls
-* at the load. meas/residue.tcl reads stage.raw and prints the figures.
-*
-* The two end inputs are +-0.79 V (residue +-0.76 V, +-0.38 V a side): the end codes drive
-* the OTA to full swing.
+* stage
+* seven dc inputs, one a code, ends at +-0.79 v; read when p2e_out falls at the load
 
 .include $ROOT/spice/pincas_stage.spice
 .include $ROOT/spice/nextstage_load.spice

@@ -1298,21 +1298,21 @@ proc cmfb_paint {s layer u1 y1 u2 y2} {
     front_paint $layer [expr {$s * $u1}] $y1 [expr {$s * $u2}] $y2
 }
 
-# span of each line over both halves
-proc cmfb_reach {line x} {
-    global cmfb_reach
-    if {[info exists cmfb_reach($line)]} {
-        lassign $cmfb_reach($line) x1 x2
-        set cmfb_reach($line) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+# span of each line, kept in the global array arr
+proc reach {arr line x} {
+    upvar #0 $arr span
+    if {[info exists span($line)]} {
+        lassign $span($line) x1 x2
+        set span($line) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
     } else {
-        set cmfb_reach($line) [list $x $x]
+        set span($line) [list $x $x]
     }
 }
 
 proc cmfb_tap {line x} {
     global cmfb_line
     front_via via1 $x $cmfb_line($line)
-    cmfb_reach $line $x
+    reach cmfb_reach $line $x
 }
 
 # gate pad to its line
@@ -1441,8 +1441,8 @@ proc cmfb_half {s} {
     cmfb_paint $s metal3 [expr {$uo - 0.15}] $lo [expr {$uo + 0.15}] $hi
     front_via via2 $xo $lo
     front_via via2 $xo $hi
-    cmfb_reach n,${gate}B $xo
-    cmfb_reach p,${gate}B $xo
+    reach cmfb_reach n,${gate}B $xo
+    reach cmfb_reach p,${gate}B $xo
 
     # sources to the rings
     set us [cmfb_u $s $dn outer]
@@ -1463,11 +1463,11 @@ proc cmfb_sc {} {
     # lines, shared ones out to the west edge
     set e $cmfb(edge)
     foreach line {n,P1 n,P2 VCM VBREF CMC OUTp} {
-        cmfb_reach $line -$e
+        reach cmfb_reach $line -$e
     }
-    cmfb_reach OUTn $e
-    cmfb_reach p,P1 -$cmfb(link_P1)
-    cmfb_reach p,P2 -$cmfb(link_P2)
+    reach cmfb_reach OUTn $e
+    reach cmfb_reach p,P1 -$cmfb(link_P1)
+    reach cmfb_reach p,P2 -$cmfb(link_P2)
     foreach line [array names cmfb_reach] {
         lassign $cmfb_reach($line) x1 x2
         set y $cmfb_line($line)
@@ -1508,16 +1508,6 @@ array set bias_line {
     VBP 0.0 VBPC -0.8 VBNC -1.6 VBN -2.4 VBREF -3.2 IBIAS -4.0
 }
 
-proc bias_reach {line x} {
-    global bias_reach
-    if {[info exists bias_reach($line)]} {
-        lassign $bias_reach($line) x1 x2
-        set bias_reach($line) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        set bias_reach($line) [list $x $x]
-    }
-}
-
 proc bias_mid {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -1530,7 +1520,7 @@ proc bias_riser {line x y} {
     front_via via2 $x $y
     front_paint metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
     front_via via2 $x $top
-    bias_reach $line $x
+    reach bias_reach $line $x
 }
 
 # bar across the strips listed, out to x if given
@@ -1629,7 +1619,7 @@ proc bias_references {x} {
         [expr {[lindex $gates end] + 0.16}] [expr {$yg + 0.16}]
     set xg [lindex $gates 1]
     front_paint metal2 [expr {$xg - 0.2}] 0 [expr {$xg + 0.2}] $yg
-    bias_reach VBP $xg
+    reach bias_reach VBP $xg
     return [array get bar_y]
 }
 
@@ -1777,7 +1767,7 @@ proc bias_gen {} {
 
     # bias lines
     foreach line [array names bias_line] {
-        bias_reach $line $bias(east)
+        reach bias_reach $line $bias(east)
         lassign $bias_reach($line) x1 x2
         set y $bias_line($line)
         front_paint metal2 [expr {$x1 - 0.25}] [expr {$y - 0.2}] [expr {$x2 + 0.25}] [expr {$y + 0.2}]

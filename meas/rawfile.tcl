@@ -1,19 +1,4 @@
-# rawfile.tcl: reader for ngspice raw files (binary or ASCII, real or complex).
-#
-#   set r [rawfile::read PATH]      first plot of the file; an error on anything it can't read
-#   rawfile::readall PATH           every plot, as a list
-#   rawfile::names $r               vector names, as the file spells them (lower case)
-#   rawfile::vec $r NAME            values of one vector (real part for complex data); ngspice
-#                                   writes a voltage or current as v(NAME) or i(NAME), and NAME
-#                                   finds those too
-#   rawfile::time $r                the scale vector (time, frequency or sweep)
-#   rawfile::points $r              number of points
-#   rawfile::plotname $r
-#   rawfile::path_arg ARGV NAME     the raw file a measurement reads: its argument, else NAME in
-#                                   the run folder ($SIGNOFF_DIR), else NAME here
-#
-# A truncated file, a header line it does not know, a count that does not match, or a
-# value that is not a number is an error: a measurement never runs on part of a file.
+# ngspice raw files, binary or ascii; anything it can't read is an error
 
 namespace eval rawfile {
     namespace export read readall names vec time points plotname

@@ -1,15 +1,4 @@
-# vdrop.tcl: the vdrop bench's measurement (matching of the MCS DAC steps).
-#
-# Reads vdrop.raw from the run folder ($SIGNOFF_DIR, or the path given as the first argument).
-# The bench runs twelve conversions after its warm-up: for each code boundary b = 0..5 (input at
-# the threshold (2b - 5) Vref / 8), one conversion with code b, then one with code b + 1, the
-# same input held. The step of the residue between the two is
-#     V_drop_b = Vout(code b) - Vout(code b+1),   ideally V_rp - V_rn,
-# and the figure is err_max_mv = max_b |V_drop_b - (V_rp - V_rn)|, in mV.
-# Vout and the references are read just before P2E falls at the next-stage load (the mean of
-# the 1 ns that ends 0.5 ns ahead of its crossing, as in residue.tcl). Vectors expected:
-# time voutp voutn vrp vrn p2e vdd. Prints vdropB_mv, errB_mv for each boundary and err_max_mv.
-# Anything missing or undecidable is an error (exit 1).
+# v_drop_b = vout(code b) - vout(code b+1) at one input, ideally vrp - vrn
 
 source [file join [file dirname [info script]] rawfile.tcl]
 source [file join [file dirname [info script]] residue.tcl]

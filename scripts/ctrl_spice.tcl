@@ -1,9 +1,4 @@
-# ctrl_spice.tcl: write the synthesised controller as a SPICE subcircuit of the kit's cells.
-#   tclsh scripts/ctrl_spice.tcl build/ctrl/pincas_ctrl.v build/ctrl/pincas_ctrl.spice
-# The gate-level Verilog from Yosys (flat, kit cells only, no assign) becomes one .subckt whose
-# X lines take each cell's pins in the order of the kit's .subckt line, read at run time from
-# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. Exits non-zero with a
-# message on a cell it cannot find or a statement it cannot parse; writes nothing then.
+# yosys gate netlist to one spice subckt of kit cells, pins in the kit's order
 
 proc die {msg} { puts stderr "ctrl_spice: $msg"; exit 1 }
 

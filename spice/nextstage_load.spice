@@ -1,12 +1,4 @@
-* nextstage_load: what the next pipeline stage presents to VOUTP/VOUTN: half an array
-* (2 C_u a side) whose bottom plates track VOUT through its own sampling gates while TRK is
-* high (the next stage's P1, which is this stage's P2: P1_OUT), and whose top plates go to
-* VCM through its own top-plate switch while TOP is high (this stage's P2E_OUT). TOP falls
-* at edge 14: that is the next stage's sampling instant and the end of this stage's
-* amplification (the residue is read there). The same cells as this stage's own front end
-* (tgate, topsw, cap_mim_m3_1 of the unit size), so the load is a real one.
-* Outside TRK the bottom plates are left floating; the next stage would put them on its
-* references, which loads nothing here.
+* next stage: half an array tracking on trk (p1_out), top plates to vcm until top (p2e_out) falls
 .subckt nextstage_load OUTP OUTN VCM TRK TOP VDD VSS
 * bottom-plate sampling gates of the next stage, one a unit
 xtgp1 OUTP bp1 TRK VDD VSS tgate
