@@ -23,39 +23,39 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - the comparators sample their own input on the P1E net at its fall, as the MDAC's top
        plates do, and LATCH decides a tick later on the held sample
      - flash and stage benches at every corner; ``stage.strobe_skew_ns``
-     - @R1
+     - circuit half closed: codes 0 at every corner, trip 17.5 mV worst (CI); the near-Nyquist sine through the model is open (model)
    * - R2 stability bench without an operating point, plain break
      - the .op puts the summing nodes near 0 V and a dead OTA reads a margin
      - high
      - Tian's double injection, bench-only DC paths, bounded prints; the bound reads the OTA's
        own supply current and the output CM, no device probe (review T1)
      - ``ota_stab`` at every corner on the extracted OTA; fault ``ota_cascode_bias_swap``
-     - @R2
+     - closed: PM 71.03 to 72.84 deg, OTA 585 to 612 uA, output CM 0.899 to 0.902 V (CI, extracted OTA); fault caught by ota_pm
    * - R3 top-plate switch without overdrive at slow_cold
      - plain NMOS at 0.9 V: 20 kOhm, 75 mV of residue error
      - high
      - LVT transmission gate
      - ``stage.topsw_ron_ohm`` at every corner; residue and codes rows
-     - @R3
+     - closed: 1.20 kOhm at slow_cold, 0.23 kOhm at fast_hot (CI, extracted core)
    * - R4 next stage sampled on the edge that opened this stage's switches
      - charge of edge 15 on the output as the next stage samples
      - medium
      - P2E falls at edge 14; the load has its own top-plate switch; the residue is read there
      - stage bench at every corner
-     - @R4
+     - closed: residue 1.058 mV worst, fast_hot (CI, extracted core)
    * - R5 budgets at 3 sigma and exact sums
      - trip worst of 180 draws at 3.6 sigma; residue 3.03 mV
      - medium
      - offset budget 7 mV at slow_cold; gain 70 dB at every corner
      - rows trip, trip_cm, residue, ota_swing
-     - @R5
+     - closed: trip 17.5 mV, trip_cm 17.5 mV, residue 1.058 mV, ota_swing 70.58 dB at slow_hot (CI)
    * - R6 CI could not fit
      - 120 trip runs by alterparam; minutes a stage run
      - medium
      - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
        merged (937 transistors of the core become 196 devices)
      - run times printed by CI
-     - @R6
+     - open: CI 2201 s on 8 cores against its 30-minute aim; 360 flash runs are two thirds of the work
    * - R7 gate lines coupled into the floating summing nodes
      - 0.02 fF from a switching gate line is 0.5 mV of residue
      - high
@@ -63,7 +63,7 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
        XP/XN, VSS shields, gates and inverters on the far side of the switches
      - row ``coupling`` of ``signoff/mdac_core.toml`` on the extracted core (target 0.005 fF
        differential, each phase with the inverters that follow it, floating metal in series)
-     - @R7
+     - closed: 0.00117 fF worst (SELM2), CI, extracted core; fault ota_inputs_swapped caught by LVS
    * - lesser: OTA released open-loop in the gap ticks
      - the OTA starts amplification from a rail
      - low
@@ -75,26 +75,26 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - low
      - three warm-up conversions; every conversion's output CM printed
      - stage bench, ``cm_convK_v``
-     - @CMSTART
+     - closed: output CM 1.41 and 1.04 V in the first two warm-up conversions, 0.906 V in the third, 0.894 to 0.898 V in the seven measured ones, tt (CI)
    * - second reading: no bench drives the OTA to full swing
      - +-0.4 V a side may collapse the gain unseen
      - medium
      - end inputs +-0.79 V; row ota_swing at +-0.38 V a side
      - ``ota_stab.a_swing_db`` at every corner
-     - @SWING
+     - closed at +-0.38 V: 70.58 dB at slow_hot (CI, extracted OTA); at the plan's +-0.45 V 60.5 dB, on signoff/pending (ota_swing_045)
    * - S1 output CM runs away in the gap ticks
      - 0.92 to 1.64 V in tick 7 at tt
      - high
      - both CMFB sets sense through the gaps (set A while P2 is low, set B while P1 is low);
        fold sources above the tail (S2)
      - row ``cm_excursion`` (stage, every corner, 100 mV); row ``step_cm``
-     - @S1
+     - closed: 33.2 to 46.2 mV over the corners (CI, extracted core); 62.4 mV in the 20 MS/s run
    * - S2 fold current below the tail current
      - one cascode branch turns off under a full-scale step, slewing +120 / -40 uA
      - high
      - fold sources 1.2 x the tail, gain recovered by longer devices and a split sink
      - step bench: row ``slew_balance`` (0.8 to 1.25) and ``step_cm`` at every corner
-     - @S2
+     - closed: slew 79 / 71 V/us at tt, ratio 0.863 to 0.893, CM kick 24 to 48 mV (CI, extracted core)
    * - S3 leaf schematics are netlists in xschem's format
      - the topology can't be read from the schematic view
      - medium
@@ -112,23 +112,29 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - high
      - sampled comparator input on its own capacitors, compared with the taps from there
      - row ``trip_cm`` (30 samples at every corner, input CM VCM +- 50 mV)
-     - @S5
+     - closed: 17.5 mV worst of 240 draws, fast_hot at VCM - 50 mV (CI, schematic)
    * - T1 device probes void the extracted benches
      - ``@m.xota.xm1`` does not exist in an extracted OTA
      - high
      - probes removed; bounds on bench-level currents; faults patch the layout script and
        rebuild the extraction (``make pex``)
      - ``ota_stab``; faults ``ota_cascode_bias_swap`` and ``ota_inputs_swapped``
-     - @T1
+     - closed: no @ probe in any bench; both faults caught in CI
    * - T2 more fold current costs gain
      - 1.2 x the tail at today's sizes costs about 8 dB
      - high
      - fold sources at L = 2 um and 0.22 to 0.25 V, NMOS cascodes at L = 1 um, a split sink
      - row ``ota_swing`` at every corner
-     - @T2
+     - closed at +-0.38 V: 70.58 dB at slow_hot (CI, extracted OTA); loop UGF 43.4 MHz at slow_hot, under the plan's 50 MHz, on signoff/pending (ota_ugf)
    * - T3 a single-ended model gets the sigma ratio wrong
      - ratio 1.41 instead of 1.1726
      - high
      - to be built with the model
      - none yet
      - open
+   * - crossed corner ss_rc_low (ss, 1.71 V, 85 C, res and cap low) at 20 MS/s
+     - residue 4.51 mV and 4 code errors in the stretch 20 MS/s run
+     - low (stretch)
+     - none yet: the 10 MS/s rows hold there; a 20 MS/s mode at every corner is not designed
+     - ``make crossed``, doc/crossed.md (not in CI)
+     - open, on signoff/pending (crossed_20msps)

@@ -98,13 +98,16 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   is a flop's Q. A rise-fall difference of dfrtp_1 into 50 fF made LATCH 0.17 ns late against
   P1E: both are dfrtp_2 (0.04 ns).
 
-## Residue at 20 MS/s (stretch row, open)
-- Failed: 5.40 mV against 3 mV at 20 MS/s, tt (stage bench, CI run of b1b0bac); 0.86 mV at 10 MS/s.
-- What the run shows: the error sits at the two end codes (+3.06 mV at -0.79 V, -5.40 mV at
-  +0.79 V; 0.18 to 0.81 mV at the other five), where each output swings 0.38 V in the 18.75 ns
-  of amplification that 20 MS/s leaves, and the output CM of the last conversion sags to 0.880 V.
-  Incomplete settling at full swing is the likely cause; it was not analysed further.
-- Fix: none yet. The row is a stretch row, printed only.
+## Residue at 20 MS/s (stretch row)
+- Failed: 5.40 mV against 3 mV at 20 MS/s, tt (stage bench, CI run of b1b0bac), at the two end
+  codes, where each output swings 0.38 V in the 18.75 ns that 20 MS/s leaves; the output CM of
+  the last conversion sagged to 0.880 V.
+- Cause: the gap-tick CM runaway and the starved fold branch above: every P2 started with the
+  PMOS cascodes near triode and slewed at 38 uA on one side.
+- Fix: the same two repairs. The stretch row reads 0.999 mV at tt on the extracted core
+  (CI run of 228e876), the output CM within 62 mV of VCM through every tick. At the crossed
+  corner ss_rc_low it gives 4.5 mV and 4 code errors (doc/crossed.md): a 20 MS/s mode at every
+  corner is not designed, and the miss is on signoff/pending.
 
 ## Output CM running away in the gap ticks
 - Failed: the stage bench's output CM ramped from 0.92 to 1.64 V in tick 7 and from 0.93 to
