@@ -47,15 +47,12 @@ xs4n bn4 0 p2 0 vrn vcm vrp vdd 0 sw3
 * next stage: half an array, bottom plates tracking in P2, top plates on VCM in P2E
 xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
 
-* estimated wire loads (until the core is extracted): summing-node strap from the array to
-* the OTA gate, about 60 um of M2 beside shields, 10 fF; output strap to C1's tgate, the
-* CMFB, the load and the RST switch, about 150 um of M3 plus the RST junctions, 20 fF;
-* CMC, 40 um inside the OTA, 4 fF
-cwxp xp 0 10f
-cwxn xn 0 10f
-cwop voutp 0 20f
-cwon voutn 0 20f
-cwcm cmc_o 0 4f
+* the core's straps outside ota_fc: extracted mdac_core less ota_fc's own extraction
+cwxp xp 0 40f
+cwxn xn 0 40f
+cwop voutp 0 55f
+cwon voutn 0 55f
+cwcm cmc_o 0 12f
 
 * Tian probes: DM at the inputs (anti-phase), CM at CMC; all off but the one of each .ac
 vinjp gp xp dc 0 ac 0.5

@@ -22,8 +22,10 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - high
      - the comparators sample their own input on the P1E net at its fall, as the MDAC's top
        plates do, and LATCH decides a tick later on the held sample
-     - flash and stage benches at every corner; ``stage.strobe_skew_ns``
-     - circuit half closed: codes 0 at every corner, trip 17.5 mV worst (CI); the near-Nyquist sine through the model is open (model)
+     - codes row of the stage bench at every corner; ``stage.latch_delay_ns`` (LATCH after the
+       sampling edge, 6.27 to 6.36 ns in CI)
+     - open: both sample on the P1E net and codes are 0 at every corner on DC inputs (CI), but
+       no run yet measures the sampling instants under a near-Nyquist sine (S4, with the model)
    * - R2 stability bench without an operating point, plain break
      - the .op puts the summing nodes near 0 V and a dead OTA reads a margin
      - high
@@ -125,7 +127,7 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - high
      - fold sources at L = 2 um and 0.22 to 0.25 V, NMOS cascodes at L = 1 um, a split sink
      - row ``ota_swing`` at every corner
-     - closed at +-0.38 V: 70.58 dB at slow_hot (CI, extracted OTA); loop UGF 43.4 MHz at slow_hot, under the plan's 50 MHz, on signoff/pending (ota_ugf)
+     - closed at +-0.38 V: 70.58 dB at slow_hot (CI, extracted OTA); loop UGF 41.1 MHz at slow_hot, under the plan's 50 MHz, on signoff/pending (ota_ugf)
    * - T3 a single-ended model gets the sigma ratio wrong
      - ratio 1.41 instead of 1.1726
      - high

@@ -1,4 +1,4 @@
-* pincas_stage: MDAC core, flash and controller, with the switch drivers between them
+* stage: mdac core, flash, controller and the switch drivers
 
 .include mdac_core.spice
 .include flash.spice
@@ -10,21 +10,17 @@ xctrl CLK RST_N CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 p1_r p1e_r latch_r rst_r p2_r p2e_
 + selh1_r selh2_r selh3_r selm1_r selm2_r selm3_r sell1_r sell2_r sell3_r D0 D1 D2
 + p1o_r p2o_r p2eo_r VDD VSS pincas_ctrl
 
-* Switch drivers, kit buffers (ports A VGND VNB VPB VPWR X).
-* P1E opens the MDAC's top plates and, through the flash's phase generator, the comparators'
-* from this one driver, so both sample on the same edge: two topsw, the generator's input
-* and 200 um of line, about 50 fF; buf_4.
+* switch drivers (kit pins A VGND VNB VPB VPWR X)
+* p1e: top plates of mdac and flash from one driver, so both sample on the same edge; 50 ff
 xdp1e  p1e_r   VSS VSS VDD VDD P1E   sky130_fd_sc_hd__buf_4
-* LATCH: six comparator clock inputs and a 250 um line (about 60 fF); buf_4.
+* latch: six comparators and 250 um, 60 ff
 xdlat  latch_r VSS VSS VDD VDD LATCH sky130_fd_sc_hd__buf_4
-* P1: eight sampling gates (each an LVT NMOS of 10x0.15 um and an inverter, about 20 fF),
-* the CMFB refresh switches and a 200 um line: about 0.25 pF; buf_8.
+* p1: eight sampling gates, cmfb switches and 200 um, 0.25 pf
 xdp1   p1_r    VSS VSS VDD VDD P1    sky130_fd_sc_hd__buf_8
-* P2: two C1-to-VOUT gates and the CMFB switches, 100 um: about 80 fF; buf_4.
+* p2: two c1 gates and cmfb switches, 80 ff
 xdp2   p2_r    VSS VSS VDD VDD P2    sky130_fd_sc_hd__buf_4
-* RST: the output short gate, 50 um; buf_2.
 xdrst  rst_r   VSS VSS VDD VDD RST   sky130_fd_sc_hd__buf_2
-* SEL lines: each two sw3 gates (p and n side), about 25 fF with its line; buf_2.
+* sel: two sw3 gates each, 25 ff
 xdsh1 selh1_r VSS VSS VDD VDD SELH1 sky130_fd_sc_hd__buf_2
 xdsh2 selh2_r VSS VSS VDD VDD SELH2 sky130_fd_sc_hd__buf_2
 xdsh3 selh3_r VSS VSS VDD VDD SELH3 sky130_fd_sc_hd__buf_2
@@ -34,20 +30,18 @@ xdsm3 selm3_r VSS VSS VDD VDD SELM3 sky130_fd_sc_hd__buf_2
 xdsl1 sell1_r VSS VSS VDD VDD SELL1 sky130_fd_sc_hd__buf_2
 xdsl2 sell2_r VSS VSS VDD VDD SELL2 sky130_fd_sc_hd__buf_2
 xdsl3 sell3_r VSS VSS VDD VDD SELL3 sky130_fd_sc_hd__buf_2
-* Next stage's phases: its four sampling gates or two top-plate switches and a 200 um line.
+* next stage's phases, 200 um each
 xdo1  p1o_r  VSS VSS VDD VDD P1_OUT  sky130_fd_sc_hd__buf_4
 xdo2  p2o_r  VSS VSS VDD VDD P2_OUT  sky130_fd_sc_hd__buf_4
 xdo2e p2eo_r VSS VSS VDD VDD P2E_OUT sky130_fd_sc_hd__buf_4
 
-* Estimated wire loads of the lines from the controller to the drivers (the drivers sit at
-* the analog blocks): about 150 um of metal 2 each at 0.1 fF/um.
+* controller to drivers, 150 um of metal 2
 cwr1 p1_r VSS 15f
 cwr2 p1e_r VSS 15f
 cwr3 latch_r VSS 15f
 cwr4 p2_r VSS 15f
 cwr5 rst_r VSS 15f
-* The line from the drivers to the analog blocks is in each block's own wire estimate,
-* except the runs from the drivers to the flash: 100 um each.
+* drivers to flash, 100 um
 cwp1e P1E VSS 10f
 cwlat LATCH VSS 10f
 

@@ -66,7 +66,7 @@ ota_inputs_swapped caught by LVS).
 |---|---|---|---|---|
 | vdrop (core alone) | at most 3 mV | 1.833 mV | tt, sample 8 of 30 | extracted |
 | coupling | at most 0.005 fF | 0.00117 fF | tt | extracted |
-| area | figure | 97,988 um2 (454.6 x 215.5 um) | | layout |
+| area | figure | 97,988 um2 | | layout |
 
 `signoff run signoff/pincas.toml`: **SIGNOFF OPEN** (not signed off): every row built is met; the
 nine rows of the model and the controller are not built yet and are on signoff/pending.

@@ -16,23 +16,23 @@ next-stage load from their schematics. The last column names the extracted cells
 
 | bench | corner | row | value | limit | status | netlist |
 |---|---|---|---|---|---|---|
-| ota_stab | ff_hot_lowv | ota_pm | 72.0122 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ff_hot_lowv | ota_cm_pm | 94.5888 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ff_hot_lowv | ota_swing | 71.0208 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ff_cold_highv | ota_pm | 69.9456 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ff_cold_highv | ota_cm_pm | 94.7522 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_hot_lowv | ota_pm | 72.9899 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_hot_lowv | ota_cm_pm | 94.3091 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_hot_lowv | ota_swing | 71.0209 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_cold_highv | ota_pm | 71.0425 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_cold_highv | ota_cm_pm | 94.3554 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
 | ota_stab | ff_cold_highv | ota_swing | 75.0585 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ss_rc_low | ota_pm | 71.9751 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ss_rc_low | ota_cm_pm | 95.0756 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ss_rc_low | ota_swing | 70.5834 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ff_rc_high | ota_pm | 71.9324 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | ff_rc_high | ota_cm_pm | 94.2909 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ss_rc_low | ota_pm | 72.9928 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ss_rc_low | ota_cm_pm | 94.8595 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ss_rc_low | ota_swing | 70.5835 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_rc_high | ota_pm | 72.8634 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | ff_rc_high | ota_cm_pm | 94.0678 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
 | ota_stab | ff_rc_high | ota_swing | 74.1934 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | sf | ota_pm | 69.662 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | sf | ota_cm_pm | 94.3461 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | sf | ota_pm | 70.7615 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | sf | ota_cm_pm | 94.0381 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
 | ota_stab | sf | ota_swing | 74.3722 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | fs | ota_pm | 71.9582 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
-| ota_stab | fs | ota_cm_pm | 95.4846 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | fs | ota_pm | 72.9287 deg | at least 60 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
+| ota_stab | fs | ota_cm_pm | 95.2651 deg | at least 45 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
 | ota_stab | fs | ota_swing | 74.6614 dB | at least 70 | met | extracted bias_gen, cmfb_sc, ota_fc, the rest schematic |
 | step | ff_hot_lowv | slew_balance | 0.851  | at least 0.8, at most 1.25 | met | extracted mdac_core, the rest schematic |
 | step | ff_hot_lowv | step_cm | 53.28 mV | at most 100 | met | extracted mdac_core, the rest schematic |
@@ -92,12 +92,12 @@ figures are in the list below (trip_err_max_mv, err_max_mv).
 
 Every figure the benches printed:
 
-- ota_stab at ff_hot_lowv: ugf_d=4.5698e+07, ph_d=-107.99, ugf_c=1.0553e+07, ph_c=-85.411, dc_gain_db=60.404..60.404, a_dc_db=76.093..76.093, beta=0.24596..0.24596, a_up=60.987..71.021, a_dn=60.996..71.024, pm_deg=72.012, ugf_mhz=45.698, cm_pm_deg=94.589, cm_ugf_mhz=10.553, ota_ua=603.75, out_cm_v=0.89911, a_swing_db=71.021, a_swing45_db=60.987
-- ota_stab at ff_cold_highv: ugf_d=5.8914e+07, ph_d=-110.05, ugf_c=1.2647e+07, ph_c=-85.248, dc_gain_db=60.56..60.56, a_dc_db=76.235..76.235, beta=0.24596..0.24596, a_up=74.164..75.058, a_dn=74.163..75.059, pm_deg=69.946, ugf_mhz=58.914, cm_pm_deg=94.752, cm_ugf_mhz=12.646, ota_ua=599.75, out_cm_v=0.8979, a_swing_db=75.058, a_swing45_db=74.163
-- ota_stab at ss_rc_low: ugf_d=4.3919e+07, ph_d=-108.02, ugf_c=9.9072e+06, ph_c=-84.924, dc_gain_db=60.092..60.092, a_dc_db=76.025, beta=0.24537..0.24537, a_up=60.474..70.583, a_dn=60.483..70.586, pm_deg=71.975, ugf_mhz=43.919, cm_pm_deg=95.076, cm_ugf_mhz=9.9072, ota_ua=600.96, out_cm_v=0.90221, a_swing_db=70.583, a_swing45_db=60.474
-- ota_stab at ff_rc_high: ugf_d=4.6264e+07, ph_d=-108.07, ugf_c=1.1426e+07, ph_c=-85.709, dc_gain_db=61.487..61.487, a_dc_db=76.785..76.785, beta=0.24644..0.24645, a_up=71.245..74.194, a_dn=71.242..74.193, pm_deg=71.932, ugf_mhz=46.264, cm_pm_deg=94.291, cm_ugf_mhz=11.426, ota_ua=611.93, out_cm_v=0.89917, a_swing_db=74.193, a_swing45_db=71.243
-- ota_stab at sf: ugf_d=5.1954e+07, ph_d=-110.34, ugf_c=1.1745e+07, ph_c=-85.654, dc_gain_db=60.818..60.818, a_dc_db=76.383..76.383, beta=0.24596..0.24596, a_up=72.439..74.372, a_dn=72.439..74.372, pm_deg=69.662, ugf_mhz=51.954, cm_pm_deg=94.346, cm_ugf_mhz=11.745, ota_ua=600.46, out_cm_v=0.89821, a_swing_db=74.372, a_swing45_db=72.439
-- ota_stab at fs: ugf_d=4.9751e+07, ph_d=-108.04, ugf_c=1.1686e+07, ph_c=-84.515, dc_gain_db=61.189..61.19, a_dc_db=76.756..76.756, beta=0.24596..0.24596, a_up=72.59..74.661, a_dn=72.589..74.662, pm_deg=71.958, ugf_mhz=49.751, cm_pm_deg=95.485, cm_ugf_mhz=11.686, ota_ua=601.47, out_cm_v=0.902, a_swing_db=74.661, a_swing45_db=72.589
+- ota_stab at ff_hot_lowv: ugf_d=4.3055e+07, ph_d=-107.01, ugf_c=9.7175e+06, ph_c=-85.691, dc_gain_db=60.122..60.122, a_dc_db=76.093..76.093, beta=0.23441..0.23441, a_up=60.99..71.021, a_dn=60.999..71.024, pm_deg=72.99, ugf_mhz=43.055, cm_pm_deg=94.309, cm_ugf_mhz=9.7175, ota_ua=603.75, out_cm_v=0.89911, a_swing_db=71.021, a_swing45_db=60.99
+- ota_stab at ff_cold_highv: ugf_d=5.5534e+07, ph_d=-108.96, ugf_c=1.1674e+07, ph_c=-85.645, dc_gain_db=60.278, a_dc_db=76.235..76.235, beta=0.23441..0.23441, a_up=74.164..75.059, a_dn=74.163..75.059, pm_deg=71.043, ugf_mhz=55.534, cm_pm_deg=94.355, cm_ugf_mhz=11.674, ota_ua=599.75, out_cm_v=0.8979, a_swing_db=75.058, a_swing45_db=74.163
+- ota_stab at ss_rc_low: ugf_d=4.1223e+07, ph_d=-107.01, ugf_c=9.0882e+06, ph_c=-85.14, dc_gain_db=59.777..59.777, a_dc_db=76.025, beta=0.23225..0.23225, a_up=60.477..70.584, a_dn=60.486..70.586, pm_deg=72.993, ugf_mhz=41.223, cm_pm_deg=94.859, cm_ugf_mhz=9.0882, ota_ua=600.96, out_cm_v=0.90221, a_swing_db=70.584, a_swing45_db=60.477
+- ota_stab at ff_rc_high: ugf_d=4.3752e+07, ph_d=-107.14, ugf_c=1.0553e+07, ph_c=-85.932, dc_gain_db=61.228, a_dc_db=76.785..76.785, beta=0.23621..0.23621, a_up=71.246..74.194, a_dn=71.243..74.193, pm_deg=72.863, ugf_mhz=43.752, cm_pm_deg=94.068, cm_ugf_mhz=10.553, ota_ua=611.93, out_cm_v=0.89917, a_swing_db=74.193, a_swing45_db=71.243
+- ota_stab at sf: ugf_d=4.8953e+07, ph_d=-109.24, ugf_c=1.0814e+07, ph_c=-85.962, dc_gain_db=60.532..60.532, a_dc_db=76.383..76.383, beta=0.2344..0.2344, a_up=72.439..74.372, a_dn=72.439..74.372, pm_deg=70.761, ugf_mhz=48.953, cm_pm_deg=94.038, cm_ugf_mhz=10.814, ota_ua=600.46, out_cm_v=0.89821, a_swing_db=74.372, a_swing45_db=72.439
+- ota_stab at fs: ugf_d=4.6887e+07, ph_d=-107.07, ugf_c=1.0762e+07, ph_c=-84.735, dc_gain_db=60.904..60.904, a_dc_db=76.756..76.756, beta=0.2344..0.2344, a_up=72.59..74.661, a_dn=72.589..74.662, pm_deg=72.929, ugf_mhz=46.887, cm_pm_deg=95.265, cm_ugf_mhz=10.762, ota_ua=601.47, out_cm_v=0.902, a_swing_db=74.661, a_swing45_db=72.589
 - step at ff_hot_lowv: slew_up_v_per_us=78, slew_dn_v_per_us=66.4, slew_ratio=0.851, cm_kick_mv=53.28
 - step at ff_cold_highv: slew_up_v_per_us=86.3, slew_dn_v_per_us=78.1, slew_ratio=0.904, cm_kick_mv=34.26
 - step at ss_rc_low: slew_up_v_per_us=81, slew_dn_v_per_us=71, slew_ratio=0.877, cm_kick_mv=38.16

@@ -280,3 +280,13 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   instance with m fingers, and mult = m so that its mismatch is that of m fingers); signoff
   compares that netlist with the schematic. The same core: 196 devices, 0.79 mV in both, a vdrop
   sample in about a minute with KLU, ota_stab in one.
+
+## Strap loads of the stability bench left at their estimates
+- Failed: ota_stab kept the wire loads estimated before the core was drawn (10 fF on each
+  summing node, 20 fF on each output, 4 fF on CMC), while the extracted core carries about 40,
+  55 and 12 fF outside the OTA's own cell. The loop UGF read 43.4 MHz at slow_hot instead of
+  41.1 MHz, and the phase margin about 1 deg low.
+- Cause: the bench builds the amplify configuration from the OTA's extraction and schematic
+  pieces, so the core's straps between them are in no netlist it reads.
+- Fix: the bench's loads are the extracted core's totals on XP, XN, VOUTP, VOUTN and CMC less
+  those inside ota_fc's own extraction (make pex, tt).
