@@ -32,7 +32,7 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - Tian's double injection, bench-only DC paths, bounded prints; the bound reads the OTA's
        own supply current and the output CM, no device probe (review T1)
      - ``ota_stab`` at every corner on the extracted OTA; fault ``ota_cascode_bias_swap``
-     - closed: PM 71.03 to 72.84 deg, OTA 585 to 612 uA, output CM 0.899 to 0.902 V (CI, extracted OTA); fault caught by ota_pm
+     - closed: PM 72.05 to 73.66 deg, OTA 585 to 612 uA, output CM 0.899 to 0.902 V (CI, extracted OTA); fault caught by ota_pm
    * - R3 top-plate switch without overdrive at slow_cold
      - plain NMOS at 0.9 V: 20 kOhm, 75 mV of residue error
      - high
@@ -57,7 +57,7 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
        merged (937 transistors of the core become 196 devices)
      - run times printed by CI
-     - open: CI 2201 s on 8 cores against its 30-minute aim; 360 flash runs are two thirds of the work
+     - open: CI 2740 s on 8 cores (2201 s in the run before) against its 30-minute aim; 360 flash runs are two thirds of the work
    * - R7 gate lines coupled into the floating summing nodes
      - 0.02 fF from a switching gate line is 0.5 mV of residue
      - high

@@ -54,7 +54,7 @@ LATCH is not timing-critical. This replaces the plan's LATCH in tick 6 with D at
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 228e876 (8 cores, 2201 s). "Extracted" means that the
+From `.ci/run` on a clean clone of commit 506f5b6 (8 cores, 2740 s). "Extracted" means that the
 drawn MDAC core (array, switches, OTA, CMFB, bias) is simulated from its extraction; the flash,
 controller, switch drivers and next-stage load are always schematic, which is why signoff's own
 table says "on the schematic" for every pincas row.
@@ -76,8 +76,8 @@ nine rows of the model and the controller are not built yet and are on signoff/p
 | residue_tt | at most 3 mV | 0.928 mV | tt | | extracted core |
 | residue | at most 3 mV | 1.058 mV | fast_hot | 0.882 to 1.058 | extracted core |
 | codes | at most 0 | 0 | every corner | | extracted core |
-| ota_pm | at least 60 deg | 71.03 deg | tt | 71.03 to 72.84 | extracted OTA, schematic load |
-| ota_cm_pm | at least 45 deg | 92.36 deg | slow_cold | 92.36 to 95.37 | extracted OTA, schematic load |
+| ota_pm | at least 60 deg | 72.05 deg | tt | 72.05 to 73.66 | extracted OTA, schematic load |
+| ota_cm_pm | at least 45 deg | 92.21 deg | slow_cold | 92.21 to 95.00 | extracted OTA, schematic load |
 | vdrop | at most 3 mV | 1.829 mV | tt, sample 8 of 30 | | extracted core |
 | trip | at most 40 mV | 17.5 mV | fast_hot, sample 7 | 30 samples a corner | schematic |
 | power | at most 4 mW | 1.561 mW | tt | | extracted core |
@@ -96,15 +96,17 @@ Run times in that run (seconds of one ngspice thread each, eight at a time):
 
 | configuration | bench | runs | each | total |
 |---|---|---|---|---|
-| mdac_core | vdrop | 30 | 34 to 61 | 1442 |
-| pincas | flash | 360 | 18 to 36 | 10193 |
-| pincas | stage | 5 | 495 to 645 | 2683 |
-| pincas | vdrop | 30 | 36 to 65 | 1540 |
-| pincas | step | 4 | 26 to 28 | 107 |
-| pincas | ota_stab | 4 | 4 | 16 |
+| mdac_core | vdrop | 30 | 45 to 65 | 1633 |
+| pincas | flash | 360 | 26 to 49 | 12790 |
+| pincas | stage | 5 | 650 to 927 | 3769 |
+| pincas | vdrop | 30 | 46 to 74 | 1903 |
+| pincas | step | 4 | 28 to 30 | 116 |
+| pincas | ota_stab | 4 | 8 to 11 | 36 |
 
-CI took 2201 s, over its 30-minute aim: the flash's 360 runs (trip and trip_cm, 30 draws at each
-corner and input CM) are two thirds of the work.
+CI took 2740 s, over its 30-minute aim: the flash's 360 runs (trip and trip_cm, 30 draws at each
+corner and input CM) are two thirds of the work. The run before it (commit 228e876, the same
+benches but for ota_stab's loads) took 2201 s, every bench about a quarter faster, so the time
+also follows the machine's load.
 
 The crossed corners (`make crossed`, not part of CI) are in doc/crossed.md: every row is met at
 10 MS/s at all six; the 20 MS/s stretch misses at ss_rc_low (4.51 mV, 4 code errors).

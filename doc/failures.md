@@ -105,7 +105,7 @@ Each design failure met while building Pincas: what failed, its cause, and the f
 - Cause: the gap-tick CM runaway and the starved fold branch above: every P2 started with the
   PMOS cascodes near triode and slewed at 38 uA on one side.
 - Fix: the same two repairs. The stretch row reads 0.999 mV at tt on the extracted core
-  (CI run of 228e876), the output CM within 62 mV of VCM through every tick. At the crossed
+  (CI runs of 228e876 and 506f5b6), the output CM within 62 mV of VCM through every tick. At the crossed
   corner ss_rc_low it gives 4.5 mV and 4 code errors (doc/crossed.md): a 20 MS/s mode at every
   corner is not designed, and the miss is on signoff/pending.
 
