@@ -50,8 +50,7 @@ XLD5 cmp5 0 0 vddd vddd ld5 sky130_fd_sc_hd__inv_1
 
 * search steps in ticks 9 to 11, while the SR latches hold and the comparators are not tracking
 VWIN win 0 PULSE(0 1 {9*tick} 0.5n 0.5n {2*tick} {tconv})
-* The decision of conversion 0, made exactly at the threshold, takes the first step but is not
-* checked: with no mismatch it has no imbalance to resolve and may stay metastable for ns.
+* conversion 0 decides exactly at the threshold and may stay metastable, so it is not checked
 BSTP stp 0 V = 0.064 * pow(2, -floor(time / {tconv}))
 VCHK chk 0 PULSE(0 1 {7.65*tick} 0.1n 0.1n {0.2*tick} {tconv})
 
@@ -104,9 +103,8 @@ CACC5 acc5 0 {cacc}
 RACC5 acc5 0 1e12
 BACC5 0 acc5 I = {cacc/tw} * v(win) * v(stp) * (v(cmp5) > {vdd/2} ? -1 : 1)
 
-* Undecided comparators: 1 uA into cflt for each one whose OUTL and OUTR are not split by half
-* the supply 0.65 to 0.85 tick after LATCH rises, or whose SR latch is off the rails in the step
-* window. Each ns of flag leaves 1 mV; over 0.1 ns fails the search.
+* undecided flag: 1 uA into cflt while a comparator is not split 0.65 to 0.85 tick after latch
+* or its sr latch is off the rails; 0.1 ns of flag fails the search
 BFLT 0 flt I = 1u * (time > {tconv}) * (
 + v(chk) * ( (abs(v(xf.xc0.outl) - v(xf.xc0.outr)) < {0.5*vdd}) + (abs(v(xf.xc1.outl) - v(xf.xc1.outr)) < {0.5*vdd})
 +          + (abs(v(xf.xc2.outl) - v(xf.xc2.outr)) < {0.5*vdd}) + (abs(v(xf.xc3.outl) - v(xf.xc3.outr)) < {0.5*vdd})
@@ -117,8 +115,7 @@ BFLT 0 flt I = 1u * (time > {tconv}) * (
 CFLT flt 0 1p
 RFLT flt 0 1e12
 
-* gear: trapezoidal integration stalled at clock edges. trtol=3: at the default 7 the time step
-* grew enough in a decision to move trip points by 2 to 3 mV at slow_hot
+* gear, because trapezoidal stalled at clock edges; trtol=3, because 7 moved trips 2 to 3 mV
 .options method=gear trtol=3
 
 .csparam tstopv = {tstop}

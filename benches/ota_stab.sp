@@ -62,10 +62,8 @@ iinjn 0 xn dc 0 ac 0 180
 vinjc cmc_o cmc_f dc 0 ac 0
 iinjc 0 cmc_f dc 0 ac 0
 
-* bench-only DC paths: summing nodes to VCM, CMC to the value the SC CMFB settles to.
-* esw moves XP's DC level (by the input offset, a few mV at most) so that VOUTP - VOUTN
-* settles at vt: a DC-only loop through lxp, so an offset can't rail the outputs at the .op;
-* vt = 0, or +-0.76 V and +-0.90 V for the swing figures
+* bench-only dc paths. esw trims xp's dc level so that voutp - voutn settles at vt, because an
+* offset would otherwise rail the outputs at the .op
 lxp xp vosp 1e12
 esw vosp vcm vtd 0 -1
 vvt vt 0 dc 0
@@ -76,9 +74,8 @@ lcm ecm cmc_f 1e12
 
 .control
 save voutp voutn xp xn gp gn cmc_o cmc_f vcm vvdda#branch vinjp#branch vinjn#branch vinjc#branch
-* figures are kept in variables (set), which outlive the plots; each starts failing
-* an OTA off its bias point (supply current off 600 uA by a third, output CM 50 mV off VCM), a
-* loop gain not positive at low frequency, or a failed measure prints pm_deg = cm_pm_deg = -999
+* an ota off its bias point (current a third off 600 uA, output cm 50 mV off), a loop gain not
+* positive at low frequency or a failed measure prints pm_deg = cm_pm_deg = -999
 set okv = 1
 set id_s = -1
 set cm_s = -1
@@ -122,7 +119,7 @@ ac dec 40 10 10g
 alter @vinjc[acmag] = 0
 alter @iinjc[acmag] = 1
 ac dec 40 10 10g
-* loop gains (ac1..ac4 are the four runs above; this is ac4)
+* loop gains of ac1..ac4
 let tvd = -(ac1.v(xp) - ac1.v(xn))/(ac1.v(gp) - ac1.v(gn))
 let tid = (2 + ac2.i(vinjp) - ac2.i(vinjn))/(ac2.i(vinjn) - ac2.i(vinjp))
 let td = (tvd*tid - 1)/(tvd + tid + 2)
@@ -137,6 +134,8 @@ let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
 let aoldb = db(aol)
 let bmag = mag(bfb)
+* dm loop gain for the datasheet's plot
+wrdata loopgain.txt tddb tdph
 * a loop gain that is not positive real at low frequency is not negative feedback
 let td0 = real(td[0])
 let tc0 = real(tc[0])
@@ -146,7 +145,7 @@ end
 if tc0 <= 0
   set okv = 0
 end
-* each measure starts from a failing value, so a failed one can't keep an older result
+* failing values first, so a failed measure keeps none of an older result
 let ugf_d = -1
 let ph_d = -999
 let ugf_c = -1
@@ -182,9 +181,7 @@ if $okv = 0
   set pm_s = -999
   set cmpm_s = -999
 end
-* OTA gain at the largest residue: a DC loop holds VOUTP - VOUTN at +0.76 V, then at -0.76 V
-* (outputs at VCM +- 0.38 V), then at +-0.90 V (VCM +- 0.45 V, the architecture's swing); the
-* gain is read from a voltage-injection .ac at each point, the lower of the two signs
+* gain at the swing: outputs held at vcm +- 0.38 V and +- 0.45 V, the lower sign of each
 alter @iinjc[acmag] = 0
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5

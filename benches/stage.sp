@@ -7,9 +7,7 @@
 
 .param tk = {1/(16*fs)}
 .param tc = {16*tk}
-* reset released in a clock-high half of the source (CLK, inverted, is low): the pin's
-* rising edges fall at (n + 0.5) tk, and the controller's reset synchroniser starts tick 0
-* of the first conversion on the third of them after the release, at 12.5 tk
+* reset released while clk is low; the synchroniser starts tick 0 on the third rising edge, at 12.5 tk
 .param trel = {10.25*tk}
 .param t0 = {trel + 2.25*tk}
 .param nwarm = 3
@@ -20,14 +18,11 @@
 .param vi4 = 0.24
 .param vi5 = 0.44
 .param vi6 = 0.79
-* the warm-up conversions 0..nwarm-1 and the first measured one (nwarm) take vi0; the input
-* of conversion c > nwarm steps in tick 10 of conversion c-1; the run ends in tick 15 of the
-* last conversion, after its P2E fall and before its switches open
+* warm-up and first measured conversion at vi0; each later input steps in tick 10 of the one before
 .param ts = {t0 + nwarm*tc + 10*tk}
 .param tend = {t0 + (nwarm + 6)*tc + 15*tk}
 
-* supplies and references: the references through 5 ohm (pad and line); the bias current
-* from its own VDD-level source so that its power is counted
+* references through 5 ohm (pad and line); ibias from its own source so its power counts
 vvdd vdd 0 {vdd}
 vvrp vrp_s 0 {vrp}
 rvrp vrp_s vrp 5
@@ -73,14 +68,12 @@ cd1 d1 0 10f
 cd2 d2 0 10f
 cp2o p2o 0 20f
 
-* replica of the top-plate switch, closed, 10 uA through it, for its on-resistance at this
-* corner; its own VCM-level source keeps its current out of the stage's power
+* closed replica of the top-plate switch for its on-resistance, on a source of its own
 vvcmr vcmr 0 {vcm}
 xtsr rtx vcmr vdd vdd 0 topsw
 itsr 0 rtx 10u
 
-* KLU: the sparse solver takes half the time of the default one on this 2,000-device netlist.
-* The 0.5 ns print step is also the step ceiling; the edges get their own small steps.
+* klu halves the run time on this netlist
 .option klu
 .tran 0.5n {tend}
 
@@ -100,7 +93,7 @@ let ivrn = i(vvrn)
 let ivcm = i(vvcm)
 let iib = i(vvib)
 write stage.raw v(vinp) v(vinn) v(voutp) v(voutn) v(vrp) v(vrn) p1e latch p2e v(d0) v(d1) v(d2) v(vdd) ivdd vrps ivrp vrns ivrn vcms ivcm v(vib) iib
-* the replica's on-resistance at the end of the run (it is DC)
+* replica's on-resistance
 let ron = (v(rtx) - v(vcmr))/10u
 let nlast = length(ron) - 1
 let topsw_ron_ohm = ron[nlast]

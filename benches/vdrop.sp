@@ -11,10 +11,8 @@ vdrop: V_drop at the six code boundaries of the MDAC core, in one transient
 .param nwarm = 3
 .param vref = {vrp - vrn}
 .param tend = {t0 + (nwarm + 12)*tc - 1.5*tk}
-* u: time in conversions from t0. The code of conversion c: 3 in the warm-up, then 0 1 1 2 2 3 3
-* 4 4 5 5 6; the input of conversion c: 0 in the warm-up, then the threshold (2b - 5) Vref / 8
-* for both conversions of boundary b. Both as pwl tables of u (steps of 0.001 conversion at
-* the conversion boundaries, where every switch but the top plates' is open).
+* codes 3 in the warm-up, then 0 1 1 2 2 3 3 4 4 5 5 6; the input sits at threshold (2b - 5) vref / 8
+* for both conversions of boundary b
 .param e = 0.001
 vvdd vdd 0 {vdd}
 vvrp vrp_s 0 {vrp}
@@ -37,8 +35,7 @@ xbp2  p2_s  0 0 vdd vdd p2  sky130_fd_sc_hd__buf_4
 xbrst p2_s  0 0 vdd vdd rst sky130_fd_sc_hd__clkinv_2
 xbp2e p2e_s 0 0 vdd vdd p2e sky130_fd_sc_hd__buf_4
 
-* code flags, constant through a conversion (they change at tick 0, while P2 is low):
-* segment j (C2, C3, C4 for j = 1, 2, 3) to VRP for D >= 7 - j, to VRN for D <= j - 1
+* code flags, changed at tick 0 while p2 is low
 bdc dc 0 v = pwl((time - {t0})/{tc}, 0,3, {nwarm},3, {nwarm+e},0, {nwarm+1},0, {nwarm+1+e},1,
 + {nwarm+3},1, {nwarm+3+e},2, {nwarm+5},2, {nwarm+5+e},3, {nwarm+7},3, {nwarm+7+e},4,
 + {nwarm+9},4, {nwarm+9+e},5, {nwarm+11},5, {nwarm+11+e},6, {nwarm+20},6)
@@ -63,8 +60,7 @@ xsl1 p2_s fl1 0 0 vdd vdd sell1 sky130_fd_sc_hd__and2_2
 xsl2 p2_s fl2 0 0 vdd vdd sell2 sky130_fd_sc_hd__and2_2
 xsl3 p2_s fl3 0 0 vdd vdd sell3 sky130_fd_sc_hd__and2_2
 
-* input: held at the boundary's threshold for both conversions of a pair; it moves in tick 10
-* of the conversion before (6 ticks ahead of the next conversion's start), with a 1 ns ramp
+* input, moved in tick 10 of the conversion before
 bvi vi 0 v = pwl((time + {6*tk - t0})/{tc}, 0,0, {nwarm},0, {nwarm+e},{-5*vref/8},
 + {nwarm+2},{-5*vref/8}, {nwarm+2+e},{-3*vref/8}, {nwarm+4},{-3*vref/8}, {nwarm+4+e},{-vref/8},
 + {nwarm+6},{-vref/8}, {nwarm+6+e},{vref/8}, {nwarm+8},{vref/8}, {nwarm+8+e},{3*vref/8},

@@ -1,12 +1,9 @@
-# coupling.tcl: extracted coupling from the clocked nets of the MDAC core to its summing nodes.
-# Clocked nets are the phase ports and every inverter output that follows one of them.
-
 namespace eval coupling {
     variable phases {P1 P1E P2 RST SELH1 SELH2 SELH3 SELM1 SELM2 SELM3 SELL1 SELL2 SELL3}
     variable rails {VDD VSS}
 }
 
-# A SPICE number with its scale suffix (0.3f, 2.1e-16), or an error.
+# spice number with its suffix
 proc coupling::number {x} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     if {[string is double -strict $x]} { return $x }
@@ -16,8 +13,7 @@ proc coupling::number {x} {
     return -code error "coupling: not a number: $x"
 }
 
-# Devices {d g s} and capacitors {a b farad} of a flat SPICE netlist, net names in upper case;
-# continuation lines joined, comments after a $ dropped.
+# devices {d g s} and capacitors {a b farad} of a flat netlist
 proc coupling::parse {text} {
     set lines {}
     foreach l [split $text \n] {
@@ -53,8 +49,8 @@ proc coupling::parse {text} {
     return [list $mos $caps $ports]
 }
 
-# Capacitors with every floating net (no transistor terminal, no port) taken out: a net A that
-# reaches X only through floating metal F gets C(A,F) C(F,X) / C(F) in series.
+# floating metal taken out: a net that reaches x only through floating f gets
+# c(a,f) c(f,x) / c(f) in series
 proc coupling::unfloat {mos caps ports} {
     set fixed [dict create]
     foreach p $ports { dict set fixed $p 1 }
@@ -83,7 +79,7 @@ proc coupling::unfloat {mos caps ports} {
     return $direct
 }
 
-# Clocked nets, each with the phase it follows and its polarity against it (1 or -1).
+# clocked nets: the phase each follows and its polarity
 proc coupling::clocked {mos} {
     variable phases
     variable rails
@@ -107,10 +103,8 @@ proc coupling::clocked {mos} {
     return $pol
 }
 
-# Figures: for each phase, the differential coupling of all the nets that switch with it, inverted
-# nets counted negative, sum(sign (C(net, XP) - C(net, XN))); the worst of these; the largest
-# coupling of any clocked net to either node; how many clocked nets have no capacitor to a
-# summing node at all.
+# per phase, sum(sign (c(net, xp) - c(net, xn))) over the nets that switch with it, inverted
+# nets negative
 proc coupling::measure {text} {
     lassign [parse $text] mos caps ports
     if {[llength $mos] == 0} { return -code error "coupling: no transistor in the netlist" }

@@ -1,5 +1,3 @@
-# ngspice raw files, binary or ascii; anything it can't read is an error
-
 namespace eval rawfile {
     namespace export read readall names vec time points plotname
 }
@@ -31,7 +29,7 @@ proc rawfile::read {path} {
     return [lindex [readall $path] 0]
 }
 
-# Reads one plot starting at byte pos; returns {plot nextpos}.
+# one plot from byte pos: {plot nextpos}
 proc rawfile::ReadPlot {path data pos} {
     set known {Title Date Plotname Flags {No. Variables} {No. Points} Command Option Offset}
     set hdr [dict create]

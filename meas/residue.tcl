@@ -1,13 +1,10 @@
-# stage bench figures from stage.raw; anything missing or undecidable is an error, so no
-# figure is printed from part of a run
-
 source [file join [file dirname [info script]] rawfile.tcl]
 
 namespace eval residue {
     variable nconv 7
 }
 
-# Times at which vector vals crosses level in direction dir (rise or fall), by linear interpolation.
+# crossing times, rise or fall, interpolated
 proc residue::crossings {t vals level dir} {
     set out {}
     set n [llength $t]
@@ -23,7 +20,7 @@ proc residue::crossings {t vals level dir} {
     return $out
 }
 
-# Value of a vector at time tx, by linear interpolation.
+# value at tx, interpolated
 proc residue::at {t vals tx} {
     set n [llength $t]
     if {$tx < [lindex $t 0] || $tx > [lindex $t end]} {
@@ -43,11 +40,8 @@ proc residue::at {t vals tx} {
     return [expr {$a + ($b - $a) * ($tx - $ta) / ($tb - $ta)}]
 }
 
-# Mean of a vector over the window [tx - before - width, tx - before], piecewise linear between
-# the run's points. The stage's values are read this way just ahead of a switching edge: at the
-# edge's own crossing the switch's charge injection is in flight (a 1 mV glitch on the output
-# as the load's top plates open, 2 mV on the input pins as the top plates open), and the value
-# the edge holds is the one just before it.
+# mean over [tx - before - width, tx - before]. Values are read just ahead of an edge because at
+# the crossing itself the switch's charge injection is in flight (1 to 2 mV glitches).
 proc residue::mean_before {t vals tx {before 0.5e-9} {width 1.0e-9}} {
     set t1 [expr {$tx - $before}]
     set t0 [expr {$t1 - $width}]
@@ -63,7 +57,7 @@ proc residue::mean_before {t vals tx {before 0.5e-9} {width 1.0e-9}} {
     return [expr {$sum / $n}]
 }
 
-# Code whose range holds a differential input: thresholds at m * Vref / 8, m = -5 -3 -1 1 3 5.
+# code of a differential input, thresholds at m vref / 8
 proc residue::ideal_code {vin vref} {
     set d 0
     foreach m {-5 -3 -1 1 3 5} {
@@ -72,13 +66,13 @@ proc residue::ideal_code {vin vref} {
     return $d
 }
 
-# The residue error of one conversion, in volts.
+# residue error, volts
 proc residue::error_v {vin vout d vref} {
     set k [expr {$d - 3}]
     return [expr {$vout - (4.0 * $vin - $k * $vref)}]
 }
 
-# Worst |x - mean(x)| of a list, and its index. Ties go to the first.
+# worst |x - mean|, its index (first on a tie) and the mean
 proc residue::worst_about_mean {xs} {
     if {[llength $xs] == 0} { return -code error "residue: no values" }
     set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
@@ -93,7 +87,7 @@ proc residue::worst_about_mean {xs} {
     return [list $worst $wi $mean]
 }
 
-# Worst absolute value of a list.
+# worst |x|
 proc residue::worst_abs {xs} {
     if {[llength $xs] == 0} { return -code error "residue: no values" }
     set w -1.0
@@ -101,8 +95,7 @@ proc residue::worst_abs {xs} {
     return $w
 }
 
-# Mean of sum(-v*i) over exactly [t0, t1]: the power is taken as linear between the run's
-# time points, and the two ends are interpolated.
+# mean of sum(-v i) over [t0, t1], trapezoidal
 proc residue::mean_power {t pairs t0 t1} {
     if {$t1 <= $t0} { return -code error "residue: empty power window" }
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { return -code error "residue: power window outside the run" }
@@ -129,7 +122,7 @@ proc residue::mean_power {t pairs t0 t1} {
     return [expr {$e / ($t1 - $t0)}]
 }
 
-# Worst |(vp + vn)/2 - vcm| over the samples from t0 to t1.
+# worst output cm error from t0 to t1
 proc residue::cm_excursion {t vp vn vcm t0 t1} {
     set worst -1.0
     foreach tx $t a $vp b $vn c $vcm {
@@ -141,14 +134,14 @@ proc residue::cm_excursion {t vp vn vcm t0 t1} {
     return $worst
 }
 
-# All figures of one raw plot, as a dict (name -> value).
+# figures of one run, as a dict
 proc residue::measure {r} {
     variable nconv
     set t [rawfile::time $r]
     foreach n {vinp vinn voutp voutn vrp vrn p1e latch p2e d0 d1 d2 vdd ivdd vrps ivrp vrns ivrn vcms ivcm vib iib} {
         set v($n) [rawfile::vec $r $n]
     }
-    # logic threshold: half the supply at the start of the run
+    # logic threshold
     set half [expr {[lindex $v(vdd) 0] / 2.0}]
     set ts_all [crossings $t $v(p1e) $half fall]
     set tr_all [crossings $t $v(p2e) $half fall]
@@ -157,7 +150,7 @@ proc residue::measure {r} {
         return -code error "residue: [llength $tr_all] conversions found, $nconv needed"
     }
     set out [dict create]
-    # output CM of every conversion: shows the CMFB's convergence through the warm-up
+    # output cm of every conversion, warm-up included
     set i 0
     foreach tr $tr_all {
         set cm [expr {([mean_before $t $v(voutp) $tr] + [mean_before $t $v(voutn) $tr]) / 2.0}]
@@ -172,7 +165,7 @@ proc residue::measure {r} {
     set tr_meas [lrange $tr_all end-[expr {$nconv - 1}] end]
     set j 0
     foreach tr $tr_meas {
-        # the sampling instant of this conversion: the last P1E fall before its P2E fall
+        # sampling instant: last p1e fall before the read
         set ts ""
         foreach x $ts_all { if {$x < $tr} { set ts $x } }
         if {$ts eq ""} { return -code error "residue: no sampling instant before t=$tr" }
@@ -209,8 +202,7 @@ proc residue::measure {r} {
     dict set out residue_err_mv [format %.4f [expr {$worst * 1e3}]]
     dict set out code_errors $codeerr
     dict set out latch_delay_ns [format %.4f [worst_abs $skews]]
-    # power and output CM over whole conversions: from one period before the first measured read
-    # to the last read, so both gap ticks of each measured conversion are in
+    # power and cm over whole conversions, gap ticks included
     set period [expr {([lindex $tr_meas end] - [lindex $tr_meas 0]) / double($nconv - 1)}]
     dict set out cm_excursion_mv [format %.3f [expr {1e3 * [cm_excursion $t $v(voutp) $v(voutn) $v(vcms) \
         [expr {[lindex $tr_meas 0] - $period}] [lindex $tr_meas end]]}]]
@@ -220,7 +212,7 @@ proc residue::measure {r} {
     return $out
 }
 
-# A table of the seven conversions, for a person: input, code, error about the mean, output CM.
+# table of the seven conversions
 proc residue::table {res} {
     set lines [list [format "%-4s %9s %3s %10s %8s" conv vin_V D err_mV cm_V]]
     for {set j 0} {[dict exists $res d$j]} {incr j} {
@@ -233,7 +225,6 @@ proc residue::table {res} {
     return [join $lines \n]
 }
 
-# tclsh residue.tcl [--table] [PATH]: figures as "name = number", or the table.
 proc residue::main {argv} {
     set table 0
     if {[lindex $argv 0] eq "--table"} {

@@ -1,4 +1,3 @@
-# step.tcl: slew rates and output CM kick of the step bench (benches/step.sp).
 source [file join [file dirname [info script]] rawfile.tcl]
 source [file join [file dirname [info script]] residue.tcl]
 
@@ -6,7 +5,7 @@ namespace eval step {
     variable nstep 4
 }
 
-# First time after t0 that vals crosses level, by linear interpolation; error if none before t1.
+# first crossing between t0 and t1
 proc step::cross {t vals level t0 t1} {
     set pt ""; set pv ""
     foreach tx $t v $vals {
@@ -20,11 +19,11 @@ proc step::cross {t vals level t0 t1} {
     return -code error "step: no crossing of $level between t=$t0 and t=$t1"
 }
 
-# Value held just before tx, as the stage reads it.
+# value held just before tx
 proc step::before {t vals tx} { residue::mean_before $t $vals $tx }
 
-# Largest rate of change of one output in its move's direction, over 0.5 ns spans on a 0.1 ns
-# grid from 0.3 ns after ta (past the switches' feedthrough) to tb, in V/us.
+# steepest 0.5 ns slope in the move's direction, V/us; starts 0.3 ns after ta to skip the
+# switches' feedthrough
 proc step::slew {t vals ta tb} {
     set v0 [before $t $vals $ta]
     set v1 [before $t $vals $tb]

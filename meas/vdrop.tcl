@@ -1,5 +1,3 @@
-# v_drop_b = vout(code b) - vout(code b+1) at one input, ideally vrp - vrn
-
 source [file join [file dirname [info script]] rawfile.tcl]
 source [file join [file dirname [info script]] residue.tcl]
 
@@ -7,8 +5,7 @@ namespace eval vdrop {
     variable nbound 6
 }
 
-# V_drop and its error for each boundary from the twelve residues and references (volts).
-# Returns {vdrops errs}.
+# v_drop = vout(code b) - vout(code b + 1) at one input, ideally vrp - vrn: {vdrops errs}
 proc vdrop::steps {vouts vrefs} {
     variable nbound
     if {[llength $vouts] != 2 * $nbound || [llength $vrefs] != 2 * $nbound} {

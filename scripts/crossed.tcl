@@ -1,5 +1,3 @@
-# runs each block's bench at the crossed corners of crossed/crossed.toml, a few at a time, and
-# writes the table to doc/crossed.md; a run that fails is a row of the table too
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config crossed/crossed.toml

@@ -1,5 +1,4 @@
-# Magic: flat extraction of one drawn cell with its parallel fingers merged into one device of
-# m fingers, for simulation. The checks of signoff compare it with the schematic.
+# flat extraction, parallel fingers merged into m
 crashbackups stop
 drc off
 locking disable

@@ -1,5 +1,4 @@
-# wall time of each bench's runs: a run folder's deck is written as the run starts, its log
-# (or post.log after a measurement) as it ends
+# a run's deck is written as it starts and its log (or post.log) as it ends
 if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
     puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER"
     exit 1

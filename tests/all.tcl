@@ -1,6 +1,3 @@
-# all.tcl: runs every tests/*.test in its own tclsh, adds up their tcltest counts, and exits
-# non-zero on any failure, on a file whose counts can't be read, and when no test ran at all.
-# The last line is the plain count "N passed, N failed".
 set dir [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0

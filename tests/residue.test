@@ -1,5 +1,3 @@
-# residue.test: tcltest of meas/residue.tcl and meas/rawfile.tcl on the synthetic stage runs
-# written by tests/cases/make_cases.tcl.
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -13,7 +11,7 @@ proc figs {name} {
 }
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# --- a residue with a known answer ------------------------------------------------------------
+# known answer
 test residue-known-1 {exact MCS residue with known errors: worst is 1.2 mV, offset removed} -body {
     set f [figs good.raw]
     list [near [dict get $f residue_err_mv] 1.2 1e-3] [near [dict get $f offset_mv] 5.0 1e-3] \
@@ -43,7 +41,7 @@ test residue-table-1 {the table has one line a conversion and the figures} -body
     list [llength $lines] [string match {*-1.200*} [lindex $lines 2]] [lindex $lines 8]
 } -result {14 1 {residue_err_mv = 1.2000}}
 
-# --- wrong slope or sign must fail the row (max 3 mV) ----------------------------------------
+# wrong slope or sign fails
 test residue-slope-1 {a residue of twice the input slope fails} -body {
     expr {[dict get [figs double_slope.raw] residue_err_mv] > 3.0}
 } -result 1
@@ -56,7 +54,7 @@ test residue-code-1 {a conversion coded one too high counts as a code error} -bo
     dict get [figs code_error.raw] code_errors
 } -result 1
 
-# --- worst-case picks, unequal values in both orders -----------------------------------------
+# worst picks, both orders
 test worst-1 {worst residue error found first in one order and last in the other} -body {
     list [dict get [figs good.raw] residue_err_mv] [dict get [figs reversed.raw] residue_err_mv]
 } -result {1.2000 1.2000}
@@ -84,7 +82,7 @@ test code-1 {ideal code at the thresholds +-Vref/8, 3/8, 5/8} -body {
     lmap v {-0.79 -0.51 -0.49 -0.11 -0.09 0.09 0.11 0.29 0.31 0.49 0.51 0.79} { residue::ideal_code $v 0.8 }
 } -result {0 0 1 2 3 3 4 4 5 5 6 6}
 
-# --- a truncated or garbled raw file fails ----------------------------------------------------
+# damaged input
 foreach {n file pat} {
     1 trunc.raw {*truncated*}
     2 trunc_bin.raw {*truncated*}

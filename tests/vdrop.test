@@ -1,5 +1,3 @@
-# vdrop.test: tcltest of meas/vdrop.tcl on synthetic vdrop runs written by
-# tests/cases/make_cases.tcl.
 package require tcltest 2
 namespace import ::tcltest::*
 
