@@ -101,9 +101,7 @@ proc front_mid {rect} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# transmission gate with its own inverter, the inverter below the main devices, so that only
-# the b strap faces the array (+y). The nmos is wn wide, the pmos 2 wn in two fingers. Names
-# are the labels of a, b and en.
+# transmission gate, its inverter below so that only the b strap faces the array
 proc front_tg {cell wn names} {
     lassign $names name_a name_b name_en
     cellname create $cell
@@ -192,8 +190,7 @@ proc front_tg {cell wn names} {
     return [list $left $bottom $right $top $ya $yb $y_en $yi]
 }
 
-# floorplan: a 1 x 8 core in a ring of dummies at the origin, the p-side switches in a bank to
-# the south, the n-side ones in a mirrored bank to the north, bus to the west, the ota to the east
+# floorplan: 1 x 8 core in a dummy ring, p switches south, n switches north, bus west
 array set front {
     pitch_x 13.0 pitch_y 10.1 bank_y 20.5 entry -1.0 bar 16.0
     row_a -2.0 row_b -22.0 east 65.0 west -86.6
@@ -232,8 +229,7 @@ proc front_orient {k} {
     return [expr {[string index [lindex [front_core] [expr {$k - 1}]] 0] eq "P" ? 0 : 180}]
 }
 
-# the unit array; every unit sees the same surroundings: its own summing-node strip over its
-# plate, shields in the column gaps, dummies on every side
+# unit array, every unit with the same surroundings
 proc front_array {} {
     global front
     set cap [front_gencell cap_mim_m3_1 w 8.5 l 8.5 nx 1 ny 1]
@@ -298,9 +294,8 @@ proc front_array {} {
     }
 }
 
-# one bank of switches, with modules {col side row kind rail clock}, spines {col tunnel_x rows}
-# and rails {name x1 ?x2?}. The rail named far carries the output (VOUTP or VOUTN) along the
-# outer edge.
+# one bank of switches: modules {col side row kind rail clock}, spines {col tunnel_x rows},
+# rails {name x1 ?x2?}
 proc front_bank {cell modules spines rails power} {
     global front front_rail front_module
     cellname create $cell
@@ -531,8 +526,7 @@ proc front_mcs {} {
     popstack
 }
 
-# ota_fc: each matched pair interdigitated in rows of unit devices from the kit's generator, a
-# dummy at every row end, a tap line under every row and a ring around each group of rows
+# ota_fc
 
 # strips (west to east) and gate contacts of a generated cell, in um about its origin
 proc ota_geometry {cell} {
@@ -573,8 +567,7 @@ proc ota_move {rects dx dy} {
         [expr {$x2 + $dx}] [expr {$y2 + $dy}]}]
 }
 
-# a generated unit: cell, strip centre height, and its extent (diffusion and poly) about that
-# centre as {west south east north}
+# generated unit: cell, strip centre height, extent {west south east north}
 proc ota_unit {device args} {
     set cell [front_gencell $device guard 0 {*}$args]
     lassign [ota_geometry $cell] strips gates
@@ -614,12 +607,8 @@ proc ota_tap {kind x1 y1 x2 y2} {
     front_paint metal1 {*}$m1
 }
 
-# rows bottom to top, each a list of segments {unit pattern ?tapped?}; a pattern has one letter
-# a unit (- for a dummy), and a tapped segment has a tap column between every two units. The
-# rows start at the ring's west side x_west, and the ring's south edge, its north edge or the
-# strip centre of row k lies at y (anchor south, north or k). A tap line runs under every row
-# and a ring of taps goes around them all (p: to vss; n: to vdd, in an n-well). Returns the
-# ring's outline {x1 y1 x2 y2} and each row as {y units tap_y}, a unit as {letter x strips gates}.
+# rows of segments {unit pattern ?tapped?}, one letter a unit and - a dummy, in a tap ring;
+# returns the ring {x1 y1 x2 y2} and rows {y units tap_y}, units {letter x strips gates}
 proc ota_array {kind rows x_west anchor y} {
     set gap 0.3
     set space 0.3
@@ -704,8 +693,7 @@ proc ota_name {} {
     return d[incr ota_count]
 }
 
-# metal2 bus from xa to xb over a row, with a via1 on every strip of its net; nets maps each
-# letter to its strip nets, west to east
+# metal2 bus over a row, a via1 on every strip of its net
 proc ota_bus {units nets net y1 y2 xa xb} {
     front_paint metal2 $xa $y1 $xb $y2
     foreach u $units {
@@ -725,8 +713,7 @@ proc ota_bus {units nets net y1 y2 xa xb} {
     }
 }
 
-# gate contacts on one side (n or s) of the units of the given letters, each unit's joined
-# under metal1, to a metal2 bus from xa to xb (no bus if xa is empty); returns the bus {y1 y2}
+# gate contacts of the given letters on one side, to a metal2 bus: {y1 y2}
 proc ota_gates {units letters side {xa ""} {xb ""}} {
     set bus {}
     foreach u $units {
@@ -820,8 +807,7 @@ proc ota_gap {units k} {
     return [expr {($x1 + $x2) / 2.0}]
 }
 
-# centres of vias and lines on a 10 nm grid, so that both edges of a minimum cut land on the
-# 5 nm grid alike
+# centres on a 10 nm grid, so both edges of a minimum cut land on the 5 nm grid
 proc ota_grid {v} {
     return [expr {round($v * 100.0) / 100.0}]
 }
@@ -861,10 +847,8 @@ proc ota_strap {net y} {
     ota_via2 $ota_trunk($net) $y
 }
 
-# floorplan: the input group west, on the axis y = 0, with the tail rows under it; the pmos
-# group north-east and the nmos group south-east, the outputs between them; the outputs leave
-# through a channel between the groups for the west edge, OUTN north and OUTP south of the
-# inputs; biases on the east edge, vdd on the north edge and vss on the south edge
+# floorplan: inputs west on the axis over the tail, pmos north-east, nmos south-east, outputs
+# west through the channel between them
 array set ota {
     x_east 62.0 channel_p 57.5 channel_n 59.0 fold_n 54.5 fold_p 56.0 west_vbn 53.2
     y_gap 1.5 y_in 16.0 y_out 58.5 y_vbn -48.0 y_south -63.0
@@ -1197,8 +1181,7 @@ proc ota_fc {} {
     popstack
 }
 
-# a generated device centred on its channels at x y; returns its strips (s) and gate pads (g)
-# on metal1, west to east
+# generated device centred at x y: its strips and gate pads
 proc bias_device {name device x y args} {
     set cell [front_gencell $device {*}$args]
     set geometry [front_geometry $cell]
@@ -1234,8 +1217,7 @@ proc bias_device {name device x y args} {
     return [dict create s [lsort -real -index 0 $strips] g [lsort -real -index 0 $gates]]
 }
 
-# one side of a tap ring, horizontal (h) or vertical (v). A side without metal stays on local
-# interconnect, so that metal1 can cross it.
+# one side of a tap ring; a side without metal stays on li so that metal1 can cross it
 proc bias_side {kind dir c a b metal} {
     set h 0.085
     set m 0.145
@@ -1278,8 +1260,7 @@ proc bias_stack {x y from to} {
     }
 }
 
-# cmfb_sc: the p half west of the axis, the n half its mirror image, the inverters on the axis.
-# From the south: gate lines, nmos switches, signal lines, pmos switches, gate lines, caps.
+# cmfb_sc: p half west, n half mirrored, inverters on the axis
 array set cmfb {
     pitch 1.3 inv 0.8 first 2.2 centre 6.75 cap 2.85
     y_n 0.0 y_p 5.4 y_via 1.55 y_cap 11.675
@@ -1497,8 +1478,7 @@ proc cmfb_sc {} {
     popstack
 }
 
-# bias_gen: the pmos references on top, the bias lines under them, then the pmos cascodes and
-# the nmos. Bars across the devices on metal2, risers to the lines on metal3.
+# bias_gen: pmos references, bias lines, pmos cascodes, nmos
 array set bias {
     ref_y 17.4 ring_top 33.1 ring_ref 1.2 band_top -5.0 band_bottom -19.4
     casc_y -12.05 low_y -16.3 high_y -9.6 east 74.5
@@ -1575,9 +1555,8 @@ proc bias_list {first last step} {
     return $l
 }
 
-# references, interdigitated by drain strips of two fingers, in three diffusions of 30 um
-# fingers with a dummy at each end. Well taps stand between the diffusions, because a finger
-# further than 15 um from a tap breaks the latch-up rule LU.3.
+# references interdigitated in three diffusions, well taps between them because a finger over
+# 15 um from a tap breaks latch-up rule lu.3
 proc bias_references {x} {
     global bias
     set order {A T S R R T A S S R A T}
@@ -1820,9 +1799,8 @@ proc core_vline {layer x y1 y2 w} {
     front_paint $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
-# mdac_core: the ota level with the array's summing nodes and outputs, cmfb_sc east of it turned
-# a quarter so that VOUTP arrives from the south and VOUTN from the north, bias_gen above. The
-# phases reach the cmfb by a channel south of the array and the ota, away from XP and XN.
+# mdac_core: cmfb_sc east of the ota turned a quarter, bias_gen above; phases reach the cmfb
+# by a channel south of the array, away from xp and xn
 array set core {
     ota_x 69.0 gap_vcm 65.6 gap_vss 66.5 gap_vdd 67.8 out_via 66.5
     rail_vss -63.75 line_P1 -67.0 line_VCM -68.2 line_P2 -69.4 west_P1 -88.0 west_P2 -89.2
@@ -2008,8 +1986,7 @@ mdac_core
 load mdac_core
 cellname delete (UNNAMED)
 
-# magic renews a timestamp only in a later second than the one it was set in, and otherwise
-# reports the cells made in that second as out of date when it writes them
+# wait a second before writing: magic marks cells made in the current second as out of date
 after 1000
 writeall force
 quit -noprompt
