@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+set -eu
+sch=${1:?usage: scripts/schematic_png.sh SCH PNG [WIDTH]}
+png=${2:?usage: scripts/schematic_png.sh SCH PNG [WIDTH]}
+width=${3:-1600}
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+tmp=$(mktemp -d)
+trap 'rm -rf "$tmp"' EXIT
+mkdir -p "$tmp/home/.xschem"
+
+# xschem's zoom leaves texts out of the box, so the box is taken from the file: wires, instances
+# with room for their labels, texts at about 25 units a character for each unit of size
+read -r x1 y1 x2 y2 < <(awk '
+  function box(x, y) { if (n++ == 0) { a = x; b = y; c = x; d = y }
+    if (x < a) a = x; if (y < b) b = y; if (x > c) c = x; if (y > d) d = y }
+  /^N / { box($2, $3); box($4, $5) }
+  /^C / { split(substr($0, index($0, "} ") + 2), p, " "); box(p[1] - 80, p[2] - 50); box(p[1] + 120, p[2] + 50) }
+  /^T / { t = substr($0, 4, index($0, "} ") - 4); split(substr($0, index($0, "} ") + 2), p, " ")
+          box(p[1], p[2]); box(p[1] + length(t) * 25 * p[5], p[2] + 50 * p[6]) }
+  END { printf "%d %d %d %d\n", a - 40, b - 40, c + 40, d + 40 }' "$sch")
+height=$(( width * (y2 - y1) / (x2 - x1) ))
+
+HOME=$tmp/home xschem -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+  --tcl 'set dark_colorscheme 0' \
+  --command "xschem print svg $tmp/out.svg $width $height $x1 $y1 $x2 $y2; exit" "$sch" > /dev/null 2>&1
+test -s "$tmp/out.svg" || { echo "xschem wrote no svg for $sch"; exit 1; }
+
+# ImageMagick knows no Sans-Serif; a palette keeps the file small
+sed 's/font-family: Sans-Serif/font-family: DejaVu Sans/' "$tmp/out.svg" > "$tmp/in.svg"
+convert -font DejaVu-Sans -background white "$tmp/in.svg" -flatten -colors 64 "PNG8:$png"
