@@ -25,6 +25,15 @@ HOME=$tmp/home xschem -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemr
   --command "xschem print svg $tmp/out.svg $width $height $x1 $y1 $x2 $y2; exit" "$sch" > /dev/null 2>&1
 test -s "$tmp/out.svg" || { echo "xschem wrote no svg for $sch"; exit 1; }
 
-# ImageMagick knows no Sans-Serif; a palette keeps the file small
-sed 's/font-family: Sans-Serif/font-family: DejaVu Sans/' "$tmp/out.svg" > "$tmp/in.svg"
+# ImageMagick's own SVG reader fails on many uses of one style class ("nested too deeply") and
+# knows no Sans-Serif, so the classes are written out on each element; a palette keeps the file small
+perl -0777 -pe '
+  my %style;
+  while (/\.(l\d+)\{([^}]*)\}/g) {
+    my ($class, $body, $attrs) = ($1, $2, "");
+    $attrs .= " $1=\"$2\"" while $body =~ /([a-z-]+):\s*([^;]+);/g;
+    $style{$class} = $attrs;
+  }
+  s/class="(l\d+)"/$style{$1}/g;
+  s/font-family: Sans-Serif/font-family: DejaVu Sans/' "$tmp/out.svg" > "$tmp/in.svg"
 convert -font DejaVu-Sans -background white "$tmp/in.svg" -flatten -colors 64 "PNG8:$png"

@@ -4,183 +4,221 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb_sc: set A senses while P2 is low, set B while P1 is low; each is refreshed in the other phase, so the loop is closed in every tick} -300 -560 0 0 0.3 0.3 {}
-C {iopin.sym} -280 -400 0 0 {name=p1 lab=OUTP}
-C {iopin.sym} -280 -370 0 0 {name=p2 lab=OUTN}
-C {opin.sym} -280 -340 0 0 {name=p3 lab=CMC}
-C {ipin.sym} -280 -310 0 0 {name=p4 lab=VCM}
-C {ipin.sym} -280 -280 0 0 {name=p5 lab=VBREF}
-C {ipin.sym} -280 -250 0 0 {name=p6 lab=P1}
-C {ipin.sym} -280 -220 0 0 {name=p7 lab=P2}
-C {iopin.sym} -280 -190 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -280 -160 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MN1AP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=AAP}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=P2}
-C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VCM}
-C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-T {output plate to VCM in refresh; lvt, least size for least injection} -20 -255 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -300 0 0 {name=MP1AP W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 -330 0 1 {name=l5 lab=VCM}
-C {lab_pin.sym} 500 -300 0 0 {name=l6 lab=P2B}
-C {lab_pin.sym} 540 -270 0 1 {name=l7 lab=AAP}
-C {lab_pin.sym} 540 -300 0 1 {name=l8 lab=VDD}
-T {pmos half, 2x width for hole mobility} 500 -255 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -300 0 0 {name=MN2AP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 -330 0 1 {name=l9 lab=AAP}
-C {lab_pin.sym} 1020 -300 0 0 {name=l10 lab=P2B}
-C {lab_pin.sym} 1060 -270 0 1 {name=l11 lab=OUTP}
-C {lab_pin.sym} 1060 -300 0 1 {name=l12 lab=VSS}
-T {output plate to OUTP while sensing} 1020 -255 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -300 0 0 {name=MP2AP W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 -330 0 1 {name=l13 lab=OUTP}
-C {lab_pin.sym} 1540 -300 0 0 {name=l14 lab=P2}
-C {lab_pin.sym} 1580 -270 0 1 {name=l15 lab=AAP}
-C {lab_pin.sym} 1580 -300 0 1 {name=l16 lab=VDD}
-T {pmos half} 1540 -255 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN3AP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=BAP}
-C {lab_pin.sym} -20 0 0 0 {name=l18 lab=P2}
-C {lab_pin.sym} 20 30 0 1 {name=l19 lab=VBREF}
-C {lab_pin.sym} 20 0 0 1 {name=l20 lab=VSS}
-T {cmc plate to VBREF in refresh; sits near 0.7 V, nmos alone} -20 45 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MN4AP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l21 lab=BAP}
-C {lab_pin.sym} 500 0 0 0 {name=l22 lab=P2B}
-C {lab_pin.sym} 540 30 0 1 {name=l23 lab=CMC}
-C {lab_pin.sym} 540 0 0 1 {name=l24 lab=VSS}
-T {cmc plate to CMC while sensing} 500 45 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CAP model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 1 {name=l25 lab=BAP}
-C {lab_pin.sym} 1040 30 0 1 {name=l26 lab=AAP}
-T {25 fF; two a side = C_u/3} 1020 45 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MN1BP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l27 lab=ABP}
-C {lab_pin.sym} 1540 0 0 0 {name=l28 lab=P1}
-C {lab_pin.sym} 1580 30 0 1 {name=l29 lab=VCM}
-C {lab_pin.sym} 1580 0 0 1 {name=l30 lab=VSS}
-T {output plate to VCM in refresh; lvt, least size for least injection} 1540 45 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP1BP W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l31 lab=VCM}
-C {lab_pin.sym} -20 300 0 0 {name=l32 lab=P1B}
-C {lab_pin.sym} 20 330 0 1 {name=l33 lab=ABP}
-C {lab_pin.sym} 20 300 0 1 {name=l34 lab=VDD}
-T {pmos half, 2x width for hole mobility} -20 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 300 0 0 {name=MN2BP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 270 0 1 {name=l35 lab=ABP}
-C {lab_pin.sym} 500 300 0 0 {name=l36 lab=P1B}
-C {lab_pin.sym} 540 330 0 1 {name=l37 lab=OUTP}
-C {lab_pin.sym} 540 300 0 1 {name=l38 lab=VSS}
-T {output plate to OUTP while sensing} 500 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 300 0 0 {name=MP2BP W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 270 0 1 {name=l39 lab=OUTP}
-C {lab_pin.sym} 1020 300 0 0 {name=l40 lab=P1}
-C {lab_pin.sym} 1060 330 0 1 {name=l41 lab=ABP}
-C {lab_pin.sym} 1060 300 0 1 {name=l42 lab=VDD}
-T {pmos half} 1020 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 300 0 0 {name=MN3BP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 270 0 1 {name=l43 lab=BBP}
-C {lab_pin.sym} 1540 300 0 0 {name=l44 lab=P1}
-C {lab_pin.sym} 1580 330 0 1 {name=l45 lab=VBREF}
-C {lab_pin.sym} 1580 300 0 1 {name=l46 lab=VSS}
-T {cmc plate to VBREF in refresh; sits near 0.7 V, nmos alone} 1540 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MN4BP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l47 lab=BBP}
-C {lab_pin.sym} -20 600 0 0 {name=l48 lab=P1B}
-C {lab_pin.sym} 20 630 0 1 {name=l49 lab=CMC}
-C {lab_pin.sym} 20 600 0 1 {name=l50 lab=VSS}
-T {cmc plate to CMC while sensing} -20 645 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 600 0 0 {name=CBP model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l51 lab=BBP}
-C {lab_pin.sym} 520 630 0 1 {name=l52 lab=ABP}
-T {25 fF; two a side = C_u/3} 500 645 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=MN1AN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l53 lab=AAN}
-C {lab_pin.sym} 1020 600 0 0 {name=l54 lab=P2}
-C {lab_pin.sym} 1060 630 0 1 {name=l55 lab=VCM}
-C {lab_pin.sym} 1060 600 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 600 0 0 {name=MP1AN W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 570 0 1 {name=l57 lab=VCM}
-C {lab_pin.sym} 1540 600 0 0 {name=l58 lab=P2B}
-C {lab_pin.sym} 1580 630 0 1 {name=l59 lab=AAN}
-C {lab_pin.sym} 1580 600 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN2AN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l61 lab=AAN}
-C {lab_pin.sym} -20 900 0 0 {name=l62 lab=P2B}
-C {lab_pin.sym} 20 930 0 1 {name=l63 lab=OUTN}
-C {lab_pin.sym} 20 900 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 900 0 0 {name=MP2AN W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 870 0 1 {name=l65 lab=OUTN}
-C {lab_pin.sym} 500 900 0 0 {name=l66 lab=P2}
-C {lab_pin.sym} 540 930 0 1 {name=l67 lab=AAN}
-C {lab_pin.sym} 540 900 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 900 0 0 {name=MN3AN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 870 0 1 {name=l69 lab=BAN}
-C {lab_pin.sym} 1020 900 0 0 {name=l70 lab=P2}
-C {lab_pin.sym} 1060 930 0 1 {name=l71 lab=VBREF}
-C {lab_pin.sym} 1060 900 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 900 0 0 {name=MN4AN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 870 0 1 {name=l73 lab=BAN}
-C {lab_pin.sym} 1540 900 0 0 {name=l74 lab=P2B}
-C {lab_pin.sym} 1580 930 0 1 {name=l75 lab=CMC}
-C {lab_pin.sym} 1580 900 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CAN model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l77 lab=BAN}
-C {lab_pin.sym} 0 1230 0 1 {name=l78 lab=AAN}
-T {25 fF; two a side = C_u/3} -20 1245 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1200 0 0 {name=MN1BN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1170 0 1 {name=l79 lab=ABN}
-C {lab_pin.sym} 500 1200 0 0 {name=l80 lab=P1}
-C {lab_pin.sym} 540 1230 0 1 {name=l81 lab=VCM}
-C {lab_pin.sym} 540 1200 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MP1BN W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l83 lab=VCM}
-C {lab_pin.sym} 1020 1200 0 0 {name=l84 lab=P1B}
-C {lab_pin.sym} 1060 1230 0 1 {name=l85 lab=ABN}
-C {lab_pin.sym} 1060 1200 0 1 {name=l86 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1200 0 0 {name=MN2BN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1170 0 1 {name=l87 lab=ABN}
-C {lab_pin.sym} 1540 1200 0 0 {name=l88 lab=P1B}
-C {lab_pin.sym} 1580 1230 0 1 {name=l89 lab=OUTN}
-C {lab_pin.sym} 1580 1200 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MP2BN W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l91 lab=OUTN}
-C {lab_pin.sym} -20 1500 0 0 {name=l92 lab=P1}
-C {lab_pin.sym} 20 1530 0 1 {name=l93 lab=ABN}
-C {lab_pin.sym} 20 1500 0 1 {name=l94 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1500 0 0 {name=MN3BN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1470 0 1 {name=l95 lab=BBN}
-C {lab_pin.sym} 500 1500 0 0 {name=l96 lab=P1}
-C {lab_pin.sym} 540 1530 0 1 {name=l97 lab=VBREF}
-C {lab_pin.sym} 540 1500 0 1 {name=l98 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1500 0 0 {name=MN4BN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1470 0 1 {name=l99 lab=BBN}
-C {lab_pin.sym} 1020 1500 0 0 {name=l100 lab=P1B}
-C {lab_pin.sym} 1060 1530 0 1 {name=l101 lab=CMC}
-C {lab_pin.sym} 1060 1500 0 1 {name=l102 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1500 0 0 {name=CBN model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1470 0 1 {name=l103 lab=BBN}
-C {lab_pin.sym} 1560 1530 0 1 {name=l104 lab=ABN}
-T {25 fF; two a side = C_u/3} 1540 1545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MI1P W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} -20 1800 0 0 {name=l106 lab=P1}
-C {lab_pin.sym} 20 1830 0 1 {name=l107 lab=P1B}
-C {lab_pin.sym} 20 1800 0 1 {name=l108 lab=VDD}
-T {local inverter P1 -> P1B} -20 1845 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MI1N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1770 0 1 {name=l109 lab=P1B}
-C {lab_pin.sym} 500 1800 0 0 {name=l110 lab=P1}
-C {lab_pin.sym} 540 1830 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 540 1800 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=MI2P W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1770 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1020 1800 0 0 {name=l114 lab=P2}
-C {lab_pin.sym} 1060 1830 0 1 {name=l115 lab=P2B}
-C {lab_pin.sym} 1060 1800 0 1 {name=l116 lab=VDD}
-T {local inverter P2 -> P2B} 1020 1845 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1800 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1770 0 1 {name=l117 lab=P2B}
-C {lab_pin.sym} 1540 1800 0 0 {name=l118 lab=P2}
-C {lab_pin.sym} 1580 1830 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1580 1800 0 1 {name=l120 lab=VSS}
+T {set a senses while p2 is low, set b while p1 is low;} 0 -260 0 0 0.2 0.2 {}
+T {each is refreshed in the other phase} 0 -240 0 0 0.2 0.2 {}
+T {lvt, least size} -60 220 0 0 0.2 0.2 {}
+T {for least injection} -60 240 0 0 0.2 0.2 {}
+T {2x w for holes} 200 220 0 0 0.2 0.2 {}
+T {vbref near 0.7 v:} -60 -20 0 0 0.2 0.2 {}
+T {nmos alone} -60 0 0 0 0.2 0.2 {}
+T {25 ff; two a side} 440 -40 0 0 0.2 0.2 {}
+T {= c_u / 3} 440 -20 0 0 0.2 0.2 {}
+N 20 -160 20 -130 {}
+N 20 -160 200 -160 {}
+N 200 -160 420 -160 {}
+N 420 -160 420 -130 {}
+N 200 -160 200 -130 {}
+N 20 -70 20 -50 {}
+N 200 -70 200 -50 {}
+N 420 -70 420 40 {}
+N 20 40 20 70 {}
+N 20 40 200 40 {}
+N 200 40 380 40 {}
+N 380 40 420 40 {}
+N 420 40 560 40 {}
+N 560 40 560 70 {}
+N 200 40 200 70 {}
+N 380 40 380 70 {}
+N 20 130 20 160 {}
+N 20 160 110 160 {}
+N 110 160 200 160 {}
+N 200 130 200 160 {}
+N 380 130 380 160 {}
+N 380 160 470 160 {}
+N 470 160 560 160 {}
+N 560 130 560 160 {}
+N 110 160 110 190 {}
+N 470 160 470 190 {}
+N 820 -160 820 -130 {}
+N 820 -160 1000 -160 {}
+N 1000 -160 1220 -160 {}
+N 1220 -160 1220 -130 {}
+N 1000 -160 1000 -130 {}
+N 820 -70 820 -50 {}
+N 1000 -70 1000 -50 {}
+N 1220 -70 1220 40 {}
+N 820 40 820 70 {}
+N 820 40 1000 40 {}
+N 1000 40 1180 40 {}
+N 1180 40 1220 40 {}
+N 1220 40 1360 40 {}
+N 1360 40 1360 70 {}
+N 1000 40 1000 70 {}
+N 1180 40 1180 70 {}
+N 820 130 820 160 {}
+N 820 160 910 160 {}
+N 910 160 1000 160 {}
+N 1000 130 1000 160 {}
+N 1180 130 1180 160 {}
+N 1180 160 1270 160 {}
+N 1270 160 1360 160 {}
+N 1360 130 1360 160 {}
+N 910 160 910 190 {}
+N 1270 160 1270 190 {}
+N 20 340 20 370 {}
+N 20 340 200 340 {}
+N 200 340 420 340 {}
+N 420 340 420 370 {}
+N 200 340 200 370 {}
+N 20 430 20 450 {}
+N 200 430 200 450 {}
+N 420 430 420 540 {}
+N 20 540 20 570 {}
+N 20 540 200 540 {}
+N 200 540 380 540 {}
+N 380 540 420 540 {}
+N 420 540 560 540 {}
+N 560 540 560 570 {}
+N 200 540 200 570 {}
+N 380 540 380 570 {}
+N 20 630 20 660 {}
+N 20 660 110 660 {}
+N 110 660 200 660 {}
+N 200 630 200 660 {}
+N 380 630 380 660 {}
+N 380 660 470 660 {}
+N 470 660 560 660 {}
+N 560 630 560 660 {}
+N 110 660 110 690 {}
+N 470 660 470 690 {}
+N 820 340 820 370 {}
+N 820 340 1000 340 {}
+N 1000 340 1220 340 {}
+N 1220 340 1220 370 {}
+N 1000 340 1000 370 {}
+N 820 430 820 450 {}
+N 1000 430 1000 450 {}
+N 1220 430 1220 540 {}
+N 820 540 820 570 {}
+N 820 540 1000 540 {}
+N 1000 540 1180 540 {}
+N 1180 540 1220 540 {}
+N 1220 540 1360 540 {}
+N 1360 540 1360 570 {}
+N 1000 540 1000 570 {}
+N 1180 540 1180 570 {}
+N 820 630 820 660 {}
+N 820 660 910 660 {}
+N 910 660 1000 660 {}
+N 1000 630 1000 660 {}
+N 1180 630 1180 660 {}
+N 1180 660 1270 660 {}
+N 1270 660 1360 660 {}
+N 1360 630 1360 660 {}
+N 910 660 910 690 {}
+N 1270 660 1270 690 {}
+N 260 800 280 800 {}
+N 260 800 260 860 {}
+N 260 860 260 920 {}
+N 260 920 280 920 {}
+N 220 860 260 860 {}
+N 320 830 320 860 {}
+N 320 860 320 890 {}
+N 320 860 400 860 {}
+N 660 800 680 800 {}
+N 660 800 660 860 {}
+N 660 860 660 920 {}
+N 660 920 680 920 {}
+N 620 860 660 860 {}
+N 720 830 720 860 {}
+N 720 860 720 890 {}
+N 720 860 800 860 {}
+C {iopin.sym} -200 -200 0 1 {name=p1 lab=OUTP}
+C {iopin.sym} -200 -165 0 1 {name=p2 lab=OUTN}
+C {opin.sym} -200 -130 0 1 {name=p3 lab=CMC}
+C {ipin.sym} -200 -95 0 0 {name=p4 lab=VCM}
+C {ipin.sym} -200 -60 0 0 {name=p5 lab=VBREF}
+C {ipin.sym} -200 -25 0 0 {name=p6 lab=P1}
+C {ipin.sym} -200 10 0 0 {name=p7 lab=P2}
+C {iopin.sym} -200 45 0 1 {name=p8 lab=VDD}
+C {iopin.sym} -200 80 0 1 {name=p9 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 -100 0 0 {name=MN3AP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 -100 0 0 {name=MN4AP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -100 0 0 {name=CAP model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 100 0 0 {name=MN1AP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 100 2 1 {name=MP1AP W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 360 100 0 0 {name=MN2AP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 100 2 1 {name=MP2AP W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 -100 0 0 {name=MN3BP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 -100 0 0 {name=MN4BP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -100 0 0 {name=CBP model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 100 0 0 {name=MN1BP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 100 2 1 {name=MP1BP W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1160 100 0 0 {name=MN2BP W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1340 100 2 1 {name=MP2BP W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 400 0 0 {name=MN3AN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 400 0 0 {name=MN4AN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 400 0 0 {name=CAN model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 600 0 0 {name=MN1AN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 600 2 1 {name=MP1AN W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 360 600 0 0 {name=MN2AN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 600 2 1 {name=MP2AN W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 400 0 0 {name=MN3BN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 400 0 0 {name=MN4BN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 400 0 0 {name=CBN model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 600 0 0 {name=MN1BN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 600 2 1 {name=MP1BN W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1160 600 0 0 {name=MN2BN W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1340 600 2 1 {name=MP2BN W=0.84 L=0.35 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 800 0 0 {name=MI1P W=0.84 L=0.15 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 920 0 0 {name=MI1N W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 700 800 0 0 {name=MI2P W=0.84 L=0.15 body=VDD nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 920 0 0 {name=MI2N W=0.42 L=0.15 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=VBREF}
+C {lab_pin.sym} 200 -50 0 0 {name=l2 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 160 -100 0 0 {name=l4 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 110 190 0 0 {name=l5 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 470 190 0 0 {name=l6 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} -20 100 0 0 {name=l7 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 160 100 0 0 {name=l8 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 340 100 0 0 {name=l9 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 520 100 0 0 {name=l10 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 820 -50 0 0 {name=l11 sig_type=std_logic lab=VBREF}
+C {lab_pin.sym} 1000 -50 0 0 {name=l12 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 780 -100 0 0 {name=l13 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 960 -100 0 0 {name=l14 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 910 190 0 0 {name=l15 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1270 190 0 0 {name=l16 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 780 100 0 0 {name=l17 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 960 100 0 0 {name=l18 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1140 100 0 0 {name=l19 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1320 100 0 0 {name=l20 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 20 450 0 0 {name=l21 sig_type=std_logic lab=VBREF}
+C {lab_pin.sym} 200 450 0 0 {name=l22 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 400 0 0 {name=l23 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 160 400 0 0 {name=l24 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 110 690 0 0 {name=l25 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 470 690 0 0 {name=l26 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} -20 600 0 0 {name=l27 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 160 600 0 0 {name=l28 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 340 600 0 0 {name=l29 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 520 600 0 0 {name=l30 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 820 450 0 0 {name=l31 sig_type=std_logic lab=VBREF}
+C {lab_pin.sym} 1000 450 0 0 {name=l32 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 780 400 0 0 {name=l33 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 960 400 0 0 {name=l34 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 910 690 0 0 {name=l35 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1270 690 0 0 {name=l36 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 780 600 0 0 {name=l37 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 960 600 0 0 {name=l38 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1140 600 0 0 {name=l39 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1320 600 0 0 {name=l40 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 220 860 0 0 {name=l41 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 400 860 0 1 {name=l42 sig_type=std_logic lab=P1B}
+C {vdd.sym} 320 770 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {gnd.sym} 320 950 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 860 0 0 {name=l45 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 800 860 0 1 {name=l46 sig_type=std_logic lab=P2B}
+C {vdd.sym} 720 770 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {gnd.sym} 720 950 0 0 {name=l48 sig_type=std_logic lab=VSS}
