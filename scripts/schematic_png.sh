@@ -21,13 +21,22 @@ read -r x1 y1 x2 y2 < <(awk '
 height=$(( width * (y2 - y1) / (x2 - x1) ))
 
 HOME=$tmp/home xschem -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
-  --tcl 'set dark_colorscheme 0' \
+  --tcl "set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(cd "$(dirname "$sch")" && pwd)" \
   --command "xschem print svg $tmp/out.svg $width $height $x1 $y1 $x2 $y2; exit" "$sch" > /dev/null 2>&1
 test -s "$tmp/out.svg" || { echo "xschem wrote no svg for $sch"; exit 1; }
 
-# ImageMagick's own SVG reader fails on many uses of one style class ("nested too deeply") and
-# knows no Sans-Serif, so the classes are written out on each element; a palette keeps the file small
+# ImageMagick's own SVG reader fails on many uses of one style class ("nested too deeply"), draws
+# fills but no strokes, and knows no Sans-Serif. So the classes are written out on each element,
+# outlines become one path a segment (drawn as wires are), open circles are filled, and a palette
+# keeps the file small.
 perl -0777 -pe '
+  sub segments {
+    my ($class, $d) = @_;
+    my @p = split /L/, $d;
+    return join "", map { "<path class=\"$class\" d=\"M$p[$_ - 1]L$p[$_]\"/>\n" } 1 .. $#p;
+  }
+  s{<path class="(l\d+)" style="fill:none;" d="M([-\d. L]+)"/>}{segments($1, $2)}ge;
+  s{(<circle [^>]*?) style="fill:none;"}{$1}g;
   my %style;
   while (/\.(l\d+)\{([^}]*)\}/g) {
     my ($class, $body, $attrs) = ($1, $2, "");
