@@ -13,7 +13,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists layout pex plot stage tcltest signoff test crossed clean
+.PHONY: all build netlists schematics-png layout pex plot stage tcltest signoff test crossed clean
 all: build stage
 
 build: netlists ctrl
@@ -29,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+
+# plots of three schematics for the datasheet; the strongarm is the widest
+SCHEMATIC_PNGS := ota_fc strongarm cmfb_sc
+schematics-png: $(SCHEMATIC_PNGS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: xschem/%.sch scripts/schematic_png.sh
+	scripts/schematic_png.sh $< $@ $(if $(filter strongarm,$*),2400,1600)
 
 # magic runs the script from build/layout and writes every cell there; its stdin is closed, so a
 # Tcl error ends the run instead of leaving it at the prompt
