@@ -35,9 +35,14 @@ for sch in "$root"/xschem/*.sch; do
     echo "$cell: no netlist from $rev"; fail=1; continue
   fi
 
+  # a global net (xschem writes .GLOBAL for vdd.sym and gnd.sym) joins every subcircuit's net of
+  # that name, which netgen does not see
   verdict=ok
   if [ "$(grep "^\.subckt" "$old")" != "$(grep "^\.subckt" "$new")" ]; then
     verdict="port order differs"
+  elif [ "$(grep "^\." "$old" | sort)" != "$(grep "^\." "$new" | sort)" ]; then
+    verdict="dot lines differ"
+    diff <(grep "^\." "$old" | sort) <(grep "^\." "$new" | sort) | sed 's/^/    /'
   elif ! diff <(devices "$old") <(devices "$new") > "$tmp/$cell.diff"; then
     verdict="device parameters differ"
     sed 's/^/    /' "$tmp/$cell.diff"

@@ -116,5 +116,5 @@ C {lab_pin.sym} 1280 -340 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1280 -220 0 0 {name=l11 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1280 -60 0 0 {name=l12 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1280 60 0 0 {name=l13 sig_type=std_logic lab=VBREF}
-C {vdd.sym} 800 -400 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {gnd.sym} 660 120 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {vdd.sym} 800 -400 0 0 {name=l14 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 660 120 0 0 {name=l15 sig_type=std_logic lab=VSS global=false}

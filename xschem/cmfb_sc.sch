@@ -216,9 +216,9 @@ C {lab_pin.sym} 1140 600 0 0 {name=l39 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1320 600 0 0 {name=l40 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 220 860 0 0 {name=l41 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 400 860 0 1 {name=l42 sig_type=std_logic lab=P1B}
-C {vdd.sym} 320 770 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {gnd.sym} 320 950 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {vdd.sym} 320 770 0 0 {name=l43 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 320 950 0 0 {name=l44 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 620 860 0 0 {name=l45 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 800 860 0 1 {name=l46 sig_type=std_logic lab=P2B}
-C {vdd.sym} 720 770 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {gnd.sym} 720 950 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {vdd.sym} 720 770 0 0 {name=l47 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 720 950 0 0 {name=l48 sig_type=std_logic lab=VSS global=false}

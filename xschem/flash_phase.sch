@@ -193,55 +193,55 @@ C {sky130_fd_pr/pfet3_01v8.sym} 900 1140 0 0 {name=MHP2 W=4 L=0.15 body=VDD nf=1
 C {sky130_fd_pr/nfet3_01v8.sym} 900 1280 0 0 {name=MHN2 W=2 L=0.15 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1160 1140 0 0 {name=MFP2 W=1 L=0.15 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1160 1280 0 0 {name=MFN2 W=0.5 L=0.15 body=VSS nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {vdd.sym} 20 -100 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {gnd.sym} 20 100 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {vdd.sym} 280 -100 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {gnd.sym} 280 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {vdd.sym} 480 -100 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {gnd.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {vdd.sym} 680 -100 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {gnd.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {vdd.sym} 20 -100 0 0 {name=l1 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 20 100 0 0 {name=l2 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 280 -100 0 0 {name=l3 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 280 100 0 0 {name=l4 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 480 -100 0 0 {name=l5 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 680 -100 0 0 {name=l7 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 740 0 0 1 {name=l9 sig_type=std_logic lab=D4}
-C {vdd.sym} 880 -100 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {gnd.sym} 880 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {vdd.sym} 1080 -100 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1080 100 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {vdd.sym} 1280 -100 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1280 100 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {vdd.sym} 1480 -100 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1480 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {vdd.sym} 880 -100 0 0 {name=l10 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 880 100 0 0 {name=l11 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 1080 -100 0 0 {name=l12 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1080 100 0 0 {name=l13 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 1280 -100 0 0 {name=l14 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1280 100 0 0 {name=l15 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 1480 -100 0 0 {name=l16 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1480 100 0 0 {name=l17 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 1540 0 0 1 {name=l18 sig_type=std_logic lab=D8}
-C {vdd.sym} 20 310 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {vdd.sym} 20 310 0 0 {name=l19 sig_type=std_logic lab=VDD global=false}
 C {lab_pin.sym} -20 340 0 0 {name=l20 sig_type=std_logic lab=D4}
-C {vdd.sym} 200 310 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {vdd.sym} 200 310 0 0 {name=l21 sig_type=std_logic lab=VDD global=false}
 C {lab_pin.sym} 160 340 0 0 {name=l22 sig_type=std_logic lab=D8}
-C {vdd.sym} 380 310 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {vdd.sym} 380 310 0 0 {name=l23 sig_type=std_logic lab=VDD global=false}
 C {lab_pin.sym} 340 340 0 0 {name=l24 sig_type=std_logic lab=HLDN}
-C {gnd.sym} 20 730 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {gnd.sym} 20 730 0 0 {name=l25 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -20 480 0 0 {name=l26 sig_type=std_logic lab=D4}
 C {lab_pin.sym} -20 590 0 0 {name=l27 sig_type=std_logic lab=D8}
 C {lab_pin.sym} -20 700 0 0 {name=l28 sig_type=std_logic lab=HLDN}
-C {vdd.sym} 660 300 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {gnd.sym} 660 500 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {vdd.sym} 920 300 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {gnd.sym} 920 500 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {vdd.sym} 1180 300 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1180 500 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {vdd.sym} 660 300 0 0 {name=l29 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 660 500 0 0 {name=l30 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 920 300 0 0 {name=l31 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 920 500 0 0 {name=l32 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 1180 300 0 0 {name=l33 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1180 500 0 0 {name=l34 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 1260 400 0 1 {name=l35 sig_type=std_logic lab=TRKBN}
-C {vdd.sym} 20 930 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {gnd.sym} 20 1310 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {vdd.sym} 20 930 0 0 {name=l36 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 20 1310 0 0 {name=l37 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -20 1280 0 0 {name=l38 sig_type=std_logic lab=D4}
-C {gnd.sym} 200 1310 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {gnd.sym} 200 1310 0 0 {name=l39 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 160 1280 0 0 {name=l40 sig_type=std_logic lab=D8}
-C {gnd.sym} 380 1310 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {gnd.sym} 380 1310 0 0 {name=l41 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 340 1280 0 0 {name=l42 sig_type=std_logic lab=TRKBN}
 C {lab_pin.sym} -20 960 0 0 {name=l43 sig_type=std_logic lab=D4}
 C {lab_pin.sym} -20 1070 0 0 {name=l44 sig_type=std_logic lab=D8}
 C {lab_pin.sym} -20 1180 0 0 {name=l45 sig_type=std_logic lab=TRKBN}
-C {vdd.sym} 660 1110 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {gnd.sym} 660 1310 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {vdd.sym} 920 1110 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {gnd.sym} 920 1310 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {vdd.sym} 1180 1110 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1180 1310 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {vdd.sym} 660 1110 0 0 {name=l46 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 660 1310 0 0 {name=l47 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 920 1110 0 0 {name=l48 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 920 1310 0 0 {name=l49 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} 1180 1110 0 0 {name=l50 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1180 1310 0 0 {name=l51 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 1260 1210 0 1 {name=l52 sig_type=std_logic lab=HLDN}

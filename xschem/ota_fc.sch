@@ -104,8 +104,8 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 260 -200 0 1 {name=M2 W=80 L=0.5 body=VSS nf
 C {sky130_fd_pr/nfet3_01v8.sym} -20 -40 0 0 {name=MT W=500 L=2 body=VSS nf=100 mult=1 ad=72.5 as=73.95 pd=529.0 ps=539.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -340 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -340 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {vdd.sym} 0 -520 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {gnd.sym} 0 20 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {vdd.sym} 0 -520 0 0 {name=l3 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 0 20 0 0 {name=l4 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -400 -40 0 0 {name=l5 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 400 -40 0 1 {name=l6 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 640 -460 0 1 {name=l7 sig_type=std_logic lab=VBP}

@@ -231,56 +231,56 @@ C {sky130_fd_pr/pfet3_01v8.sym} 0 1260 0 0 {name=MBP2 W=1 L=0.15 body=VDD nf=1 m
 C {sky130_fd_pr/nfet3_01v8.sym} -200 1380 0 0 {name=MBN1 W=1 L=0.15 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -200 1470 0 0 {name=MBN2 W=1 L=0.15 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -440 -260 0 0 {name=l1 sig_type=std_logic lab=LATCH}
-C {vdd.sym} -360 -370 0 0 {name=l2 sig_type=std_logic lab=VDD}
-C {vdd.sym} -120 -370 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {vdd.sym} -360 -200 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {vdd.sym} -360 -370 0 0 {name=l2 sig_type=std_logic lab=VDD global=false}
+C {vdd.sym} -120 -370 0 0 {name=l3 sig_type=std_logic lab=VDD global=false}
+C {vdd.sym} -360 -200 0 0 {name=l4 sig_type=std_logic lab=VDD global=false}
 C {lab_wire.sym} -200 -290 0 0 {name=l5 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 440 -260 0 1 {name=l6 sig_type=std_logic lab=LATCH}
-C {vdd.sym} 360 -370 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {vdd.sym} 120 -370 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {vdd.sym} 360 -200 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {vdd.sym} 360 -370 0 0 {name=l7 sig_type=std_logic lab=VDD global=false}
+C {vdd.sym} 120 -370 0 0 {name=l8 sig_type=std_logic lab=VDD global=false}
+C {vdd.sym} 360 -200 0 0 {name=l9 sig_type=std_logic lab=VDD global=false}
 C {lab_wire.sym} 200 -270 0 0 {name=l10 sig_type=std_logic lab=OUTR}
-C {gnd.sym} 0 50 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {gnd.sym} 0 50 0 0 {name=l11 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -80 20 0 0 {name=l12 sig_type=std_logic lab=LATCH}
-C {vdd.sym} -700 -200 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {vdd.sym} -700 -200 0 0 {name=l13 sig_type=std_logic lab=VDD global=false}
 C {lab_pin.sym} -740 -170 0 0 {name=l14 sig_type=std_logic lab=P1EB}
-C {gnd.sym} -920 210 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {gnd.sym} -920 210 0 0 {name=l15 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -960 180 0 0 {name=l16 sig_type=std_logic lab=HLD}
 C {lab_pin.sym} -1160 180 0 0 {name=l17 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} -1340 180 0 0 {name=l18 sig_type=std_logic lab=TRKB}
-C {gnd.sym} -920 590 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {gnd.sym} -920 590 0 0 {name=l19 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -960 560 0 0 {name=l20 sig_type=std_logic lab=HLD}
 C {lab_pin.sym} -1160 560 0 0 {name=l21 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} -1340 560 0 0 {name=l22 sig_type=std_logic lab=TRKB}
 C {lab_wire.sym} -620 140 0 0 {name=l23 sig_type=std_logic lab=GL}
-C {vdd.sym} 700 -200 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {vdd.sym} 700 -200 0 0 {name=l24 sig_type=std_logic lab=VDD global=false}
 C {lab_pin.sym} 740 -170 0 1 {name=l25 sig_type=std_logic lab=P1EB}
-C {gnd.sym} 920 210 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {gnd.sym} 920 210 0 0 {name=l26 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 960 180 0 1 {name=l27 sig_type=std_logic lab=HLD}
 C {lab_pin.sym} 1160 180 0 1 {name=l28 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 1340 180 0 1 {name=l29 sig_type=std_logic lab=TRKB}
-C {gnd.sym} 920 590 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {gnd.sym} 920 590 0 0 {name=l30 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 960 560 0 1 {name=l31 sig_type=std_logic lab=HLD}
 C {lab_pin.sym} 1160 560 0 1 {name=l32 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 1340 560 0 1 {name=l33 sig_type=std_logic lab=TRKB}
 C {lab_wire.sym} 620 140 0 0 {name=l34 sig_type=std_logic lab=GR}
-C {vdd.sym} -740 800 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {gnd.sym} -740 1000 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {vdd.sym} -480 800 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {gnd.sym} -480 1000 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {vdd.sym} -740 800 0 0 {name=l35 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} -740 1000 0 0 {name=l36 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} -480 800 0 0 {name=l37 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} -480 1000 0 0 {name=l38 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -860 900 0 0 {name=l39 sig_type=std_logic lab=OUTL}
-C {vdd.sym} -180 810 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {vdd.sym} 20 810 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {gnd.sym} -180 1080 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {vdd.sym} -180 810 0 0 {name=l40 sig_type=std_logic lab=VDD global=false}
+C {vdd.sym} 20 810 0 0 {name=l41 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} -180 1080 0 0 {name=l42 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -20 840 0 0 {name=l43 sig_type=std_logic lab=QB}
 C {lab_pin.sym} -220 1050 0 0 {name=l44 sig_type=std_logic lab=QB}
-C {vdd.sym} -740 1220 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {gnd.sym} -740 1420 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {vdd.sym} -480 1220 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {gnd.sym} -480 1420 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {vdd.sym} -740 1220 0 0 {name=l45 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} -740 1420 0 0 {name=l46 sig_type=std_logic lab=VSS global=false}
+C {vdd.sym} -480 1220 0 0 {name=l47 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} -480 1420 0 0 {name=l48 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -860 1320 0 0 {name=l49 sig_type=std_logic lab=OUTR}
-C {vdd.sym} -180 1230 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {vdd.sym} 20 1230 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {gnd.sym} -180 1500 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {vdd.sym} -180 1230 0 0 {name=l50 sig_type=std_logic lab=VDD global=false}
+C {vdd.sym} 20 1230 0 0 {name=l51 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} -180 1500 0 0 {name=l52 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} -20 1260 0 0 {name=l53 sig_type=std_logic lab=Q}
 C {lab_pin.sym} -220 1470 0 0 {name=l54 sig_type=std_logic lab=Q}

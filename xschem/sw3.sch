@@ -85,13 +85,13 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1700 220 0 0 {name=MPIL W=2 L=0.15 body=VDD nf=1
 C {sky130_fd_pr/nfet3_01v8.sym} 1700 340 0 0 {name=MNIL W=1 L=0.15 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 280 0 1 {name=l1 sig_type=std_logic lab=SELH_B}
 C {lab_pin.sym} 540 0 0 0 {name=l2 sig_type=std_logic lab=SELH_B}
-C {vdd.sym} 320 190 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {gnd.sym} 320 370 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {vdd.sym} 320 190 0 0 {name=l3 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 320 370 0 0 {name=l4 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 1100 280 0 1 {name=l5 sig_type=std_logic lab=SELM_B}
 C {lab_pin.sym} 1240 0 0 0 {name=l6 sig_type=std_logic lab=SELM_B}
-C {vdd.sym} 1020 190 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1020 370 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {vdd.sym} 1020 190 0 0 {name=l7 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1020 370 0 0 {name=l8 sig_type=std_logic lab=VSS global=false}
 C {lab_pin.sym} 1800 280 0 1 {name=l9 sig_type=std_logic lab=SELL_B}
 C {lab_pin.sym} 1940 0 0 0 {name=l10 sig_type=std_logic lab=SELL_B}
-C {vdd.sym} 1720 190 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {gnd.sym} 1720 370 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {vdd.sym} 1720 190 0 0 {name=l11 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 1720 370 0 0 {name=l12 sig_type=std_logic lab=VSS global=false}

@@ -37,5 +37,5 @@ C {sky130_fd_pr/pfet3_01v8.sym} 300 220 0 0 {name=MPI W=2 L=0.15 body=VDD nf=1 m
 C {sky130_fd_pr/nfet3_01v8.sym} 300 340 0 0 {name=MNI W=1 L=0.15 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 280 0 1 {name=l1 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 540 0 0 0 {name=l2 sig_type=std_logic lab=ENB}
-C {vdd.sym} 320 190 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {gnd.sym} 320 370 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {vdd.sym} 320 190 0 0 {name=l3 sig_type=std_logic lab=VDD global=false}
+C {gnd.sym} 320 370 0 0 {name=l4 sig_type=std_logic lab=VSS global=false}
