@@ -27,8 +27,8 @@ test -s "$tmp/out.svg" || { echo "xschem wrote no svg for $sch"; exit 1; }
 
 # ImageMagick's own SVG reader fails on many uses of one style class ("nested too deeply"), draws
 # fills but no strokes, and knows no Sans-Serif. So the classes are written out on each element,
-# outlines become one path a segment (drawn as wires are), open circles are rings, and a palette
-# keeps the file small.
+# outlines become one path a segment (drawn as wires are), arcs their chords, open circles rings,
+# and a palette keeps the file small.
 perl -0777 -pe '
   sub segments {
     my ($class, $d) = @_;
@@ -36,6 +36,8 @@ perl -0777 -pe '
     return join "", map { "<path class=\"$class\" d=\"M$p[$_ - 1]L$p[$_]\"/>\n" } 1 .. $#p;
   }
   s{<path class="(l\d+)" style="fill:none;" d="M([-\d. L]+)"/>}{segments($1, $2)}ge;
+  s{<path class="(l\d+)" style="fill:none;" d="M([-\d.]+ [-\d.]+) ?A[-\d.]+ [-\d.]+ [-\d.]+ [01] [01] ([-\d.]+ [-\d.]+)"/>}
+   {<path class="$1" d="M$2L$3"/>}g;
   s{<circle class="(l\d+)" cx="([-\d.]+)" cy="([-\d.]+)" r="([\d.]+)" style="fill:none;" />}
    {"<circle class=\"$1\" cx=\"$2\" cy=\"$3\" r=\"$4\"/><circle fill=\"white\" cx=\"$2\" cy=\"$3\" r=\"" . 0.7 * $4 . "\"/>"}ge;
   my %style;
