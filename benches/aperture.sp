@@ -49,15 +49,14 @@ cp2o p2o 0 20f
 
 .control
 save v(vinp_s) v(vinn_s) v(voutp) v(voutn) v(vrp) v(vrn) v(xdut.p1e) v(p2eo) v(d0) v(d1) v(d2) v(vdd)
-+ v(xdut.xflash.xf.xc2.bir) v(xdut.xflash.xf.xc2.bil) v(xdut.xflash.xf.trk) v(xdut.xflash.xf.hld)
++ v(xdut.xflash.xf.xc2.gr) v(xdut.xflash.xf.xc2.gl) v(xdut.xflash.xf.hld)
 run
 let p1e = v(xdut.p1e)
 let p2e = v(p2eo)
 let vsrc = v(vinp_s) - v(vinn_s)
-* comparator 2's input caps hold the sample from trk's fall until hld
-let held = v(xdut.xflash.xf.xc2.bir) - v(xdut.xflash.xf.xc2.bil)
-let trk = v(xdut.xflash.xf.trk)
+* comparator 2's gates carry its sample once hld grounds the bottom plates
+let held = v(xdut.xflash.xf.xc2.gr) - v(xdut.xflash.xf.xc2.gl)
 let hld = v(xdut.xflash.xf.hld)
-write aperture.raw vsrc v(voutp) v(voutn) v(vrp) v(vrn) p1e p2e v(d0) v(d1) v(d2) v(vdd) held trk hld
+write aperture.raw vsrc v(voutp) v(voutn) v(vrp) v(vrn) p1e p2e v(d0) v(d1) v(d2) v(vdd) held hld
 .endc
 .end

@@ -65,13 +65,12 @@ proc aperture::measure {r} {
     variable nconv
     variable vrange
     set t [rawfile::time $r]
-    foreach n {vsrc voutp voutn vrp vrn p1e p2e d0 d1 d2 vdd held trk hld} {
+    foreach n {vsrc voutp voutn vrp vrn p1e p2e d0 d1 d2 vdd held hld} {
         set v($n) [rawfile::vec $r $n]
     }
     set half [expr {[lindex $v(vdd) 0] / 2.0}]
     set tp1e [residue::crossings $t $v(p1e) $half fall]
     set tp2e [residue::crossings $t $v(p2e) $half fall]
-    set ttrk [residue::crossings $t $v(trk) $half fall]
     set thld [residue::crossings $t $v(hld) $half rise]
     if {[llength $tp2e] < $nconv} { return -code error "aperture: [llength $tp2e] conversions found, $nconv needed" }
     set ::aperture::src_t $t
@@ -84,20 +83,17 @@ proc aperture::measure {r} {
         set ts ""
         foreach x $tp1e { if {$x < $tr} { set ts $x } }
         if {$ts eq ""} { return -code error "aperture: no p1e fall before t=$tr" }
-        set tt ""
-        foreach x $ttrk { if {$x > $ts - 2e-9} { set tt $x; break } }
         set th ""
-        if {$tt ne ""} { foreach x $thld { if {$x > $tt} { set th $x; break } } }
-        if {$th eq "" || $th > $tr} { return -code error "aperture: no flash hold window after t=$ts" }
+        foreach x $thld { if {$x > $ts} { set th $x; break } }
+        if {$th eq "" || $th + 4e-9 > $tr} { return -code error "aperture: no flash hold window after t=$ts" }
         set vref [expr {[residue::mean_before $t $v(vrp) $tr] - [residue::mean_before $t $v(vrn) $tr]}]
         set d 0
         foreach b {d0 d1 d2} wt {1 2 4} { if {[residue::at $t $v($b) $tr] > $half} { incr d $wt } }
         lappend times $ts
         lappend mbase [expr {($d - 3) * $vref}]
         lappend vouts [expr {[residue::mean_before $t $v(voutp) $tr] - [residue::mean_before $t $v(voutn) $tr]}]
-        # held sample, middle half of the hold window
-        set mid [expr {($tt + $th) / 2.0}]
-        lappend held [residue::mean_before $t $v(held) [expr {$mid + ($th - $tt) / 4.0}] 0 [expr {($th - $tt) / 2.0}]]
+        # flash sample, 1 to 4 ns after hld
+        lappend held [residue::mean_before $t $v(held) [expr {$th + 4e-9}] 0 3e-9]
     }
     lassign [fit_delay ::aperture::source $times 4.0 $mbase $vouts] dm gm om em
     set zeros [lrepeat [llength $times] 0.0]

@@ -6,15 +6,14 @@ source [file join $root meas aperture.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# synthetic run: 12 conversions of 100 ns, p1e falls at tick 6, trk 1 ns later, hld 3 ns later,
-# p2e at tick 14; the mdac samples at p1e + dm, the flash at p1e + df, on a 4.17 MHz sine
+# 12 conversions; the mdac samples at p1e + dm, the flash at p1e + df, its gates holding -0.3 of it
 proc synth {dm df {gain 1.0} {sign 1} {vref 0.8}} {
     set tk 6.25e-9
     set tc [expr {16 * $tk}]
     set f [expr {5.0 / (12 * $tc)}]
     set amp 0.79
     set pi [expr {acos(-1)}]
-    set names {time vsrc voutp voutn vrp vrn p1e p2e d0 d1 d2 vdd held trk hld}
+    set names {time vsrc voutp voutn vrp vrn p1e p2e d0 d1 d2 vdd held hld}
     foreach n $names { set c($n) {} }
     set vout 0.0
     set vf 0.0
@@ -40,9 +39,8 @@ proc synth {dm df {gain 1.0} {sign 1} {vref 0.8}} {
         lappend c(p2e) [expr {$j > 200 && $j < 350 ? 1.8 : ($j == 350 ? 0.9 : 0.0)}]
         foreach b {d0 d1 d2} w {1 2 4} { lappend c($b) [expr {($code & $w) ? 1.8 : 0.0}] }
         lappend c(vdd) 1.8
-        lappend c(trk) [expr {$j < 154 ? 1.8 : ($j == 154 ? 0.9 : 0.0)}]
-        lappend c(hld) [expr {$j > 166 && $j < 375 ? 1.8 : ($j == 166 ? 0.9 : 0.0)}]
-        lappend c(held) [expr {$j > 154 && $j < 375 ? $vf : [lindex $c(vsrc) end]}]
+        lappend c(hld) [expr {$j > 155 && $j < 375 ? 1.8 : ($j == 155 ? 0.9 : 0.0)}]
+        lappend c(held) [expr {$j > 155 && $j < 375 ? -0.3 * $vf + 0.05 : 0.0}]
     }
     set cols {}
     foreach n $names { lappend cols $c($n) }
