@@ -290,3 +290,13 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   pieces, so the core's straps between them are in no netlist it reads.
 - Fix: the bench's loads are the extracted core's totals on XP, XN, VOUTP, VOUTN and CMC less
   those inside ota_fc's own extraction (make pex, tt).
+
+## Controller decode late at the slow corner
+- Failed: the first run of the stock flow (scripts/ctrl_flow.sh) closed with -1.49 ns of setup
+  slack at the slow corner (ss, 1.60 V, 100 C) on the path from CMP through the ones count into
+  SEL_HI.
+- Cause: the flow maps additions onto the kit's full adders (ADDER_MAP_FILE), so the ones count
+  became a chain of four fa_2 and ha_4 cells of about 1 ns each, behind the 3 ns that CMP may
+  take after LATCH.
+- Fix: ADDER_MAP_FILE left empty in flow/ctrl/config.mk, so ABC builds the count and its
+  thresholds from plain gates: +0.31 ns setup, +0.12 ns hold after routing.
