@@ -1,5 +1,4 @@
 #!/bin/bash
-# usage: scripts/ctrl_flow.sh, from the project's root
 set -euo pipefail
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"

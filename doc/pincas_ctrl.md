@@ -1,7 +1,7 @@
 # Stage controller
 
 pincas_ctrl (rtl/pincas_ctrl.sv) runs one conversion in 16 ticks of CLK. A 4-bit tick counter
-sets the next tick's phases, and every output leaves its own flip-flop, so no phase can glitch.
+sets the next tick's phases, and every output has its own flip-flop, so no phase can glitch.
 The stage code D is the ones count of CMP[5:0], which a single bubble moves by one code at most.
 D and the nine segment selects are registered together at edge 8 and held for the conversion.
 RST_N is asserted asynchronously and released through a two-flop synchroniser. Tick 0 starts on
@@ -41,6 +41,10 @@ block on sky130hd at 160 MHz and repairs it at two corners: slow (ss, 1.60 V, 10
 (ff, 1.95 V, -40 C), both just outside the stage's supply and temperature range. The SDC sets a
 5% early and late derate and 0.1 ns of clock uncertainty. The slack is then taken on the routed
 design from its own extraction, at both corners in one OpenSTA session.
+
+The flow synthesises the RTL itself. Its Yosys run merges the next-stage phase flops into those
+of P2, P1 and P2E, so three ports share a flop through port buffers. The stage's transistor
+netlist (make ctrl) keeps one flop a port.
 
 | constraint | value | reason |
 |---|---|---|
