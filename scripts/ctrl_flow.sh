@@ -60,3 +60,9 @@ setup_320=$(worst 3.125 4)
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "setup_slack_320_ns = $setup_320"
+
+# the routed netlist through the same bench and reset test as the RTL
+routed=$(scripts/ctrl_sim.sh ctrl_bench failures "$results/6_final.v" | sed -n 's/^failures = //p')
+routed_reset=$(scripts/ctrl_sim.sh ctrl_reset unknown_outputs "$results/6_final.v" | sed -n 's/^unknown_outputs = //p')
+echo "routed_failures = $routed"
+echo "routed_unknown_outputs = $routed_reset"

@@ -61,6 +61,8 @@ netlist (make ctrl) keeps one flop a port.
 |---|---|---|
 | mismatches against the model's decode and phases | 0 | ctrl_bench, 549 conversions |
 | outputs unknown after reset | 0 | ctrl_reset |
+| mismatches of the routed netlist, 50 ps a cell | 0 | ctrl_flow, through ctrl_bench |
+| outputs of the routed netlist unknown after reset | 0 | ctrl_flow, through ctrl_reset |
 | violations after detailed routing | 0 | ctrl_flow |
 | setup slack, worst corner (slow) | 0.306 ns | ctrl_flow |
 | hold slack, worst corner (fast) | 0.115 ns | ctrl_flow |
@@ -88,5 +90,6 @@ asserts it again in every tick of a conversion, off the clock edge. It looks at 
 in reset and each tick after the release, and counts the bits ever found X or Z.
 
 Both run in Icarus through scripts/ctrl_sim.sh, which fails when a bench does not compile, stops
-early or prints no figure. The planted fault tests/faults/ctrl_decode_boundary.patch takes C4 to
+early or prints no figure. The flow script runs them again on its routed netlist, with the kit's
+functional cell models at 50 ps a cell, so that the clock tree's buffers cannot race the data. The planted fault tests/faults/ctrl_decode_boundary.patch takes C4 to
 VCM at code 2, where it belongs at VRN; ctrl_bench counts 1806 failures with it.
