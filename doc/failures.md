@@ -299,4 +299,4 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   became a chain of four fa_2 and ha_4 cells of about 1 ns each, behind the 3 ns that CMP may
   take after LATCH.
 - Fix: ADDER_MAP_FILE left empty in flow/ctrl/config.mk, so ABC builds the count and its
-  thresholds from plain gates: +0.31 ns setup, +0.12 ns hold after routing.
+  thresholds from plain gates: 0.31 ns of setup slack after routing.

@@ -73,7 +73,7 @@ netlist (make ctrl) keeps one flop a port.
 The flow takes about 3 minutes on two threads.
 
 At 320 MHz (20 MS/s) the routed block misses at the slow corner. The comparators' 3 ns does
-not scale with the clock and fills a whole 3.125 ns tick, and the counter-to-select paths and
+not scale with the clock and fills a whole 3.125 ns tick, and the register-to-select paths and
 the outputs' 1 ns budget miss as well (-0.86 and -0.38 ns). A 20 MS/s mode needs the decision
 window widened in the tick plan, not only a faster clock.
 
