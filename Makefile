@@ -13,7 +13,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists layout pex plot stage tcltest signoff test crossed clean
+.PHONY: all build netlists layout pex plot stage tcltest signoff test crossed sine clean
 all: build stage
 
 build: netlists ctrl
@@ -66,6 +66,12 @@ stage: build pex
 
 tcltest:
 	tclsh tests/all.tcl
+
+# a near-Nyquist full-scale sine through the model, the flash strobed SKEW ns after the sample
+SKEW ?= 0.5
+sine:
+	@mkdir -p build/model
+	cd build/model && tclsh ../../model/run.tcl sine $(SKEW)
 
 # the crossed corners of crossed/crossed.toml, outside CI; writes doc/crossed.md
 crossed: build pex

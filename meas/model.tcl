@@ -1,0 +1,139 @@
+# figures of the real-number model's runs and of the block decks that feed it
+
+namespace eval modelmeas {
+    # sigma(V_drop) ratio between V_Y = V_rp and V_Y = V_CM: sqrt(1 + 1.5 (0.4 / 0.8)^2)
+    variable ratio_eq [expr {sqrt(1.375)}]
+}
+
+proc modelmeas::number {x what} {
+    if {![string is double -strict $x] || [string tolower $x] in {nan -nan inf -inf}} {
+        return -code error "model: $what is not a number: '$x'"
+    }
+    return $x
+}
+
+# "name = number" lines of a log as a dict; a name printed twice keeps its last value, and a
+# listed name that is missing or not a number is an error
+proc modelmeas::figures {text {need {}}} {
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v]} {
+            dict set out $k $v
+        }
+    }
+    foreach k $need {
+        if {![dict exists $out $k]} { return -code error "model: no figure $k" }
+        number [dict get $out $k] $k
+    }
+    return $out
+}
+
+# numbers of a whitespace-separated table, as one flat list
+proc modelmeas::read_table {path} {
+    if {![file readable $path]} { return -code error "model: no file $path" }
+    set f [open $path r]
+    set data [read $f]
+    close $f
+    set out {}
+    foreach x $data { lappend out [number $x "a value of $path"] }
+    if {[llength $out] == 0} { return -code error "model: $path is empty" }
+    return $out
+}
+
+proc modelmeas::sigma {xs} {
+    set n [llength $xs]
+    if {$n < 2} { return -code error "model: a sigma needs two values or more" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set s 0.0
+    foreach x $xs { set s [expr {$s + ($x - $m) ** 2}] }
+    return [expr {sqrt($s / ($n - 1))}]
+}
+
+# sigma about each column's own mean, pooled over the columns (one column a code boundary, whose
+# systematic error is no part of the spread)
+proc modelmeas::sigma_pooled {values ncol} {
+    set n [llength $values]
+    if {$ncol < 1 || $n % $ncol != 0 || $n / $ncol < 2} {
+        return -code error "model: $n values do not fill rows of $ncol"
+    }
+    set v 0.0
+    for {set c 0} {$c < $ncol} {incr c} {
+        set col {}
+        for {set i $c} {$i < $n} {incr i $ncol} { lappend col [lindex $values $i] }
+        set v [expr {$v + [sigma $col] ** 2}]
+    }
+    return [expr {sqrt($v / $ncol)}]
+}
+
+# |sigma_rp / sigma_cm - ratio_eq| / ratio_eq in %
+proc modelmeas::ratio_err_pct {sigma_rp sigma_cm} {
+    variable ratio_eq
+    if {$sigma_cm <= 0} { return -code error "model: sigma at V_CM is not positive" }
+    return [expr {100.0 * abs($sigma_rp / $sigma_cm - $ratio_eq) / $ratio_eq}]
+}
+
+# DNL of a code histogram from a uniform ramp; the end codes take the overrange and are left out.
+# Returns {worst |DNL| in LSB, missing codes}.
+proc modelmeas::dnl {hist} {
+    set n [llength $hist]
+    if {$n < 4} { return -code error "model: histogram of $n codes" }
+    set inner [lrange $hist 1 end-1]
+    foreach h $inner {
+        if {![string is integer -strict $h] || $h < 0} { return -code error "model: bad histogram count '$h'" }
+    }
+    set total [tcl::mathop::+ {*}$inner]
+    if {$total == 0} { return -code error "model: empty histogram" }
+    set mean [expr {double($total) / [llength $inner]}]
+    set worst 0.0
+    set missing 0
+    foreach h $inner {
+        set d [expr {$h / $mean - 1.0}]
+        if {abs($d) > $worst} { set worst [expr {abs($d)}] }
+        if {$h == 0} { incr missing }
+    }
+    return [list $worst $missing]
+}
+
+# Worst |model - core| over the compared inputs, each side taken from its own zero-input
+# conversion, so that neither offset enters.
+proc modelmeas::agreement {model core model_zero core_zero} {
+    if {[llength $model] != [llength $core] || [llength $model] == 0} {
+        return -code error "model: [llength $model] model residues against [llength $core] of the core"
+    }
+    set worst -1.0
+    foreach m $model c $core {
+        set e [expr {abs(($m - $model_zero) - ($c - $core_zero))}]
+        if {$e > $worst} { set worst $e }
+    }
+    return $worst
+}
+
+# SNDR of a coherent record by a three-parameter sine fit at a known number of cycles
+proc modelmeas::sndr_db {codes cycles} {
+    set n [llength $codes]
+    if {$n < 16 || $cycles <= 0 || $cycles >= $n / 2} { return -code error "model: bad record ($n points, $cycles cycles)" }
+    set pi [expr {acos(-1)}]
+    set a 0.0
+    set b 0.0
+    set m [expr {[tcl::mathop::+ {*}$codes] / double($n)}]
+    set k 0
+    foreach y $codes {
+        set w [expr {2.0 * $pi * $cycles * $k / $n}]
+        set a [expr {$a + ($y - $m) * cos($w)}]
+        set b [expr {$b + ($y - $m) * sin($w)}]
+        incr k
+    }
+    set a [expr {2.0 * $a / $n}]
+    set b [expr {2.0 * $b / $n}]
+    set err 0.0
+    set k 0
+    foreach y $codes {
+        set w [expr {2.0 * $pi * $cycles * $k / $n}]
+        set err [expr {$err + ($y - $m - $a * cos($w) - $b * sin($w)) ** 2}]
+        incr k
+    }
+    set ps [expr {($a * $a + $b * $b) / 2.0}]
+    set pn [expr {$err / $n}]
+    if {$pn <= 0} { return -code error "model: no noise or distortion in the record" }
+    return [expr {10.0 * log10($ps / $pn)}]
+}
