@@ -72,24 +72,36 @@ proc modelmeas::ratio_err_pct {sigma_rp sigma_cm} {
     return [expr {100.0 * abs($sigma_rp / $sigma_cm - $ratio_eq) / $ratio_eq}]
 }
 
-# DNL of a code histogram from a uniform ramp; the end codes take the overrange and are left out.
-# Returns {worst |DNL| in LSB, missing codes}.
-proc modelmeas::dnl {hist} {
-    set n [llength $hist]
-    if {$n < 4} { return -code error "model: histogram of $n codes" }
-    set inner [lrange $hist 1 end-1]
-    foreach h $inner {
-        if {![string is integer -strict $h] || $h < 0} { return -code error "model: bad histogram count '$h'" }
+# DNL of the codes of a uniform ramp of per_lsb samples an LSB. Each code's width runs from the
+# first sample at or above it to the first at or above the next, so a converter that steps back
+# at a stage boundary shows its wide code (a histogram would count the overlap once more and read
+# +1). The end codes take the overrange and are left out. Returns {worst |DNL| in LSB, missing codes}.
+proc modelmeas::dnl {codes per_lsb} {
+    if {$per_lsb <= 0} { return -code error "model: $per_lsb samples an LSB" }
+    set top -1
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0} { return -code error "model: bad code '$c'" }
+        if {$c > $top} { set top $c }
     }
-    set total [tcl::mathop::+ {*}$inner]
-    if {$total == 0} { return -code error "model: empty histogram" }
-    set mean [expr {double($total) / [llength $inner]}]
+    if {$top < 3} { return -code error "model: a ramp of [llength $codes] codes reaches code $top" }
+    set first [lrepeat [expr {$top + 1}] -1]
+    set seen [lrepeat [expr {$top + 1}] 0]
+    set i 0
+    set high -1
+    foreach c $codes {
+        lset seen $c 1
+        while {$high < $c} {
+            incr high
+            lset first $high $i
+        }
+        incr i
+    }
     set worst 0.0
     set missing 0
-    foreach h $inner {
-        set d [expr {$h / $mean - 1.0}]
+    for {set k 1} {$k < $top} {incr k} {
+        set d [expr {([lindex $first [expr {$k + 1}]] - [lindex $first $k]) / double($per_lsb) - 1.0}]
         if {abs($d) > $worst} { set worst [expr {abs($d)}] }
-        if {$h == 0} { incr missing }
+        if {![lindex $seen $k]} { incr missing }
     }
     return [list $worst $missing]
 }

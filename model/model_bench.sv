@@ -132,22 +132,18 @@ module model_bench;
         st.reset_caps();
     endtask
 
-    // code histogram of a fine ramp, 2 LSB past each end
+    // codes of a fine ramp, 2 LSB past each end
     task automatic ramp(input string file, input integer per_lsb);
-        integer hist[0:1023];
         integer f, n;
-        real lsb, v0;
+        real lsb, v0, v;
         lsb = 2.0 * (st.vrp - st.vrn) / 1024.0;
         v0 = -(st.vrp - st.vrn) - 2.0 * lsb;
         n = (1024 + 4) * per_lsb;
-        for (int c = 0; c < 1024; c++) hist[c] = 0;
-        for (int k = 0; k < n; k++) begin
-            real v;
-            v = v0 + (k + 0.5) * lsb / per_lsb;
-            hist[convert(v, v, 1'b0)]++;
-        end
         f = $fopen({dir, "/", file}, "w");
-        for (int c = 0; c < 1024; c++) $fwrite(f, "%0d\n", hist[c]);
+        for (int k = 0; k < n; k++) begin
+            v = v0 + (k + 0.5) * lsb / per_lsb;
+            $fwrite(f, "%0d\n", convert(v, v, 1'b0));
+        end
         $fclose(f);
     endtask
 
@@ -203,11 +199,11 @@ module model_bench;
             ramps = iarg("ramps", ramps);
             per_lsb = iarg("per_lsb", per_lsb);
             ratio_study(draws);
-            ramp("hist_layout.txt", per_lsb);
+            ramp("ramp_layout.txt", per_lsb);
             st.cap_seed = 7;
             for (int m = 0; m < ramps; m++) begin
                 st.draw_caps();
-                ramp($sformatf("hist_draw%0d.txt", m), per_lsb);
+                ramp($sformatf("ramp_draw%0d.txt", m), per_lsb);
             end
         end
         else if (mode == "agree") begin

@@ -352,7 +352,7 @@ proc model::budget {} {
         if {$i == 0} {
             foreach y {vcm vrp} { set sig($y) [modelmeas::sigma_pooled [modelmeas::read_table [file join $env(DIR) vdrop_$y.txt]] 6] }
         }
-        lassign [modelmeas::dnl [modelmeas::read_table [file join $env(DIR) hist_layout.txt]]] dnl missing
+        lassign [modelmeas::dnl [modelmeas::read_table [file join $env(DIR) ramp_layout.txt]] 32] dnl missing
         set worst_dnl [expr {max($worst_dnl, $dnl)}]
         set worst_missing [expr {max($worst_missing, $missing)}]
         incr i

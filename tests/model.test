@@ -32,20 +32,21 @@ test model-kat-3 {a held summing node (factor 2 on the first boundary) would fai
     list [near 14.0 [dict get $kat kat_vrp_b0_mv] 0.05] [near 3.5 [dict get $kat kat_vrp_b0_mv] 0.05]
 } -result {0 0}
 
-test model-dnl-1 {DNL and missing codes of a known histogram, end codes left out} -body {
-    lassign [modelmeas::dnl {999 10 10 10 10 10 10 10 10 20 0 999}] d m
+test model-dnl-1 {a code twice as wide reads +1, a missing one -1 and counts} -body {
+    lassign [modelmeas::dnl {0 0 0 0 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 5 5 5 5 6 6 6 6 7} 4] d m
     list [format %.3f $d] $m
 } -result {1.000 1}
 
-test model-dnl-2 {the widest code is found first or last} -body {
-    set a [lindex [modelmeas::dnl {0 15 10 10 10 9 0}] 0]
-    set b [lindex [modelmeas::dnl {0 9 10 10 10 15 0}] 0]
+test model-dnl-2 {a step back of 3 codes leaves the code before it 5 LSB wide, early or late in the ramp} -body {
+    set up {0 0 1 1 2 2 3 3 4 4 5 5 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11}
+    set a [lindex [modelmeas::dnl $up 2] 0]
+    set b [lindex [modelmeas::dnl {0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 6 6 7 7 8 8 9 9 10 10 11} 2] 0]
     list [format %.3f $a] [format %.3f $b]
-} -result {0.389 0.389}
+} -result {4.000 4.000}
 
-test model-dnl-3 {a garbled histogram fails} -body {
-    modelmeas::dnl {0 10 x 10 0}
-} -returnCodes error -match glob -result {*bad histogram*}
+test model-dnl-3 {a garbled ramp fails} -body {
+    modelmeas::dnl {0 1 x 3 4} 1
+} -returnCodes error -match glob -result {*bad code*}
 
 test model-sigma-1 {sample sigma of a known list} -body {
     format %.4f [modelmeas::sigma {1 2 3 4 5}]

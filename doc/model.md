@@ -1,0 +1,87 @@
+# Real-number model of the stage
+
+The model (model/mcs_stage.sv, Icarus `iverilog -g2012`) solves the charge equations of the MCS
+MDAC on both sides together, as in the appendix of Analysis of Capacitor Mismatch in Segment of
+MDAC at Pipelined ADC with Merged Capacitor Switching Technique. The charge on each top plate is
+kept from the sample (top plates at V_CM, bottom plates at the input) into amplification (C1 at
+the output, C2 to C4 at V_rp, V_Y or V_rn by the code). The OTA's input difference is the output
+over its gain, the CMFB holds the output CM at V_CM, and the summing nodes' CM is left free. At
+V_Y = V_rp it moves by (V_Y - V_CM)/4 for each segment at V_Y, and this term is what makes the
+sigma ratio 1.1726. Holding each summing node at V_CM instead gives about 1.41.
+
+The settled residue then passes a single pole with slew over the 37.5 ns of amplification,
+starting from the reset (zero). The OTA's gain falls with the output from A_0 to A_swing at
+0.76 V differential (1/A grows with the square of the output), and the model solves with the
+secant gain at its own output. The flash decides on the input at the sample time plus the strobe
+skew, with each comparator's trip error added to its threshold.
+
+## Parameters
+
+Every parameter comes from a simulation in the same command run, at the corner that signoff
+gives it.
+
+| parameter | source |
+|---|---|
+| C1p..C4p, C1n..C4n | the cap_mim_m3_1 devices of the extracted core on XP and XN, each mapped to its unit by the switch on its bottom net (P2 to VOUTP/VOUTN is C1, SELHj is C(j+1)); each device's value from a small-signal run at this corner, plus the extracted wiring between its two plates |
+| mismatch | the kit's sigma(dC/C) = 0.47 %um / sqrt((w + 0.15)(l + 0.15)), from the extracted w and l |
+| C_p | extracted core, one transient: 0.15 tick after the sample the top plates float while the bottom plates still track, and a 50 mV differential input step reaches the summing nodes by the share C_sum/(C_sum + C_p); a warm-up conversion without the step takes out the top plates' own settling |
+| A_0, A_swing, loop UGF | the ota_stab deck on the extracted OTA (a_dc_db, a_swing_db, ugf_mhz); tau = 1/(2 pi UGF) |
+| slew rate | extracted core, the steepest 1 ns of the residue's rise in the seven conversions |
+| trip errors | benches/flash.sp at this corner (its own draw), and one more draw with the command's own seed (101) |
+| offset (agree) | extracted core, a conversion at zero input and code 3, which is not one of the compared inputs |
+| kT/C noise (sndr) | .noise of the extracted core held in its sampling phase, at the summing nodes, times (C_sum + C_p)/C_sum |
+| OTA noise (sndr) | .noise of the ota_stab deck's amplify configuration at the output |
+
+C_p is measured on the differential share and given to both sides. Each side's own share also
+holds the CM move of the OTA's tail node, which is square-law in the input step and no
+capacitance of the summing node. The input pair's gate (80/0.5 um, LVT) is most of C_p: about
+310 fF a side, so the feedback factor with it is 0.167 at tt. The beta that ota_stab prints
+(0.234) leaves the OTA's own input capacitance out, because it sits on the OTA's side of the probe.
+
+## Benches
+
+| bench | rows | prints |
+|---|---|---|
+| model_budget | sigma_ratio, dnl, missing_codes (every corner) | the block parameters; sigma_vcm_mv, sigma_vrp_mv, sigma_ratio, ratio_err_pct; dnl_max_lsb, missing_codes |
+| agree | agreement (tt) | res0..res6 of the model and of the core, each less its own zero-input conversion; err_max_mv |
+| model_sndr | sndr (stretch, tt) | noise_in_uv, noise_out_uv, sndr_db (an estimate) |
+
+The sigma ratio takes 10,000 draws of the eight units (fixed seed) and V_drop - V_ref at the six
+boundaries, at V_Y = V_CM and at V_Y = V_rp on the same draws. The sigma of each boundary is taken
+about its own mean and pooled over the six, because at V_Y = V_rp the boundaries have systematic
+errors of their own through C_p.
+
+DNL and missing codes come from a 10-bit converter of this stage and an ideal 8-bit back end, with
+the output 128 D + B (B the back end's code of the residue on +-V_ref). A ramp of 32 points an LSB
+runs from 2 LSB below to 2 LSB above full scale, once for each set of trip errors. A code's width
+runs from the first point at or above it to the first at or above the next, so a stage that steps
+back at a boundary shows a wide code. The end codes are left out. The layout's capacitors are
+used as extracted, without a random draw.
+
+The model_sndr bench records 4,096 conversions of a coherent sine at 409 cycles and 0.98 of full
+scale, with Gaussian kT/C noise at the input and OTA noise at the residue, and fits a sine of
+known frequency (three parameters). Everything left after the fit counts as noise and distortion.
+ngspice has no periodic noise analysis, so both noise figures are estimates from .noise.
+
+## Strobe skew
+
+`make sine SKEW=0.5` runs a full-scale sine (0.995 V_ref) at 2039/4096 of f_s (4.978 MHz at
+10 MS/s) through the model with ideal blocks. The MDAC samples at t and the flash at t + SKEW
+(ns). It prints the worst |residue| against the next stage's +-0.8 V and the number of conversions
+outside it.
+
+| SKEW (ns) | worst residue (V) | outside |
+|---|---|---|
+| 0 | 0.784 | 0 |
+| 0.5 | 0.784 | 0 |
+| 6.25 (one tick) | 1.020 | 416 of 4096 |
+
+## Known answer
+
+`make tcltest` (tests/model.test) solves the equations with +1 % on C2p alone, an ideal OTA, no
+C_p and V_rp - V_rn = 0.8 V. The change of V_drop must be, within 0.05 mV:
+
+| boundary (D) | 0/1 | 1/2 | 2/3 | 3/4 | 4/5 | 5/6 |
+|---|---|---|---|---|---|---|
+| V_Y = V_CM | +4.0 | 0 | 0 | 0 | 0 | +4.0 |
+| V_Y = V_rp | +7.0 | -1.0 | -1.0 | +1.0 | +1.0 | +1.0 |
