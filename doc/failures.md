@@ -290,3 +290,32 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   pieces, so the core's straps between them are in no netlist it reads.
 - Fix: the bench's loads are the extracted core's totals on XP, XN, VOUTP, VOUTN and CMC less
   those inside ota_fc's own extraction (make pex, tt).
+
+## Summing-node C_p read from a large input step
+- Failed: the model's first C_p, from a 0.2 V differential step at the floating top plates, came
+  out 229 fF on XP and 398 fF on XN (model_budget, tt), on a core drawn symmetric.
+- Cause: a 66 mV step a side takes the OTA's input pair (80/0.5 um LVT) out of its linear range.
+  The tail node then moves with the square of the step, and the top plates' CM with it through
+  the gates, which reads as unequal capacitance. The top plates' own settling after P1E falls
+  was also in the reading.
+- Fix: a 50 mV step, less the same interval of a warm-up conversion without the step, and the
+  differential share (XP - XN over VINP - VINN) for both sides: 314 fF a side at tt, most of it
+  the input pair's gate.
+
+## Sigma ratio pooled over the systematic errors of the boundaries
+- Failed: sigma_ratio read 165.8 (sigma of V_drop 71.9 mV at V_Y = V_rp, 0.43 mV at V_CM).
+- Cause: the six boundaries' V_drop errors were pooled into one sigma. At V_Y = V_rp the summing
+  nodes' CM moves 0.1 V for each segment at V_Y, and through C_p each boundary gets its own
+  systematic error, which the pooled sigma counted as spread.
+- Fix: each boundary's sigma about its own mean, pooled over the six: 0.510 against 0.432 mV,
+  ratio 1.182 against the equation's 1.1726 (0.8 %).
+
+## DNL from a histogram hid a stage that steps back
+- Failed: with one DAC unit 11.6 % large, the histogram DNL of the model's 10-bit converter read
+  0.999 LSB and no missing code, inside the 1 LSB row.
+- Cause: the too-large DAC step makes the output code step back by about 7 codes at that
+  boundary. The overlapped codes are hit twice, and a histogram reads that as +1 whatever the
+  size of the step back.
+- Fix: DNL from code transitions of the same fine ramp, each code's width from the first point
+  at or above it to the first at or above the next: the same unit now reads 7.1 LSB, the drawn
+  array 0.06 to 0.13 LSB.
