@@ -1,5 +1,3 @@
-# figures of the real-number model's runs and of the block decks that feed it
-
 namespace eval modelmeas {
     # sigma(V_drop) ratio between V_Y = V_rp and V_Y = V_CM: sqrt(1 + 1.5 (0.4 / 0.8)^2)
     variable ratio_eq [expr {sqrt(1.375)}]
@@ -12,8 +10,7 @@ proc modelmeas::number {x what} {
     return $x
 }
 
-# "name = number" lines of a log as a dict; a name printed twice keeps its last value, and a
-# listed name that is missing or not a number is an error
+# "name = number" lines of a log, the last of each name
 proc modelmeas::figures {text {need {}}} {
     set out [dict create]
     foreach line [split $text \n] {
@@ -49,8 +46,8 @@ proc modelmeas::sigma {xs} {
     return [expr {sqrt($s / ($n - 1))}]
 }
 
-# sigma about each column's own mean, pooled over the columns (one column a code boundary, whose
-# systematic error is no part of the spread)
+# sigma about each column's own mean, pooled over the columns: a boundary's systematic error
+# is no part of the spread
 proc modelmeas::sigma_pooled {values ncol} {
     set n [llength $values]
     if {$ncol < 1 || $n % $ncol != 0 || $n / $ncol < 2} {
@@ -72,10 +69,9 @@ proc modelmeas::ratio_err_pct {sigma_rp sigma_cm} {
     return [expr {100.0 * abs($sigma_rp / $sigma_cm - $ratio_eq) / $ratio_eq}]
 }
 
-# DNL of the codes of a uniform ramp of per_lsb samples an LSB. Each code's width runs from the
-# first sample at or above it to the first at or above the next, so a converter that steps back
-# at a stage boundary shows its wide code (a histogram would count the overlap once more and read
-# +1). The end codes take the overrange and are left out. Returns {worst |DNL| in LSB, missing codes}.
+# worst |DNL| and missing codes of a uniform ramp, per_lsb samples an LSB, end codes left out.
+# A code's width runs from the first sample at or above it to the first at or above the next.
+# A histogram would read a stage that steps back at a boundary as +1, however far back it steps.
 proc modelmeas::dnl {codes per_lsb} {
     if {$per_lsb <= 0} { return -code error "model: $per_lsb samples an LSB" }
     set top -1
@@ -106,8 +102,7 @@ proc modelmeas::dnl {codes per_lsb} {
     return [list $worst $missing]
 }
 
-# Worst |model - core| over the compared inputs, each side taken from its own zero-input
-# conversion, so that neither offset enters.
+# worst |model - core|, each side less its own zero-input conversion
 proc modelmeas::agreement {model core model_zero core_zero} {
     if {[llength $model] != [llength $core] || [llength $model] == 0} {
         return -code error "model: [llength $model] model residues against [llength $core] of the core"

@@ -100,8 +100,8 @@ module mcs_stage;
         return 1.0 / a0 + k * v * v;
     endfunction
 
-    // Charge on each top plate kept from the sample, output CM held at vcm by the CMFB, the OTA's
-    // input difference set by its gain; the summing nodes' CM is left free.
+    // charge on each top plate kept from the sample, output CM held at vcm by the CMFB, the OTA's
+    // input difference set by its gain, the summing nodes' CM left free
     //   p: sp vxp - c1p vop - sum cjp vbjp = csp (vcm - vinp) + cpar_p vcm
     //   n: sn vxn - c1n von - sum cjn vbjn = csn (vcm - vinn) + cpar_n vcm
     //   vxp - vxn = -(vop - von) / A,  vop + von = 2 vcm

@@ -23,8 +23,7 @@ proc model::setenv {} {
     close $f
 }
 
-# A deck: title, the corner's header, the cells, then the body; runs in SIGNOFF_DIR and
-# returns its log. A failed run, or a missing figure, is an error.
+# one deck in SIGNOFF_DIR, the corner's header and the cells ahead of its body
 proc model::ngspice {name title body need {header ""}} {
     variable env
     variable root
@@ -54,7 +53,7 @@ proc model::ngspice {name title body need {header ""}} {
     return $text
 }
 
-# A deck file of the project: its title line and the rest
+# title line and body of a deck of the project
 proc model::deckfile {path} {
     variable root
     set f [open [file join $root $path] r]
@@ -64,9 +63,8 @@ proc model::deckfile {path} {
     return [list [string range $text 0 [expr {$nl - 1}]] [string range $text [expr {$nl + 1}] end]]
 }
 
-# The array's units in the extracted core: each top-plate device (XP or XN) by its bottom net,
-# which the switches name: P2 to VOUTP/VOUTN is unit 1, SELHj is unit j + 1. Returns a dict
-# side,unit -> {w l bottom_net}, with the top-to-bottom wiring capacitance of each unit.
+# the extracted array's units, each named by the switch on its bottom net (P2 to the output is
+# C1, SELHj is C(j+1)), with the wiring between its plates
 proc model::units {} {
     variable env
     set f [open $env(NETLIST) r]
@@ -215,8 +213,7 @@ proc model::flash {seeds} {
     return $sets
 }
 
-# The core's transient: residues at the zero input and the seven, the summing nodes' share of
-# the tick-6 step (for C_p), the slew of the largest residue
+# extracted core: residues, the step's share at the summing nodes, slew
 proc model::core {} {
     variable env
     lassign [deckfile model/core.sp] title body
@@ -265,8 +262,8 @@ proc model::core_measure {r fs} {
     if {abs($d(vinp)) < 0.01 || abs($d(vinn)) < 0.01} {
         return -code error "model: the input step of the zero conversion is missing ($d(vinp), $d(vinn))"
     }
-    # The differential share sets C_p of both sides: each side's own share also holds the tail
-    # node's square-law move, a CM shift of the top plates that is no capacitance of theirs.
+    # each side's own share also holds the tail node's square-law move, which shifts the top
+    # plates' CM, so the differential share sets C_p of both sides
     set share [expr {($d(xp) - $d(xn)) / ($d(vinp) - $d(vinn))}]
     return [dict create zero [lindex $res 0] res [lrange $res 1 end] vref $vref \
         share_p $share share_n $share \
@@ -366,9 +363,7 @@ proc model::budget {} {
     puts "missing_codes = $worst_missing"
 }
 
-# Model against the extracted core at the seven inputs. Each side is taken from its own
-# conversion at zero input (code 3), which is not one of the seven, so the core's offset enters
-# the model from there.
+# each side is taken less its own conversion at zero input (code 3), which is not one of the seven
 proc model::agree {} {
     setenv
     lassign [blocks] args core
@@ -387,8 +382,8 @@ proc model::agree {} {
     puts "err_max_mv = [format %.4f [expr {1e3 * [modelmeas::agreement $model $corev [dict get $figs model_zero_v] [dict get $core zero]]}]]"
 }
 
-# Noise of a clocked circuit is an estimate: the sampled noise from the core held in its sampling
-# phase, the OTA's from the amplify configuration of the ota_stab deck, both by .noise
+# noise estimates by .noise: the core held in its sampling phase, and the ota_stab deck's
+# amplify configuration
 proc model::noise {csum cpar} {
     lassign [deckfile model/noise.sp] title body
     set x [dict get [modelmeas::figures [ngspice noise_core $title $body {onoise_total}] {onoise_total}] onoise_total]
