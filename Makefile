@@ -67,11 +67,13 @@ stage: build pex
 tcltest:
 	tclsh tests/all.tcl
 
-# a near-Nyquist full-scale sine through the model, the flash strobed SKEW ns after the sample
+# a near-Nyquist full-scale sine through the model, the flash strobed SKEW ns after the sample;
+# MODEL_ARGS takes the model's own plusargs (+trip4=0.02)
 SKEW ?= 0.5
+MODEL_ARGS ?=
 sine:
 	@mkdir -p build/model
-	cd build/model && tclsh ../../model/run.tcl sine $(SKEW)
+	cd build/model && tclsh ../../model/run.tcl sine $(SKEW) $(MODEL_ARGS)
 
 # the crossed corners of crossed/crossed.toml, outside CI; writes doc/crossed.md
 crossed: build pex

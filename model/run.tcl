@@ -414,10 +414,11 @@ proc model::sndr {} {
     puts "sndr_db = [format %.2f [modelmeas::sndr_db $codes [dict get $figs sndr_cycles]]]"
 }
 
-# near-Nyquist full-scale sine through the model with ideal blocks and a strobe skew in ns
-proc model::sine {skew_ns} {
+# near-Nyquist full-scale sine through the model, ideal blocks unless plusargs of the model
+# follow (+trip4=0.02, +a0=3000, ...)
+proc model::sine {skew_ns args} {
     modelmeas::number $skew_ns "the skew"
-    puts [vvp sine +skew=[expr {$skew_ns * 1e-9}]]
+    puts [vvp sine +skew=[expr {$skew_ns * 1e-9}] {*}$args]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -63,12 +63,46 @@ scale, with Gaussian kT/C noise at the input and OTA noise at the residue, and f
 known frequency (three parameters). Everything left after the fit counts as noise and distortion.
 ngspice has no periodic noise analysis, so both noise figures are estimates from .noise.
 
+## Results
+
+From `signoff sim signoff/pincas.toml BENCH --corner CORNER`, one corner a run. The core and the
+OTA are extracted, the flash and the next-stage load are schematic.
+
+| corner | C_u (fF) | C_p (fF) | A_0 (dB) | A_swing (dB) | loop UGF (MHz) | slew (V/us) | sigma at V_CM / V_rp (mV) | ratio | ratio_err_pct | dnl_max_lsb | missing_codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 156.75 | 313.8 | 76.58 | 74.53 | 47.3 | 222 | 0.432 / 0.510 | 1.1815 | 0.76 | 0.125 | 0 |
+| slow_cold | 177.64 | 309.5 | 75.63 | 72.93 | 54.3 | 266 | 0.432 / 0.510 | 1.1805 | 0.67 | 0.125 | 0 |
+| slow_hot | 177.64 | 303.0 | 76.03 | 70.58 | 41.1 | 248 | 0.432 / 0.510 | 1.1804 | 0.66 | 0.125 | 0 |
+| fast_hot | 137.38 | 313.0 | 76.79 | 74.19 | 44.1 | 181 | 0.432 / 0.511 | 1.1827 | 0.86 | 0.125 | 0 |
+
+The worst trip error in the two flash draws is 7.5 mV at every corner. The DNL of 0.125 LSB is
+the residue's gain error (about 0.76 mV at full swing) at the stage's code boundaries.
+
+At tt the model's residue at the seven inputs lies within 0.125 mV of the extracted core
+(agree, err_max_mv, limit 1.5 mV), and the gain error at +-0.79 V is 0.75 mV in the model
+against 0.84 mV in the core. model_sndr gives 60.67 dB at tt, with 177 uV rms of sampled noise
+at the input and 569 uV rms of OTA noise at the residue (estimates).
+
+With C2p drawn at 9.0 um instead of 8.5 um (a trial of the layout script through `make layout
+pex`), the unit reads 175.35 fF, and dnl_max_lsb is 7.25 at tt.
+
+| bench | corner | wall time (s) | of which ngspice (s) |
+|---|---|---|---|
+| model_budget | tt | 229 | 118 |
+| model_budget | slow_cold | 239 | 130 |
+| model_budget | slow_hot | 256 | 131 |
+| model_budget | fast_hot | 239 | 117 |
+| agree | tt | 138 | 62 |
+| model_sndr | tt | 155 | 69 |
+
 ## Strobe skew
 
 `make sine SKEW=0.5` runs a full-scale sine (0.995 V_ref) at 2039/4096 of f_s (4.978 MHz at
 10 MS/s) through the model with ideal blocks. The MDAC samples at t and the flash at t + SKEW
 (ns). It prints the worst |residue| against the next stage's +-0.8 V and the number of conversions
-outside it.
+outside it. MODEL_ARGS passes the model's own parameters, for example a trip error of 90 mV on
+comparator 4 (`MODEL_ARGS=+trip4=0.09`): with it, 0.5 ns of skew leaves the residue at 0.799 V and
+2 ns puts 31 conversions outside.
 
 | SKEW (ns) | worst residue (V) | outside |
 |---|---|---|
