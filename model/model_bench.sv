@@ -5,7 +5,7 @@ module model_bench;
 
     string mode;
     string dir;
-    integer fd;
+    real fs = 10e6;
 
     function automatic real arg(input string name, input real v);
         real x;
@@ -39,12 +39,13 @@ module model_bench;
         st.v_swing = arg("v_swing", st.v_swing);
         st.tau = arg("tau", st.tau);
         st.slew = arg("slew", st.slew);
-        st.t_amp = arg("t_amp", st.t_amp);
         st.offset = arg("offset", st.offset);
         st.noise_in = arg("noise_in", st.noise_in);
         st.noise_out = arg("noise_out", st.noise_out);
         for (int i = 0; i < COMPARATORS; i++) st.trip[i] = arg($sformatf("trip%0d", i), st.trip[i]);
         st.skew = arg("skew", st.skew);
+        fs = arg("fs", fs);
+        st.t_amp = arg("t_amp", 6.0 / (16.0 * fs));
         st.reset_caps();
     endtask
 
@@ -183,13 +184,11 @@ module model_bench;
 
     initial begin
         integer draws, ramps, per_lsb, n;
-        real fs, fin, amp, vref;
+        real fin, amp, vref;
         if (!$value$plusargs("mode=%s", mode)) mode = "known";
         if (!$value$plusargs("dir=%s", dir)) dir = ".";
         read_args();
         vref = st.vrp - st.vrn;
-        fs = 10e6;
-        fs = arg("fs", fs);
         if (mode == "known") known_answer();
         else if (mode == "budget") begin
             draws = 10000;
@@ -198,7 +197,7 @@ module model_bench;
             draws = iarg("draws", draws);
             ramps = iarg("ramps", ramps);
             per_lsb = iarg("per_lsb", per_lsb);
-            ratio_study(draws);
+            if (draws > 0) ratio_study(draws);
             ramp("ramp_layout.txt", per_lsb);
             st.cap_seed = 7;
             for (int m = 0; m < ramps; m++) begin
