@@ -80,8 +80,15 @@ the residue's gain error (about 0.76 mV at full swing) at the stage's code bound
 
 At tt the model's residue at the seven inputs lies within 0.125 mV of the extracted core
 (agree, err_max_mv, limit 1.5 mV), and the gain error at +-0.79 V is 0.75 mV in the model
-against 0.84 mV in the core. model_sndr gives 60.67 dB at tt, with 177 uV rms of sampled noise
-at the input and 569 uV rms of OTA noise at the residue (estimates).
+against 0.84 mV in the core. Both benches also run at the other corners, where no row judges
+them:
+
+| corner | agree err_max_mv | sampled noise (uV rms, input) | OTA noise (uV rms, residue) | sndr_db (estimate) |
+|---|---|---|---|---|
+| tt | 0.125 | 177 | 569 | 60.67 |
+| slow_cold | 0.079 | 139 | 513 | 60.97 |
+| slow_hot | 0.124 | 178 | 602 | 60.61 |
+| fast_hot | 0.122 | 204 | 649 | 60.46 |
 
 With C2p drawn at 9.0 um instead of 8.5 um (a trial of the layout script through `make layout
 pex`), the unit reads 175.35 fF, and dnl_max_lsb is 7.25 at tt.
@@ -92,8 +99,8 @@ pex`), the unit reads 175.35 fF, and dnl_max_lsb is 7.25 at tt.
 | model_budget | slow_cold | 239 | 130 |
 | model_budget | slow_hot | 256 | 131 |
 | model_budget | fast_hot | 239 | 117 |
-| agree | tt | 138 | 62 |
-| model_sndr | tt | 155 | 69 |
+| agree | tt, slow_cold, slow_hot, fast_hot | 138, 157, 151, 166 | 62 to 72 |
+| model_sndr | tt, slow_cold, slow_hot, fast_hot | 155, 175, 169, 171 | 69 to 80 |
 
 ## Strobe skew
 
