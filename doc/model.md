@@ -99,8 +99,8 @@ pex`), the unit reads 175.35 fF, and dnl_max_lsb is 7.25 at tt.
 | model_budget | slow_cold | 239 | 130 |
 | model_budget | slow_hot | 256 | 131 |
 | model_budget | fast_hot | 239 | 117 |
-| agree | tt, slow_cold, slow_hot, fast_hot | 138, 157, 151, 166 | 62 to 72 |
-| model_sndr | tt, slow_cold, slow_hot, fast_hot | 155, 175, 169, 171 | 69 to 80 |
+| agree | tt, slow_cold, slow_hot, fast_hot | 138, 157, 151, 166 | 63 to 73 |
+| model_sndr | tt, slow_cold, slow_hot, fast_hot | 155, 175, 169, 171 | 69 to 77 |
 
 ## Strobe skew
 
