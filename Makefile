@@ -13,7 +13,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists schematics-png layout pex plot stage tcltest signoff test crossed sine clean
+.PHONY: all build netlists schematics-png layout pex plot plots stage tcltest signoff test crossed sine clean
 all: build stage
 
 build: netlists ctrl
@@ -65,6 +65,13 @@ build/pex/%.spice: build/layout/mdac_core.mag scripts/extract.tcl
 plot: build/layout/mdac_core.mag
 	signoff extract signoff/mdac_core.toml mdac_core
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/mdac_core.gds doc/mdac_core.png 1400
+
+# datasheet curves from the run folders of a signoff run of signoff/pincas.toml (RUN), with
+# matplotlib in a virtual environment of the build
+RUN ?= build/signoff/pincas/spec
+plots:
+	test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib; }
+	build/venv/bin/python scripts/plots.py $(RUN) doc
 
 # the whole stage at typical, with its residue table
 stage: build pex

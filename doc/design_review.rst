@@ -24,8 +24,10 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
        plates do, and LATCH decides a tick later on the held sample
      - codes row of the stage bench at every corner; ``stage.latch_delay_ns`` (LATCH after the
        sampling edge, 6.27 to 6.36 ns in CI)
-     - open: both sample on the P1E net and codes are 0 at every corner on DC inputs (CI), but
-       no run yet measures the sampling instants under a near-Nyquist sine (S4, with the model)
+     - closed: both sample on the P1E net; codes 0 at every corner on DC inputs (CI); under a
+       0.79 V sine at 5/12 f_s the flash samples 0.254 ns ahead of the MDAC (aperture bench, tt,
+       extracted core), and the model with that skew and every trip error at 40 mV keeps every
+       residue within +-0.8 V (worst 0.783 V of 4,096 conversions, ``make sine SKEW=-0.254``)
    * - R2 stability bench without an operating point, plain break
      - the .op puts the summing nodes near 0 V and a dead OTA reads a margin
      - high
@@ -100,15 +102,21 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
    * - S3 leaf schematics are netlists in xschem's format
      - the topology can't be read from the schematic view
      - medium
-     - to be redrawn with the model and controller work
-     - none yet
-     - open
+     - the ten leaf cells redrawn (topology placement, wires, ports, size reasons) with a symbol
+       each; supply symbols set non-global
+     - ``scripts/compare_schematics.sh 41e7e8d`` (netgen, device parameters and dot lines against
+       the netlists before the redraw); ota_stab and flash at tt before and after
+     - closed: all ten cells match; ota_stab and flash figures unchanged at tt
    * - S4 skew figure measures driver crossings, not sampling instants
      - the MDAC samples about 0.5 ns before P1E's 50 % crossing
      - medium
-     - both sample on the same P1E net; the effective skew goes to the model
-     - none yet
-     - open
+     - the aperture bench fits each block's sampling instant as a constant delay from P1E's fall
+       (the MDAC from its residues, the flash from the sample on a comparator's gates), and the
+       difference goes to the model
+     - bench ``aperture`` (``signoff sim signoff/pincas.toml aperture --corner tt``), R1's model
+       run
+     - closed: MDAC -0.653 ns, flash -0.907 ns, effective skew -0.254 ns (fit errors 0.81 and
+       0.13 mV), tt, extracted core
    * - S5 flash thresholds follow the input CM
      - +50 mV of input CM moves the +-0.5 V thresholds by 103 mV
      - high
@@ -131,12 +139,30 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
    * - T3 a single-ended model gets the sigma ratio wrong
      - ratio 1.41 instead of 1.1726
      - high
-     - to be built with the model
-     - none yet
-     - open
+     - the model solves both top-plate equations together, the output CM held at V_CM and the
+       summing nodes' CM free
+     - known answer in tests/model.test (+1 % on C2p: 4.0 and 4.0 mV at V_Y = V_CM, 7.0 and
+       1.0 mV at V_Y = V_rp); row ``sigma_ratio`` at every corner
+     - closed: ratio 1.180 to 1.183 against 1.1726, 0.66 to 0.86 % over the corners (signoff sim
+       model_budget, block parameters from the extracted core)
    * - crossed corner ss_rc_low (ss, 1.71 V, 85 C, res and cap low) at 20 MS/s
      - residue 4.51 mV and 4 code errors in the stretch 20 MS/s run
      - low (stretch)
      - none yet: the 10 MS/s rows hold there; a 20 MS/s mode at every corner is not designed
      - ``make crossed``, doc/crossed.md (not in CI)
      - open, on signoff/pending (crossed_20msps)
+   * - lesser: the stability bench's feedback factor leaves out the OTA's input capacitance
+     - ota_stab prints beta 0.234; with the input pair's gate (about 310 fF a side) the feedback
+       factor is 0.167, so the gain error at the end codes is 0.78 V / (A beta), 1.48 mV at
+       70 dB instead of the 1.23 mV budgeted
+     - low
+     - none needed: the residue rows hold with it, and the model takes C_p from the core
+     - ``model_budget`` (cpar_p_ff, cpar_n_ff); rows ``residue`` and ``agreement``
+     - closed: agreement 0.125 mV at tt (signoff sim agree)
+   * - lesser: the controller at 320 MHz (the 20 MS/s mode)
+     - routed setup slack at the slow corner, 3.125 ns a tick
+     - low (stretch)
+     - none yet: the comparators' 3 ns of decision fills a whole tick at 20 MS/s, so the tick
+       plan needs a wider decision window
+     - ``ctrl_flow`` (setup_slack_320_ns, printed only)
+     - open: -2.819 ns (signoff sim ctrl_flow), on signoff/pending (crossed_20msps)

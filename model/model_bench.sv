@@ -133,6 +133,20 @@ module model_bench;
         st.reset_caps();
     endtask
 
+    // residue across the full scale, for the datasheet
+    task automatic transfer(input string file, input integer n);
+        integer f, d;
+        real v, vref;
+        vref = st.vrp - st.vrn;
+        f = $fopen({dir, "/", file}, "w");
+        for (int k = 0; k <= n; k++) begin
+            v = vref * (2.0 * k / n - 1.0);
+            d = st.flash(v);
+            $fwrite(f, "%.6f %0d %.6f\n", v, d, st.residue(v, d));
+        end
+        $fclose(f);
+    endtask
+
     // codes of a fine ramp, 2 LSB past each end
     task automatic ramp(input string file, input integer per_lsb);
         integer f, n;
@@ -199,6 +213,7 @@ module model_bench;
             per_lsb = iarg("per_lsb", per_lsb);
             if (draws > 0) ratio_study(draws);
             ramp("ramp_layout.txt", per_lsb);
+            transfer("transfer.txt", 1600);
             st.cap_seed = 7;
             for (int m = 0; m < ramps; m++) begin
                 st.draw_caps();

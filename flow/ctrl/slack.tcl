@@ -1,4 +1,3 @@
-# openroad: worst setup and hold slack of the routed design at each corner, from its own extraction
 foreach name {RESULTS SLOW_LIB FAST_LIB SDC} {
     if {![info exists ::env($name)]} { error "slack.tcl: $name is not set" }
 }

@@ -32,8 +32,12 @@ and synthesised netlists.
 | stage | spice/pincas_stage.spice | MDAC core, flash, controller (synthesised), switch drivers |
 | next-stage load | spice/nextstage_load.spice | half an array with its own sampling gates and top-plate switches |
 | controller | rtl/pincas_ctrl.sv, scripts/synth_ctrl.tcl, scripts/ctrl_spice.tcl, ctrl.mk | Yosys onto sky130_fd_sc_hd, then a SPICE netlist of the kit's cells |
-| benches | benches/stage.sp, ota_stab.sp, step.sp, vdrop.sp, flash.sp | plain ngspice decks |
-| measurement | meas/rawfile.tcl, residue.tcl, vdrop.tcl, step.tcl, coupling.tcl | Tcl; tests in tests/ (tcltest) |
+| controller flow | flow/ctrl/, scripts/ctrl_flow.sh | the kit's stock OpenROAD flow at slow and fast, slack at 160 and 320 MHz (doc/pincas_ctrl.md) |
+| model | model/pincas_pkg.sv, mcs_stage.sv, model_bench.sv, run.tcl, core.sp, noise.sp | real-number SystemVerilog in Icarus and its block simulations (doc/model.md) |
+| benches | benches/stage.sp, ota_stab.sp, step.sp, vdrop.sp, flash.sp, aperture.sp | plain ngspice decks |
+| logic benches | benches/ctrl_bench.sv, ctrl_reset.sv, scripts/ctrl_sim.sh | Icarus, against the model's package |
+| measurement | meas/rawfile.tcl, residue.tcl, vdrop.tcl, step.tcl, coupling.tcl, aperture.tcl, model.tcl | Tcl; tests in tests/ (tcltest) |
+| datasheet | doc/datasheet.md, scripts/plots.py | the reference manual; `make plots` draws its curves from a run |
 | crossed corners | crossed/crossed.toml, scripts/crossed.tcl | `make crossed`, outside CI; table in doc/crossed.md |
 
 ## Timing
@@ -50,7 +54,8 @@ One conversion is 16 CLK ticks (6.25 ns at 10 MS/s).
 | RST | not P2 | OTA outputs shorted |
 
 The comparators sample on the P1E net itself, so the flash and the MDAC see the same input and
-LATCH is not timing-critical. This replaces the plan's LATCH in tick 6 with D at edge 7.
+LATCH is not timing-critical. LATCH sits in tick 7 and D is registered at edge 8, a tick later
+than the architecture's first plan.
 
 ## Results
 

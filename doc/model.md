@@ -90,8 +90,9 @@ them:
 | slow_hot | 0.124 | 178 | 602 | 60.61 |
 | fast_hot | 0.122 | 204 | 649 | 60.46 |
 
-With C2p drawn at 9.0 um instead of 8.5 um (a trial of the layout script through `make layout
-pex`), the unit reads 175.35 fF, and dnl_max_lsb is 7.25 at tt.
+With C2p drawn at 9.0 um instead of 8.5 um in the array's schematic and the layout (the planted
+fault tests/faults/dac_unit_wide.patch, built by `make netlists pex`), the unit reads 175.35 fF
+and dnl_max_lsb is 7.25 at tt.
 
 | bench | corner | wall time (s) | of which ngspice (s) |
 |---|---|---|---|
