@@ -192,8 +192,10 @@ proc model::flash {seeds} {
         set f [open $env(HEADER) r]
         set h [read $f]
         close $f
-        regsub -line {^\.param MC_MM_SWITCH=.*$} $h ".param MC_MM_SWITCH=1" h
-        regsub -line {^\.option seed=.*$} $h ".option seed=$s" h
+        if {![regsub -line {^\.param MC_MM_SWITCH=.*$} $h ".param MC_MM_SWITCH=1" h] ||
+            ![regsub -line {^\.option seed=.*$} $h ".option seed=$s" h]} {
+            return -code error "model: the corner's header has no mismatch switch or seed to set"
+        }
         set path [file join $env(DIR) header_seed$s.spice]
         set f [open $path w]
         puts $f $h
