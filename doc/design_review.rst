@@ -46,20 +46,20 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - medium
      - P2E falls at edge 14; the load has its own top-plate switch; the residue is read there
      - stage bench at every corner
-     - closed: residue 1.058 mV worst, fast_hot (CI, extracted core)
+     - closed: residue 1.059 mV worst, fast_hot (CI, extracted core)
    * - R5 budgets at 3 sigma and exact sums
      - trip worst of 180 draws at 3.6 sigma; residue 3.03 mV
      - medium
      - offset budget 7 mV at slow_cold; gain 70 dB at every corner
      - rows trip, trip_cm, residue, ota_swing
-     - closed: trip 17.5 mV, trip_cm 17.5 mV, residue 1.058 mV, ota_swing 70.58 dB at slow_hot (CI)
+     - closed: trip 15.5 mV, trip_cm 16.5 mV, residue 1.059 mV, ota_swing 70.58 dB at slow_hot (CI)
    * - R6 CI could not fit
      - 120 trip runs by alterparam; minutes a stage run
      - medium
      - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
        merged (937 transistors of the core become 196 devices)
      - run times printed by CI
-     - open: CI 2740 s on 8 cores (2201 s in the run before) against its 30-minute aim; 360 flash runs are two thirds of the work
+     - open: CI 3122 s on 8 cores against its 30-minute aim; the 360 flash runs are the largest part (11,896 s of one thread), the faults' reruns 350 s
    * - R7 gate lines coupled into the floating summing nodes
      - 0.02 fF from a switching gate line is 0.5 mV of residue
      - high
@@ -122,14 +122,15 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - high
      - sampled comparator input on its own capacitors, compared with the taps from there
      - row ``trip_cm`` (30 samples at every corner, input CM VCM +- 50 mV)
-     - closed: 17.5 mV worst of 240 draws, fast_hot at VCM - 50 mV (CI, schematic)
+     - closed: 16.5 mV worst of 240 draws, fast_hot at VCM - 50 mV (CI, schematic)
    * - T1 device probes void the extracted benches
      - ``@m.xota.xm1`` does not exist in an extracted OTA
      - high
      - probes removed; bounds on bench-level currents; faults patch the layout script and
        rebuild the extraction (``make pex``)
      - ``ota_stab``; faults ``ota_cascode_bias_swap`` and ``ota_inputs_swapped``
-     - closed: no @ probe in any bench; both faults caught in CI
+     - closed: no @ probe in any bench; both faults caught in CI, with dac_unit_wide (schematic
+       and layout, caught by dnl) and ctrl_decode_boundary (RTL, caught by ctrl_bench)
    * - T2 more fold current costs gain
      - 1.2 x the tail at today's sizes costs about 8 dB
      - high
@@ -143,8 +144,8 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
        summing nodes' CM free
      - known answer in tests/model.test (+1 % on C2p: 4.0 and 4.0 mV at V_Y = V_CM, 7.0 and
        1.0 mV at V_Y = V_rp); row ``sigma_ratio`` at every corner
-     - closed: ratio 1.180 to 1.183 against 1.1726, 0.66 to 0.86 % over the corners (signoff sim
-       model_budget, block parameters from the extracted core)
+     - closed: ratio 1.1804 to 1.1827 against 1.1726, 0.661 to 0.857 % over the corners (CI,
+       block parameters from the extracted core)
    * - crossed corner ss_rc_low (ss, 1.71 V, 85 C, res and cap low) at 20 MS/s
      - residue 4.51 mV and 4 code errors in the stretch 20 MS/s run
      - low (stretch)
@@ -158,11 +159,11 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - low
      - none needed: the residue rows hold with it, and the model takes C_p from the core
      - ``model_budget`` (cpar_p_ff, cpar_n_ff); rows ``residue`` and ``agreement``
-     - closed: agreement 0.125 mV at tt (signoff sim agree)
+     - closed: agreement 0.125 mV at tt (CI)
    * - lesser: the controller at 320 MHz (the 20 MS/s mode)
      - routed setup slack at the slow corner, 3.125 ns a tick
      - low (stretch)
      - none yet: the comparators' 3 ns of decision fills a whole tick at 20 MS/s, so the tick
        plan needs a wider decision window
      - ``ctrl_flow`` (setup_slack_320_ns, printed only)
-     - open: -2.819 ns (signoff sim ctrl_flow), on signoff/pending (crossed_20msps)
+     - open: -2.819 ns at the slow corner (CI), on signoff/pending (crossed_20msps)

@@ -59,10 +59,11 @@ than the architecture's first plan.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 506f5b6 (8 cores, 2740 s). "Extracted" means that the
+From `.ci/run` on a clean clone of commit 76a33e6 (8 cores, 3122 s). "Extracted" means that the
 drawn MDAC core (array, switches, OTA, CMFB, bias) is simulated from its extraction; the flash,
 controller, switch drivers and next-stage load are always schematic, which is why signoff's own
-table says "on the schematic" for every pincas row.
+table says "on the schematic" for every pincas row. The datasheet (doc/datasheet.md) gives each
+row's least, typical and worst figure.
 
 `signoff run signoff/mdac_core.toml`: **SIGNOFF PASS** (DRC in KLayout and Magic, LVS, PEX, fault
 ota_inputs_swapped caught by LVS).
@@ -73,52 +74,81 @@ ota_inputs_swapped caught by LVS).
 | coupling | at most 0.005 fF | 0.00117 fF | tt | extracted |
 | area | figure | 97,988 um2 | | layout |
 
-`signoff run signoff/pincas.toml`: **SIGNOFF OPEN** (not signed off): every row built is met; the
-nine rows of the model and the controller are not built yet and are on signoff/pending.
+`signoff run signoff/pincas.toml`: **SIGNOFF PASS**, every row met and the three planted faults of
+this configuration caught.
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
 | residue_tt | at most 3 mV | 0.928 mV | tt | | extracted core |
-| residue | at most 3 mV | 1.058 mV | fast_hot | 0.882 to 1.058 | extracted core |
+| residue | at most 3 mV | 1.059 mV | fast_hot | 0.882 to 1.059 | extracted core |
 | codes | at most 0 | 0 | every corner | | extracted core |
 | ota_pm | at least 60 deg | 72.05 deg | tt | 72.05 to 73.66 | extracted OTA, schematic load |
 | ota_cm_pm | at least 45 deg | 92.21 deg | slow_cold | 92.21 to 95.00 | extracted OTA, schematic load |
 | vdrop | at most 3 mV | 1.829 mV | tt, sample 8 of 30 | | extracted core |
-| trip | at most 40 mV | 17.5 mV | fast_hot, sample 7 | 30 samples a corner | schematic |
+| trip | at most 40 mV | 15.5 mV | tt, sample 9 | 30 samples a corner | schematic |
+| sigma_ratio | at most 5 % | 0.857 % | fast_hot | 0.661 to 0.857 | model |
+| dnl | at most 1 LSB | 0.125 LSB | every corner | | model, extracted capacitors |
+| missing_codes | at most 0 | 0 | every corner | | model, extracted capacitors |
+| agreement | at most 1.5 mV | 0.125 mV | tt | | model against the extracted core |
 | power | at most 4 mW | 1.561 mW | tt | | extracted core |
+| ctrl_bench | at most 0 | 0 failures | | | RTL |
+| ctrl_reset | at most 0 | 0 outputs | | | RTL |
+| ctrl_drc | at most 0 | 0 violations | | | routed |
+| ctrl_setup | at least 0 ns | 0.306 ns | slow | | routed |
+| ctrl_hold | at least 0 ns | 0.115 ns | fast | | routed |
 | residue_20msps (stretch) | at most 3 mV | 0.999 mV | tt | | extracted core |
+| sndr (stretch, estimate) | at least 59 dB | 60.67 dB | tt | | model, noise from .noise |
 | ota_swing | at least 70 dB | 70.58 dB | slow_hot | 70.58 to 74.53 | extracted OTA |
 | cm_excursion | at most 100 mV | 46.2 mV | fast_hot | 33.2 to 46.2 | extracted core |
 | slew_balance | 0.8 to 1.25 | 0.863 | slow_hot | 0.863 to 0.893 | extracted core |
 | step_cm | at most 100 mV | 48.1 mV | fast_hot | 24.1 to 48.1 | extracted core |
-| trip_cm | at most 40 mV | 17.5 mV | fast_hot, CM -50 mV, sample 7 | 30 samples a corner and CM | schematic |
-| sigma_ratio, dnl, missing_codes, agreement, ctrl_bench, ctrl_reset, ctrl_drc, ctrl_setup, ctrl_hold | | not built | | | pending |
-| sndr (stretch) | | not built | | | pending |
+| trip_cm | at most 40 mV | 16.5 mV | fast_hot, CM -50 mV, sample 9 | 30 samples a corner and CM | schematic |
+| ctrl_routed_bench | at most 0 | 0 failures | | | routed netlist |
+| ctrl_routed_reset | at most 0 | 0 outputs | | | routed netlist |
 
-The planted circuit fault ota_cascode_bias_swap (schematic and layout) is caught by ota_pm.
+Planted faults, each a patch applied to a copy: ota_cascode_bias_swap (schematic and layout)
+caught by ota_pm (-999 at every corner); dac_unit_wide (one DAC unit drawn 9.0 um in schematic and
+layout) caught by dnl (7.16 to 7.31 LSB); ctrl_decode_boundary (RTL) caught by ctrl_bench (1806
+failures); ota_inputs_swapped (layout) caught by LVS in signoff/mdac_core.toml.
 
-Run times in that run (seconds of one ngspice thread each, eight at a time):
+The routed controller's setup slack at 320 MHz (the 20 MS/s mode) is -2.819 ns at the slow
+corner, a figure that no row judges; it is on signoff/pending with the 20 MS/s miss at a crossed
+corner.
+
+Run times in that run (seconds of one thread each, eight at a time):
 
 | configuration | bench | runs | each | total |
 |---|---|---|---|---|
-| mdac_core | vdrop | 30 | 45 to 65 | 1633 |
-| pincas | flash | 360 | 26 to 49 | 12790 |
-| pincas | stage | 5 | 650 to 927 | 3769 |
-| pincas | vdrop | 30 | 46 to 74 | 1903 |
-| pincas | step | 4 | 28 to 30 | 116 |
-| pincas | ota_stab | 4 | 8 to 11 | 36 |
+| mdac_core | vdrop | 30 | 64 to 115 | 2172 |
+| pincas | flash | 360 | 24 to 40 | 11896 |
+| pincas | stage | 5 | 565 to 811 | 3276 |
+| pincas | vdrop | 30 | 59 to 67 | 1888 |
+| pincas | model_budget | 4 | 170 to 177 | 696 |
+| pincas | agree | 1 | 74 | 74 |
+| pincas | model_sndr | 1 | 80 | 80 |
+| pincas | ctrl_flow | 1 | 221 (two threads) | 221 |
+| pincas | step | 4 | 27 to 29 | 111 |
+| pincas | ota_stab | 4 | 9 to 11 | 39 |
+| pincas | ctrl_bench, ctrl_reset | 2 | 1 to 2 | 3 |
 
-CI took 2740 s, over its 30-minute aim: the flash's 360 runs (trip and trip_cm, 30 draws at each
-corner and input CM) are two thirds of the work. The run before it (commit 228e876, the same
-benches but for ota_stab's loads) took 2201 s, every bench about a quarter faster, so the time
-also follows the machine's load.
+CI took 3122 s, over its 30-minute aim: the flash's 360 runs (trip and trip_cm, 30 draws at each
+corner and input CM) are still the largest part, and the faults' reruns took 350 s. CI's table of
+run times lists the deck benches only; the command benches' times above are from their run
+folders.
+
+The aperture bench (benches/aperture.sp) is not run by CI, since no row uses it. Its figures come
+from `signoff sim signoff/pincas.toml aperture --corner tt` on the same netlists: the MDAC samples
+0.653 ns and the flash 0.907 ns before P1E's 50% fall (skew -0.254 ns), and the model with that
+skew keeps every residue within +-0.8 V (`make sine SKEW=-0.254`, 0.783 V worst).
 
 The crossed corners (`make crossed`, not part of CI) are in doc/crossed.md: every row is met at
 10 MS/s at all six; the 20 MS/s stretch misses at ss_rc_low (4.51 mV, 4 code errors).
 
 The layout plot doc/mdac_core.png is generated by `make plot` (scripts/layout_png.py, KLayout).
 The schematic plots doc/ota_fc_schematic.png, doc/strongarm_schematic.png and
-doc/cmfb_sc_schematic.png are generated by `make schematics-png` (scripts/schematic_png.sh).
+doc/cmfb_sc_schematic.png are generated by `make schematics-png` (scripts/schematic_png.sh), and
+the datasheet's curves (doc/residue.png, dnl.png, loop_gain.png) by `make plots
+RUN=build/signoff/pincas/spec` (scripts/plots.py) from this CI run's folders.
 
 ## Commands
 
@@ -130,12 +160,14 @@ doc/cmfb_sc_schematic.png are generated by `make schematics-png` (scripts/schema
     make schematics-png  # doc/*_schematic.png from three of the schematics
     scripts/compare_schematics.sh REV  # each leaf netlist against that of git revision REV (netgen)
     make sine SKEW=0.5   # a near-Nyquist sine through the model, flash strobed SKEW ns late (doc/model.md)
+    make plots RUN=build/signoff/pincas/spec  # the datasheet's curves from a signoff run
+    make ctrl_flow  # the controller through the stock OpenROAD flow, as the ctrl_flow bench runs it
     make test     # the test command: build, tcltest, then signoff run on each configuration in signoff/
 
 `make test` is what CI (.ci/run) calls. It needs, on PATH: ngspice, xschem, yosys, magic, netgen,
-klayout, iverilog and vvp (Icarus), tclsh (with tcltest), make, patch, and `signoff`, the project's sign-off command, which
-the project needs and does not contain (`signoff help`). The kit is found under $PDK_ROOT
-(sky130A). The verdict is signoff's last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+klayout, iverilog and vvp (Icarus), openroad, tclsh (with tcltest), make, patch, and `signoff`,
+the project's sign-off command, which the project needs and does not contain (`signoff help`).
+The kit is found under $PDK_ROOT (sky130A) and the kit's stock OpenROAD flow under $FLOW_HOME. The verdict is signoff's last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Status

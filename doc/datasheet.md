@@ -84,25 +84,26 @@ The model run with this skew, the tt block parameters and every trip error at th
 
 Every row of the specification, over the four corners tt (27 C, 1.8 V), slow_cold (ss, -40 C,
 1.71 V, passives high), slow_hot (ss, 85 C, 1.71 V, passives high) and fast_hot (ff, 85 C,
-1.89 V, passives low). The transistor rows are from the CI run of commit 506f5b6, the model and
-controller rows from `signoff sim` runs of each bench at its corners. "Extracted" means the
-drawn MDAC core is simulated from its own extraction while the flash, the switch drivers, the
-controller's cells and the next-stage load stay schematic; signoff's own table labels every such
-run "on the schematic".
+1.89 V, passives low). Every figure is from the CI run of commit 76a33e6 (`.ci/run` on a clean
+clone, SIGNOFF PASS). Rows with mismatch samples give their least and worst sample, and the worst
+at tt. The controller's rows are judged once, their slack the worse of the flow's own slow and fast
+corners. "Extracted" means that the drawn MDAC core is simulated from its own extraction, while
+the flash, the switch drivers, the controller's cells and the next-stage load stay schematic;
+signoff's own table labels every such run "on the schematic".
 
 | row | limit | min | tt | max | unit | source |
 |---|---|---|---|---|---|---|
 | residue_tt | at most 3 | 0.9275 | 0.9275 | 0.9275 | mV | extracted core |
-| residue | at most 3 | 0.8823 | 0.9275 | 1.058 | mV | extracted core |
+| residue | at most 3 | 0.8823 | 0.9275 | 1.059 | mV | extracted core |
 | codes | at most 0 | 0 | 0 | 0 | codes | extracted core |
 | ota_pm | at least 60 | 72.05 | 72.05 | 73.66 | deg | extracted OTA |
 | ota_cm_pm | at least 45 | 92.21 | 94.45 | 95 | deg | extracted OTA |
 | vdrop | at most 3 | 0.4226 | 1.829 | 1.829 | mV | extracted core, 30 mismatch draws |
-| trip | at most 40 | 4.5 | 15.5 | 17.5 | mV | schematic, 30 mismatch draws a corner |
-| sigma_ratio | at most 5 | 0.66 | 0.762 | 0.86 | % | model |
+| trip | at most 40 | 4.5 | 15.5 | 15.5 | mV | schematic, 30 mismatch draws a corner |
+| sigma_ratio | at most 5 | 0.661 | 0.762 | 0.857 | % | model |
 | dnl | at most 1 | 0.125 | 0.125 | 0.125 | LSB | model, extracted capacitors |
 | missing_codes | at most 0 | 0 | 0 | 0 | codes | model, extracted capacitors |
-| agreement | at most 1.5 | 0.125 | 0.125 | 0.125 | mV | model against the extracted core |
+| agreement | at most 1.5 | 0.1252 | 0.1252 | 0.1252 | mV | model against the extracted core |
 | power | at most 4 | 1.561 | 1.561 | 1.561 | mW | extracted core |
 | ctrl_bench | at most 0 | 0 | 0 | 0 | failures | RTL |
 | ctrl_reset | at most 0 | 0 | 0 | 0 | outputs | RTL |
@@ -112,10 +113,10 @@ run "on the schematic".
 | residue_20msps | at most 3 (stretch) | 0.9992 | 0.9992 | 0.9992 | mV | extracted core |
 | sndr | at least 59 (stretch) | 60.67 | 60.67 | 60.67 | dB | model, noise from .noise (estimate) |
 | ota_swing | at least 70 | 70.58 | 74.53 | 74.53 | dB | extracted OTA |
-| cm_excursion | at most 100 | 33.21 | 35.04 | 46.15 | mV | extracted core |
+| cm_excursion | at most 100 | 33.21 | 35.04 | 46.17 | mV | extracted core |
 | slew_balance | at least 0.8 and at most 1.25 | 0.863 | 0.893 | 0.893 |  | extracted core |
 | step_cm | at most 100 | 24.12 | 32.38 | 48.11 | mV | extracted core |
-| trip_cm | at most 40 | 4.5 | 15.5 | 17.5 | mV | schematic, 30 draws a corner and CM |
+| trip_cm | at most 40 | 4.5 | 15.5 | 16.5 | mV | schematic, 30 draws a corner and CM |
 | ctrl_routed_bench | at most 0 | 0 | 0 | 0 | failures | routed netlist |
 | ctrl_routed_reset | at most 0 | 0 | 0 | 0 | outputs | routed netlist |
 
@@ -138,7 +139,7 @@ full swing at slow_hot.
 
 | block | power at tt (mW) | source |
 |---|---|---|
-| whole stage (VDD, references, VCM and IBIAS sources) | 1.561 | stage bench, extracted core |
+| whole stage (VDD, references, VCM and IBIAS sources) | 1.561 | stage bench, extracted core, CI run of 76a33e6 |
 | OTA (601 uA from VDD) | 1.082 | ota_stab bench, extracted OTA |
 | six comparators | 0.024 | flash bench, schematic |
 | ladder (52.2 uA from VRP to VRN) | 0.042 | flash bench, schematic |
@@ -192,6 +193,8 @@ Schematics of the OTA, the comparator and the CMFB, from xschem (`make schematic
 ![ota_fc](ota_fc_schematic.png)
 
 ![strongarm](strongarm_schematic.png)
+
+![cmfb_sc](cmfb_sc_schematic.png)
 
 ## Further pages
 

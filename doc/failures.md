@@ -339,3 +339,20 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   not compare `.GLOBAL` lines, so the connectivity check passed.
 - Fix: every supply symbol carries `global=false`, and scripts/compare_schematics.sh fails when a
   dot line differs.
+
+## Flash sample read off the wrong nodes
+- Failed: the first aperture run fitted the flash's sampling instant with 26 mV of fit error.
+- Cause: it read the sample across comparator 2's input capacitors' bottom plates, which hold it
+  for only 0.35 ns between TRK's fall and HLD's rise (HLD then grounds them), less than the
+  run's 0.5 ns print step.
+- Fix: the sample is read on the comparator's gates (GR - GL) 1 to 4 ns after HLD rises, where
+  the decision takes it: fit error 0.13 mV.
+
+## Planted DAC fault drawn in the layout alone
+- Failed: a first dac_unit_wide patch drew unit C2p at 9.0 um in the layout script only; the
+  model's run was refused before it started, because the extraction no longer matched the
+  schematic (xarr/XCP2 area 81 against 72.25).
+- Cause: signoff compares every extraction with its schematic before simulating it, so a slip in
+  the layout alone is caught by that comparison and never reaches the model.
+- Fix: the slip is made in the array's schematic and followed in the layout (build
+  `make netlists pex`), as a designer's wrong size would be; dnl then reads 7.16 to 7.31 LSB.

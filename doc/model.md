@@ -118,6 +118,15 @@ comparator 4 (`MODEL_ARGS=+trip4=0.09`): with it, 0.5 ns of skew leaves the resi
 | 0.5 | 0.784 | 0 |
 | 6.25 (one tick) | 1.020 | 416 of 4096 |
 
+The stage's own skew comes from the aperture bench (benches/aperture.sp, meas/aperture.tcl): a
+0.79 V sine at 5/12 of f_s through the whole stage at tt, with the core extracted. Each block's
+sampling instant is fitted as a constant delay from the 50% fall of P1E, the MDAC's from its
+twelve residues and the flash's from the sample held on comparator 2's gates. The MDAC samples
+0.653 ns and the flash 0.907 ns ahead of P1E's crossing, so SKEW = -0.254 ns. With the tt block
+parameters of model_budget and every trip error at the row's 40 mV, in either direction or
+alternating, `make sine SKEW=-0.254` gives a worst residue of 0.783 V and no conversion outside
++-0.8 V.
+
 ## Known answer
 
 `make tcltest` (tests/model.test) solves the equations with +1 % on C2p alone, an ideal OTA, no
