@@ -30,15 +30,14 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
 
-# plots of three schematics for the datasheet; the strongarm is the widest
+# schematic plots for the datasheet
 SCHEMATIC_PNGS := ota_fc strongarm cmfb_sc
 schematics-png: $(SCHEMATIC_PNGS:%=doc/%_schematic.png)
 
 doc/%_schematic.png: xschem/%.sch scripts/schematic_png.sh
 	scripts/schematic_png.sh $< $@ $(if $(filter strongarm,$*),2400,1600)
 
-# magic runs the script from build/layout and writes every cell there; its stdin is closed, so a
-# Tcl error ends the run instead of leaving it at the prompt
+# stdin closed, so a Tcl error ends magic instead of leaving it at the prompt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/mdac_core.mag
 
@@ -48,8 +47,8 @@ build/layout/mdac_core.mag: layout/mdac_core.tcl
 	@for c in mcs_front ota_fc cmfb_sc bias_gen mdac_core; do \
 	  test -s build/layout/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
 
-# flat extraction of each drawn cell, parallel fingers merged into m (one model instance each,
-# with mult = m so that its mismatch is that of m fingers); signoff checks it against the schematic
+# flat extraction, parallel fingers merged into m with mult = m, so that the mismatch is that of
+# m fingers
 DRAWN := ota_fc cmfb_sc bias_gen mdac_core
 pex: $(DRAWN:%=build/pex/%.spice)
 
@@ -66,14 +65,13 @@ plot: build/layout/mdac_core.mag
 	signoff extract signoff/mdac_core.toml mdac_core
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/mdac_core.gds doc/mdac_core.png 1400
 
-# datasheet curves from the run folders of a signoff run of signoff/pincas.toml (RUN), with
-# matplotlib in a virtual environment of the build
+# datasheet curves from a signoff run's folders
 RUN ?= build/signoff/pincas/spec
 plots:
 	test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib; }
 	build/venv/bin/python scripts/plots.py $(RUN) doc
 
-# the whole stage at typical, with its residue table
+# the whole stage at tt, with its residue table
 stage: build pex
 	signoff sim signoff/pincas.toml stage --corner tt --out build/signoff/stage_tt
 	tclsh meas/residue.tcl --table build/signoff/stage_tt/spec/stage/tt/stage.raw
@@ -81,19 +79,18 @@ stage: build pex
 tcltest:
 	tclsh tests/all.tcl
 
-# a near-Nyquist full-scale sine through the model, the flash strobed SKEW ns after the sample;
-# MODEL_ARGS takes the model's own plusargs (+trip4=0.02)
+# near-Nyquist sine through the model; MODEL_ARGS takes its plusargs (+trip4=0.02)
 SKEW ?= 0.5
 MODEL_ARGS ?=
 sine:
 	@mkdir -p build/model
 	cd build/model && tclsh ../../model/run.tcl sine $(SKEW) $(MODEL_ARGS)
 
-# the crossed corners of crossed/crossed.toml, outside CI; writes doc/crossed.md
+# crossed corners, outside CI
 crossed: build pex
 	tclsh scripts/crossed.tcl
 
-# every configuration in signoff/, whole; the verdict is the last line of each
+# every configuration in signoff/
 signoff: build pex
 	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c; done
 

@@ -1,6 +1,3 @@
-# Stage controller: Yosys synthesis onto sky130_fd_sc_hd (tt) and its SPICE netlist of kit cells.
-# Included from the Makefile, which sets PDK_ROOT.
-#   make ctrl   build/ctrl/pincas_ctrl.v (gate level) and build/ctrl/pincas_ctrl.spice
 CTRL_DIR := build/ctrl
 CTRL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

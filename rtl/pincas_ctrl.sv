@@ -53,8 +53,8 @@ module pincas_ctrl (
         for (int i = 0; i < 6; i++) ones = ones + {2'b00, cmp[i]};
     end
 
-    // The switch table is decoded from the code that d takes on the same edge, so SEL and d
-    // change together at edge 8. A count of 7 cannot occur and maps as 6.
+    // decoded from the code d takes on the same edge, so sel and d change together at edge 8;
+    // a count of 7 cannot occur and maps as 6
     logic [2:0] code_nx;
     assign code_nx = dload ? ones : d;
 

@@ -1,4 +1,3 @@
-"""Plot of a drawn cell from its GDS: layout_png.py CELL.gds OUT.png [WIDTH]"""
 import os
 import sys
 

@@ -1,4 +1,4 @@
-# every yosys command goes through 'yosys ...' so that none of them shadows a Tcl command
+# every command goes through 'yosys ...', so that none shadows a Tcl command
 
 if {![info exists ::env(PDK_ROOT)]} { error "synth_ctrl: PDK_ROOT is not set" }
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -6,29 +6,26 @@ if {![file readable $lib]} { error "synth_ctrl: no Liberty at $lib" }
 set out build/ctrl/pincas_ctrl.v
 file mkdir [file dirname $out]
 
-# Cells never used: power-gating and level-shifter cells (extra supply pins), probes, delay
-# cells (slow, not logic), and the _0 sizes (weakest drive).
+# cells never used: power gating, level shifters, probes, delay cells and the _0 sizes
 set du {}
 foreach c {*lpflow* *probe* *clkdly* *dlygate* *dlymetal* *_0} {
     lappend du -dont_use sky130_fd_sc_hd__$c
 }
 
-# Port directions of the kit cells for check and insbuf; the cells stay black boxes.
+# kit cells as black boxes with port directions
 yosys read_liberty -lib $lib
 yosys read_slang rtl/pincas_ctrl.sv --top pincas_ctrl
 yosys hierarchy -check -top pincas_ctrl
 yosys proc
-# Each output has its own register (p1_out has the same next value as p2, p2_out as p1, p2e_out
-# as p2e): keep the flops that drive the ports, or opt_merge folds the copies into one flop and
-# a buffer then has to sit between a register and a port.
+# keep the port flops: opt_merge would fold p1_out into p2, p2_out into p1 and p2e_out into
+# p2e, and a buffer would then sit between a register and a port
 yosys setattr -set keep 1 o:* %ci1 c:* %i
 yosys synth -top pincas_ctrl -flatten
 yosys dfflibmap -liberty $lib {*}$du
 yosys abc -liberty $lib {*}$du
 yosys opt_clean -purge
-# The one constant (the reset synchroniser's D = 1) comes from a tie cell. A port fed by another
-# port's net would get a buffer; with one flop per output there is none, and the check below
-# fails the build if any output is driven by anything but a flip-flop.
+# the synchroniser's constant from a tie cell; the build fails if a port is driven by anything
+# but a flip-flop
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
 yosys splitnets -ports

@@ -1,5 +1,4 @@
-* comparator i trips at -0.5, -0.3, -0.1, +0.1, +0.3, +0.5 V; flash_core gives each its own
-* input pins for the trip search
+* flash_core gives each comparator its own input pins for the trip search
 
 .subckt flash_core VINP0 VINN0 VINP1 VINN1 VINP2 VINN2 VINP3 VINN3 VINP4 VINN4 VINP5 VINN5
 + VRP VRN P1E LATCH CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 VDD VSS

@@ -1,5 +1,3 @@
-* mcs mdac: array, switches, OTA, CMFB and bias; its layout is layout/mdac_core.tcl
-
 .include ../build/xschem/mcs_array.spice
 .include ../build/xschem/tgate.spice
 .include ../build/xschem/sw3.spice

@@ -1,4 +1,3 @@
-* next stage: half an array tracking on trk (p1_out), top plates to vcm until top (p2e_out) falls
 .subckt nextstage_load OUTP OUTN VCM TRK TOP VDD VSS
 * bottom-plate sampling gates of the next stage, one a unit
 xtgp1 OUTP bp1 TRK VDD VSS tgate

@@ -1,5 +1,3 @@
-* stage: mdac core, flash, controller and the switch drivers
-
 .include mdac_core.spice
 .include flash.spice
 .include ../build/ctrl/pincas_ctrl.spice

@@ -72,8 +72,9 @@ Switch table (p side; the n side takes VRP and VRN the other way round):
 The comparator thresholds are +-0.1, +-0.3 and +-0.5 V differential, which leaves +-100 mV of
 redundancy for the back end's digital correction.
 
-Sampling instants, from the aperture bench (a 0.79 V sine at 5/12 of f_s through the whole stage,
-tt, extracted core, flash schematic): the MDAC samples 0.653 ns and the flash 0.907 ns before the
+Sampling instants, from the aperture bench (`signoff sim signoff/pincas.toml aperture --corner tt`,
+not part of CI; a 0.79 V sine at 5/12 of f_s through the whole stage, extracted core, flash
+schematic): the MDAC samples 0.653 ns and the flash 0.907 ns before the
 50% fall of P1E, so the flash decides on an input 0.254 ns earlier than the MDAC holds. At the
 largest slope of a full-scale Nyquist input (25 mV/ns) this is 6.4 mV of the 100 mV redundancy.
 The model run with this skew, the tt block parameters and every trip error at the 40 mV limit
