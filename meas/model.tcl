@@ -72,14 +72,17 @@ proc modelmeas::ratio_err_pct {sigma_rp sigma_cm} {
 # worst |DNL| and missing codes of a uniform ramp, per_lsb samples an LSB, end codes left out.
 # A code's width runs from the first sample at or above it to the first at or above the next.
 # A histogram would read a stage that steps back at a boundary as +1, however far back it steps.
-proc modelmeas::dnl {codes per_lsb} {
+proc modelmeas::dnl {codes per_lsb {ncodes 1024}} {
     if {$per_lsb <= 0} { return -code error "model: $per_lsb samples an LSB" }
     set top -1
     foreach c $codes {
         if {![string is integer -strict $c] || $c < 0} { return -code error "model: bad code '$c'" }
         if {$c > $top} { set top $c }
     }
-    if {$top < 3} { return -code error "model: a ramp of [llength $codes] codes reaches code $top" }
+    # a ramp that misses either end code would hide missing codes there
+    if {[lindex $codes 0] != 0 || $top != $ncodes - 1} {
+        return -code error "model: the ramp runs from code [lindex $codes 0] to $top, not 0 to [expr {$ncodes - 1}]"
+    }
     set first [lrepeat [expr {$top + 1}] -1]
     set seen [lrepeat [expr {$top + 1}] 0]
     set i 0

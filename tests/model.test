@@ -33,16 +33,20 @@ test model-kat-3 {a held summing node (factor 2 on the first boundary) would fai
 } -result {0 0}
 
 test model-dnl-1 {a code twice as wide reads +1, a missing one -1 and counts} -body {
-    lassign [modelmeas::dnl {0 0 0 0 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 5 5 5 5 6 6 6 6 7} 4] d m
+    lassign [modelmeas::dnl {0 0 0 0 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 5 5 5 5 6 6 6 6 7} 4 8] d m
     list [format %.3f $d] $m
 } -result {1.000 1}
 
 test model-dnl-2 {a step back of 3 codes leaves the code before it 5 LSB wide, early or late in the ramp} -body {
     set up {0 0 1 1 2 2 3 3 4 4 5 5 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11}
-    set a [lindex [modelmeas::dnl $up 2] 0]
-    set b [lindex [modelmeas::dnl {0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 6 6 7 7 8 8 9 9 10 10 11} 2] 0]
+    set a [lindex [modelmeas::dnl $up 2 12] 0]
+    set b [lindex [modelmeas::dnl {0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 6 6 7 7 8 8 9 9 10 10 11} 2 12] 0]
     list [format %.3f $a] [format %.3f $b]
 } -result {4.000 4.000}
+
+test model-dnl-4 {a ramp short of the top code fails, whichever code it stops at} -body {
+    list [catch {modelmeas::dnl {0 0 1 1 2 2} 2 8}] [catch {modelmeas::dnl {1 1 2 2 3 3 4 4 5 5 6 6 7 7} 2 8}]
+} -result {1 1}
 
 test model-dnl-3 {a garbled ramp fails} -body {
     modelmeas::dnl {0 1 x 3 4} 1
