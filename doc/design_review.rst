@@ -46,20 +46,20 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - medium
      - P2E falls at edge 14; the load has its own top-plate switch; the residue is read there
      - stage bench at every corner
-     - closed: residue 1.058 mV worst, fast_hot (CI, extracted core)
+     - closed: residue 1.059 mV worst, fast_hot (CI, extracted core)
    * - R5 budgets at 3 sigma and exact sums
      - trip worst of 180 draws at 3.6 sigma; residue 3.03 mV
      - medium
      - offset budget 7 mV at slow_cold; gain 70 dB at every corner
      - rows trip, trip_cm, residue, ota_swing
-     - closed: trip 15.5 mV, trip_cm 16.5 mV, residue 1.058 mV, ota_swing 70.58 dB at slow_hot (CI)
+     - closed: trip 15.5 mV, trip_cm 16.5 mV, residue 1.059 mV, ota_swing 70.58 dB at slow_hot (CI)
    * - R6 CI could not fit
      - 120 trip runs by alterparam; minutes a stage run
      - medium
      - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
        merged (937 transistors of the core become 196 devices)
      - run times printed by CI
-     - open: CI 2677 s on 8 cores against its 30-minute aim; the 360 flash runs are the largest part (10,114 s of one thread), the faults' reruns 310 s
+     - open: CI 3132 s on 8 cores against its 30-minute aim; the 360 flash runs are the largest part (12,180 s of one thread), the faults' reruns 373 s
    * - R7 gate lines coupled into the floating summing nodes
      - 0.02 fF from a switching gate line is 0.5 mV of residue
      - high

@@ -59,7 +59,7 @@ than the architecture's first plan.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 0206d8f (8 cores, 2677 s). "Extracted" means that the
+From `.ci/run` on a clean clone of commit 05a6c80 (8 cores, 3132 s). "Extracted" means that the
 drawn MDAC core (array, switches, OTA, CMFB, bias) is simulated from its extraction; the flash,
 controller, switch drivers and next-stage load are always schematic, which is why signoff's own
 table says "on the schematic" for every pincas row. The datasheet (doc/datasheet.md) gives each
@@ -80,7 +80,7 @@ this configuration caught.
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
 | residue_tt | at most 3 mV | 0.928 mV | tt | | extracted core |
-| residue | at most 3 mV | 1.058 mV | fast_hot | 0.882 to 1.058 | extracted core |
+| residue | at most 3 mV | 1.059 mV | fast_hot | 0.882 to 1.059 | extracted core |
 | codes | at most 0 | 0 | every corner | | extracted core |
 | ota_pm | at least 60 deg | 72.05 deg | tt | 72.05 to 73.66 | extracted OTA, schematic load |
 | ota_cm_pm | at least 45 deg | 92.21 deg | slow_cold | 92.21 to 95.00 | extracted OTA, schematic load |
@@ -119,24 +119,24 @@ Run times in that run (seconds of one thread each, eight at a time):
 
 | configuration | bench | runs | each | total |
 |---|---|---|---|---|
-| mdac_core | vdrop | 30 | 51 to 77 | 1811 |
-| pincas | flash | 360 | 17 to 41 | 10114 |
-| pincas | stage | 5 | 512 to 711 | 2920 |
-| pincas | vdrop | 30 | 47 to 62 | 1682 |
-| pincas | model_budget | 4 | 142 to 149 | 585 |
-| pincas | agree | 1 | 71 | 71 |
+| mdac_core | vdrop | 30 | 60 to 104 | 2019 |
+| pincas | flash | 360 | 23 to 41 | 12180 |
+| pincas | stage | 5 | 578 to 751 | 3147 |
+| pincas | vdrop | 30 | 50 to 66 | 1793 |
+| pincas | model_budget | 4 | 172 to 184 | 713 |
+| pincas | agree | 1 | 70 | 70 |
 | pincas | model_sndr | 1 | 77 | 77 |
-| pincas | ctrl_flow | 1 | 188 (two threads) | 188 |
-| pincas | step | 4 | 19 to 25 | 90 |
-| pincas | ota_stab | 4 | 5 to 6 | 23 |
+| pincas | ctrl_flow | 1 | 216 (two threads) | 216 |
+| pincas | step | 4 | 28 to 30 | 116 |
+| pincas | ota_stab | 4 | 9 to 10 | 39 |
 | pincas | ctrl_bench, ctrl_reset | 2 | 1 to 2 | 3 |
 
-CI took 2677 s, over its 30-minute aim: the flash's 360 runs (trip and trip_cm, 30 draws at each
-corner and input CM) are still the largest part, and the faults' reruns took 310 s. The run of
-the commit before it (76a33e6, the same circuits, comments aside) took 3122 s, with the same
-figures to four digits except residue (1.0586 against 1.0584 mV) and cm_excursion (46.17 against
-46.15 mV). CI's table of run times lists the deck benches only; the command
-benches' times above are from their run folders.
+CI took 3132 s, over its 30-minute aim: the flash's 360 runs (trip and trip_cm, 30 draws at each
+corner and input CM) are still the largest part, and the faults' reruns took 373 s. The two runs
+before it (commits 76a33e6 and 0206d8f, the same circuits) took 3122 and 2677 s, with the same
+figures to four digits except the stage's at fast_hot, which moved in the fourth digit from run
+to run (residue 1.0584 to 1.0586 mV, cm_excursion 46.15 to 46.17 mV). CI's table of run times
+lists the deck benches only; the command benches' times above are from their run folders.
 
 The aperture bench (benches/aperture.sp) is not run by CI, since no row uses it. Its figures come
 from `signoff sim signoff/pincas.toml aperture --corner tt` on the same netlists: the MDAC samples

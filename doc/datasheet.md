@@ -85,7 +85,7 @@ The model run with this skew, the tt block parameters and every trip error at th
 
 Every row of the specification, over the four corners tt (27 C, 1.8 V), slow_cold (ss, -40 C,
 1.71 V, passives high), slow_hot (ss, 85 C, 1.71 V, passives high) and fast_hot (ff, 85 C,
-1.89 V, passives low). Every figure is from the CI run of commit 0206d8f (`.ci/run` on a clean
+1.89 V, passives low). Every figure is from the CI run of commit 05a6c80 (`.ci/run` on a clean
 clone, SIGNOFF PASS). Rows with mismatch samples give their least and worst sample, and the worst
 at tt. The controller's rows are judged once, their slack the worse of the flow's own slow and fast
 corners. "Extracted" means that the drawn MDAC core is simulated from its own extraction, while
@@ -95,7 +95,7 @@ signoff's own table labels every such run "on the schematic".
 | row | limit | min | tt | max | unit | source |
 |---|---|---|---|---|---|---|
 | residue_tt | at most 3 | 0.9275 | 0.9275 | 0.9275 | mV | extracted core |
-| residue | at most 3 | 0.8823 | 0.9275 | 1.058 | mV | extracted core |
+| residue | at most 3 | 0.8823 | 0.9275 | 1.059 | mV | extracted core |
 | codes | at most 0 | 0 | 0 | 0 | codes | extracted core |
 | ota_pm | at least 60 | 72.05 | 72.05 | 73.66 | deg | extracted OTA |
 | ota_cm_pm | at least 45 | 92.21 | 94.45 | 95 | deg | extracted OTA |
@@ -114,7 +114,7 @@ signoff's own table labels every such run "on the schematic".
 | residue_20msps | at most 3 (stretch) | 0.9992 | 0.9992 | 0.9992 | mV | extracted core |
 | sndr | at least 59 (stretch) | 60.67 | 60.67 | 60.67 | dB | model, noise from .noise (estimate) |
 | ota_swing | at least 70 | 70.58 | 74.53 | 74.53 | dB | extracted OTA |
-| cm_excursion | at most 100 | 33.21 | 35.04 | 46.15 | mV | extracted core |
+| cm_excursion | at most 100 | 33.21 | 35.04 | 46.17 | mV | extracted core |
 | slew_balance | at least 0.8 and at most 1.25 | 0.863 | 0.893 | 0.893 |  | extracted core |
 | step_cm | at most 100 | 24.12 | 32.38 | 48.11 | mV | extracted core |
 | trip_cm | at most 40 | 4.5 | 15.5 | 16.5 | mV | schematic, 30 draws a corner and CM |
@@ -140,7 +140,7 @@ full swing at slow_hot.
 
 | block | power at tt (mW) | source |
 |---|---|---|
-| whole stage (VDD, references, VCM and IBIAS sources) | 1.561 | stage bench, extracted core, CI run of 0206d8f |
+| whole stage (VDD, references, VCM and IBIAS sources) | 1.561 | stage bench, extracted core, CI run of 05a6c80 |
 | OTA (601 uA from VDD) | 1.082 | ota_stab bench, extracted OTA |
 | six comparators | 0.024 | flash bench, schematic |
 | ladder (52.2 uA from VRP to VRN) | 0.042 | flash bench, schematic |
