@@ -183,6 +183,10 @@ C {ipin.sym} -1500 -155 0 0 {name=p8 lab=HLD}
 C {ipin.sym} -1500 -120 0 0 {name=p9 lab=LATCH}
 C {opin.sym} 120 900 0 0 {name=p10 lab=Q}
 C {opin.sym} 120 1320 0 0 {name=p11 lab=QB}
+C {opin.sym} -1440 60 0 0 {name=p14 lab=OUTL}
+C {opin.sym} -1440 95 0 0 {name=p15 lab=OUTR}
+C {opin.sym} -1440 130 0 0 {name=p16 lab=GL}
+C {opin.sym} -1440 165 0 0 {name=p17 lab=GR}
 C {iopin.sym} -1500 -15 0 1 {name=p12 lab=VDD}
 C {iopin.sym} -1500 20 0 1 {name=p13 lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} -380 -340 0 0 {name=M9 W=1 L=0.15 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
