@@ -17,14 +17,15 @@ rvcm vcm_s vcm 5
 vvib vib 0 {vdd}
 iib vib ibias {ibias}
 
-* phases through kit buffers; t = 0 is tick 8 of a conversion: P2 high for 7 ticks,
-* P2E for 6, P1 low until tick 16
-vp2  p2_s  0 pulse({vdd} 0 {7*tk} 0.1n 0.1n {9*tk - 0.1n} {16*tk})
-vp2e p2e_s 0 pulse({vdd} 0 {6*tk} 0.1n 0.1n {10*tk - 0.1n} {16*tk})
-vp1  p1_s  0 pulse(0 {vdd} {8*tk} 0.1n 0.1n {7*tk - 0.1n} {16*tk})
+* phases through kit buffers, held at their levels of ticks 8 to 13 (P2 and P2E high); the
+* control section steps them through tick 14 (P2E low), P1 and the gap ticks
+vp2  p2_s  0 dc {vdd}
+vp2e p2e_s 0 dc {vdd}
+vp1  p1_s  0 dc 0
 xbp2  p2_s  0 0 vdd vdd p2  sky130_fd_sc_hd__buf_4
 xbp2e p2e_s 0 0 vdd vdd p2e sky130_fd_sc_hd__buf_4
 xbp1  p1_s  0 0 vdd vdd p1  sky130_fd_sc_hd__buf_8
+xbrst p2_s  0 0 vdd vdd rst sky130_fd_sc_hd__clkinv_2
 
 * the OTA, its CMFB and its bias, wired as in mdac_core
 xbias ibias vbp vbpc vbnc vbn vbref vdd 0 bias_gen
@@ -46,6 +47,8 @@ xs3n bn3 0 p2 0 vrn vcm vrp vdd 0 sw3
 xs4n bn4 0 p2 0 vrn vcm vrp vdd 0 sw3
 * next stage: half an array, bottom plates tracking in P2, top plates on VCM in P2E
 xload voutp voutn vcm p2 p2e vdd 0 nextstage_load
+* output short while P2 is low
+xrst voutp voutn rst vdd 0 tgate
 
 * the core's straps outside ota_fc: extracted mdac_core less ota_fc's own extraction
 cwxp xp 0 40f
@@ -72,6 +75,8 @@ lxn xn vcm 1e12
 bcm ecm 0 v = (v(voutp) + v(voutn))/2 - (v(vcm) - v(vbref))
 lcm ecm cmc_f 1e12
 
+.csparam vddv = {vdd}
+
 .control
 save voutp voutn xp xn gp gn cmc_o cmc_f vcm vvdda#branch vinjp#branch vinjn#branch vinjc#branch
 * an ota off its bias point (current a third off 600 uA, output cm 50 mV off), a loop gain not
@@ -79,110 +84,151 @@ save voutp voutn xp xn gp gn cmc_o cmc_f vcm vvdda#branch vinjp#branch vinjn#bra
 set okv = 1
 set id_s = -1
 set cm_s = -1
-set pm_s = -999
-set cmpm_s = -999
 set ugf_s = -1
 set cmugf_s = -1
 set gdc_s = -999
 set adc_s = -999
 set beta_s = -1
 set asw_s = -999
-op
-let ota_ua = -i(vvdda) * 1e6
-let out_cm_v = (v(voutp) + v(voutn))/2
-let cm_err = abs(out_cm_v - v(vcm))
-set id_s = "$&ota_ua"
-set cm_s = "$&out_cm_v"
-if ota_ua < 400
-  set okv = 0
+let pm_min = 1000
+let cm_pm_min = 1000
+
+* p2 with p2e high (ticks 8 to 13), p2 with p2e low (tick 14): dm and cm loops; p1 and the
+* gap ticks (rst high): cm loop
+foreach k 1 2 3 4
+  set phase = p2e
+  if $k = 2
+    set phase = tick14
+    alter vp2e dc = 0
+  end
+  if $k = 3
+    set phase = p1
+    alter vp2 dc = 0
+    alter vp1 dc = $&vddv
+  end
+  if $k = 4
+    set phase = gap
+    alter vp1 dc = 0
+  end
+  op
+  let ota_ua = -i(vvdda) * 1e6
+  let out_cm_v = (v(voutp) + v(voutn))/2
+  let cm_err = abs(out_cm_v - v(vcm))
+  if $k = 1
+    set id_s = "$&ota_ua"
+    set cm_s = "$&out_cm_v"
+  end
+  if ota_ua < 400
+    set okv = 0
+  end
+  if ota_ua > 800
+    set okv = 0
+  end
+  if cm_err > 0.05
+    set okv = 0
+  end
+  let ugf_d = 1
+  let ph_d = -1000
+  if $k < 3
+    * dm, voltage then current injection
+    alter @vinjp[acmag] = 0.5
+    alter @vinjn[acmag] = 0.5
+    ac dec 40 10 10g
+    let tvd = -(v(xp) - v(xn))/(v(gp) - v(gn))
+    let aol = (v(voutp) - v(voutn))/(v(gp) - v(gn))
+    let bfb = (v(xp) - v(xn))/(v(voutp) - v(voutn))
+    set vplot = $curplot
+    alter @vinjp[acmag] = 0
+    alter @vinjn[acmag] = 0
+    alter @iinjp[acmag] = 1
+    alter @iinjn[acmag] = 1
+    ac dec 40 10 10g
+    let tid = (2 + i(vinjp) - i(vinjn))/(i(vinjn) - i(vinjp))
+    let tvd = {$vplot}.tvd
+    let td = (tvd*tid - 1)/(tvd + tid + 2)
+    alter @iinjp[acmag] = 0
+    alter @iinjn[acmag] = 0
+    let tddb = db(td)
+    let tdph = 180/pi*cph(td)
+    if real(td[0]) <= 0
+      set okv = 0
+    end
+    let ugf_d = -1
+    let ph_d = -999
+    meas ac ugf_d when tddb=0 fall=1
+    meas ac ph_d find tdph when tddb=0 fall=1
+    if ugf_d <= 0
+      set okv = 0
+    end
+    if $k = 1
+      * dm loop gain for the datasheet's plot, and the amplifier's figures
+      let aoldb = db({$vplot}.aol)
+      let bmag = mag({$vplot}.bfb)
+      wrdata loopgain.txt tddb tdph
+      let dc_gain_db = -999
+      let a_dc_db = -999
+      let beta = -1
+      meas ac dc_gain_db find tddb at=10
+      meas ac a_dc_db find aoldb at=10
+      meas ac beta find bmag at=1e6
+      let ugf_mhz = ugf_d/1e6
+      set ugf_s = "$&ugf_mhz"
+      set gdc_s = "$&dc_gain_db"
+      set adc_s = "$&a_dc_db"
+      set beta_s = "$&beta"
+    end
+    let pm_ph = 180 + ph_d
+    echo "pm_{$phase}_deg = $&pm_ph"
+    if pm_ph < pm_min
+      let pm_min = pm_ph
+    end
+  end
+  * cm, voltage then current injection
+  alter @vinjc[acmag] = 1
+  ac dec 40 10 10g
+  let tvc = -v(cmc_f)/v(cmc_o)
+  set vplot = $curplot
+  alter @vinjc[acmag] = 0
+  alter @iinjc[acmag] = 1
+  ac dec 40 10 10g
+  let tic = (1 + i(vinjc))/(-i(vinjc))
+  let tvc = {$vplot}.tvc
+  let tc = (tvc*tic - 1)/(tvc + tic + 2)
+  alter @iinjc[acmag] = 0
+  let tcdb = db(tc)
+  let tcph = 180/pi*cph(tc)
+  if real(tc[0]) <= 0
+    set okv = 0
+  end
+  let ugf_c = -1
+  let ph_c = -999
+  meas ac ugf_c when tcdb=0 fall=1
+  meas ac ph_c find tcph when tcdb=0 fall=1
+  if ugf_c <= 0
+    set okv = 0
+  end
+  if $k = 1
+    let cm_ugf_mhz = ugf_c/1e6
+    set cmugf_s = "$&cm_ugf_mhz"
+  end
+  let cm_pm_ph = 180 + ph_c
+  echo "cm_pm_{$phase}_deg = $&cm_pm_ph"
+  if cm_pm_ph < cm_pm_min
+    let cm_pm_min = cm_pm_ph
+  end
 end
-if ota_ua > 800
-  set okv = 0
-end
-if cm_err > 0.05
-  set okv = 0
-end
-* DM, voltage injection
-ac dec 40 10 10g
-* DM, current injection
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 1
-alter @iinjn[acmag] = 1
-ac dec 40 10 10g
-* CM, voltage injection
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter @vinjc[acmag] = 1
-ac dec 40 10 10g
-* CM, current injection
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
-ac dec 40 10 10g
-* loop gains of ac1..ac4
-let tvd = -(ac1.v(xp) - ac1.v(xn))/(ac1.v(gp) - ac1.v(gn))
-let tid = (2 + ac2.i(vinjp) - ac2.i(vinjn))/(ac2.i(vinjn) - ac2.i(vinjp))
-let td = (tvd*tid - 1)/(tvd + tid + 2)
-let tvc = -ac3.v(cmc_f)/ac3.v(cmc_o)
-let tic = (1 + i(vinjc))/(-i(vinjc))
-let tc = (tvc*tic - 1)/(tvc + tic + 2)
-let aol = (ac1.v(voutp) - ac1.v(voutn))/(ac1.v(gp) - ac1.v(gn))
-let bfb = (ac1.v(xp) - ac1.v(xn))/(ac1.v(voutp) - ac1.v(voutn))
-let tddb = db(td)
-let tdph = 180/pi*cph(td)
-let tcdb = db(tc)
-let tcph = 180/pi*cph(tc)
-let aoldb = db(aol)
-let bmag = mag(bfb)
-* dm loop gain for the datasheet's plot
-wrdata loopgain.txt tddb tdph
-* a loop gain that is not positive real at low frequency is not negative feedback
-let td0 = real(td[0])
-let tc0 = real(tc[0])
-if td0 <= 0
-  set okv = 0
-end
-if tc0 <= 0
-  set okv = 0
-end
-* failing values first, so a failed measure keeps none of an older result
-let ugf_d = -1
-let ph_d = -999
-let ugf_c = -1
-let ph_c = -999
-let dc_gain_db = -999
-let a_dc_db = -999
-let beta = -1
-meas ac ugf_d when tddb=0 fall=1
-meas ac ph_d find tdph when tddb=0 fall=1
-meas ac ugf_c when tcdb=0 fall=1
-meas ac ph_c find tcph when tcdb=0 fall=1
-meas ac dc_gain_db find tddb at=10
-meas ac a_dc_db find aoldb at=10
-meas ac beta find bmag at=1e6
-if ugf_d <= 0
-  set okv = 0
-end
-if ugf_c <= 0
-  set okv = 0
-end
-let pm_deg = 180 + ph_d
-let cm_pm_deg = 180 + ph_c
-let ugf_mhz = ugf_d/1e6
-let cm_ugf_mhz = ugf_c/1e6
-set pm_s = "$&pm_deg"
-set cmpm_s = "$&cm_pm_deg"
-set ugf_s = "$&ugf_mhz"
-set cmugf_s = "$&cm_ugf_mhz"
-set gdc_s = "$&dc_gain_db"
-set adc_s = "$&a_dc_db"
-set beta_s = "$&beta"
+set pm_s = "$&pm_min"
+set cmpm_s = "$&cm_pm_min"
 if $okv = 0
   set pm_s = -999
   set cmpm_s = -999
 end
-* gain at the swing: outputs held at vcm +- 0.38 V and +- 0.45 V, the lower sign of each
-alter @iinjc[acmag] = 0
+
+* gain at the swing, back in p2 with p2e high: outputs held at vcm +- 0.38 V and +- 0.45 V,
+* the lower sign of each
+alter vp1 dc = 0
+alter vp2 dc = $&vddv
+alter vp2e dc = $&vddv
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 set asw_s = -999
