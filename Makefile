@@ -13,7 +13,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all build netlists schematics-png layout pex plot plots stage tcltest signoff test crossed sine clean
+.PHONY: all build netlists schematics-png layout pex plot plots results stage tcltest signoff test crossed sine clean
 all: build stage
 
 build: netlists ctrl
@@ -39,7 +39,7 @@ doc/%_schematic.png: xschem/%.sch scripts/schematic_png.sh
 
 # stdin closed, so a Tcl error ends magic instead of leaving it at the prompt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/mdac_core.mag
+layout: build/layout/mdac_core.mag build/flash/flash_core.mag
 
 build/layout/mdac_core.mag: layout/mdac_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
@@ -47,18 +47,33 @@ build/layout/mdac_core.mag: layout/mdac_core.tcl
 	@for c in mcs_front ota_fc cmfb_sc bias_gen mdac_core; do \
 	  test -s build/layout/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
 
-# flat extraction, parallel fingers merged into m with mult = m, so that the mismatch is that of
-# m fingers
-DRAWN := ota_fc cmfb_sc bias_gen mdac_core
-pex: $(DRAWN:%=build/pex/%.spice)
+FLASH_TCL := layout/flash_core.tcl layout/draw.tcl layout/strongarm.tcl layout/ladder.tcl layout/flash_phase.tcl
+build/flash/flash_core.mag: $(FLASH_TCL)
+	@rm -rf build/flash && mkdir -p build/flash
+	cd build/flash && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flash_core.tcl < /dev/null
+	@for c in strongarm ladder flash_phase flash_core; do \
+	  test -s build/flash/$$c.mag || { echo "magic wrote no $$c"; exit 1; }; done
 
-build/pex/%.spice: build/layout/mdac_core.mag scripts/extract.tcl
+# flat extraction, parallel fingers merged into m with mult = m, so that the mismatch is that of
+# m fingers; magic's second count of each mim unit's plates dropped
+define extract
 	@mkdir -p $(@D)
-	cd $(@D) && CELL=$* LAYOUT=../layout magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../scripts/extract.tcl < /dev/null > $*.log 2>&1
-	sed -i -e 's/^\.subckt $*_flat /.subckt $* /' -e 's/^\.ends.*/.ends $*/' \
+	cd $(@D) && CELL=$(1) LAYOUT=../$(2) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../scripts/extract.tcl < /dev/null > $(1).log 2>&1
+	sed -i -e 's/^\.subckt $(1)_flat /.subckt $(1) /' -e 's/^\.ends.*/.ends $(1)/' \
 	  -e 's/ M=\([0-9]*\)$$/ mult=\1 m=\1/' $@
-	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
+	@grep -q '^\.subckt $(1) ' $@ || { echo "no subckt $(1) in $@"; exit 1; }
+	tclsh scripts/pex_mim.tcl $@
+endef
+
+DRAWN := ota_fc cmfb_sc bias_gen mdac_core
+pex: $(DRAWN:%=build/pex/%.spice) build/pex/flash_core.spice
+
+build/pex/flash_core.spice: build/flash/flash_core.mag scripts/extract.tcl scripts/pex_mim.tcl
+	$(call extract,flash_core,flash)
+
+build/pex/%.spice: build/layout/mdac_core.mag scripts/extract.tcl scripts/pex_mim.tcl
+	$(call extract,$*,layout)
 
 # plot of the drawn core, from the GDS that signoff extract writes
 plot: build/layout/mdac_core.mag
@@ -70,6 +85,14 @@ RUN ?= build/signoff/pincas/spec
 plots:
 	test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib; }
 	build/venv/bin/python scripts/plots.py $(RUN) doc
+
+# doc/results.md from a signoff run of every configuration and the saved log of .ci/run
+SIGNOFF_RUN ?= build/signoff
+CILOG ?= build/ci.log
+COMMIT ?=
+results:
+	tclsh scripts/results.tcl --run $(SIGNOFF_RUN) --ci-log $(CILOG) $(if $(COMMIT),--commit $(COMMIT)) \
+	  --out doc/results.md $(basename $(notdir $(RUNS)))
 
 # the whole stage at tt, with its residue table
 stage: build pex

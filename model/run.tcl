@@ -64,7 +64,8 @@ proc model::deckfile {path} {
 }
 
 # the extracted array's units, each named by the switch on its bottom net (P2 to the output is
-# C1, SELHj is C(j+1)), with the wiring between its plates
+# C1, SELHj is C(j+1)); the extraction holds no capacitor between a unit's own plates, since
+# the kit's device model has them
 proc model::units {} {
     variable env
     set f [open $env(NETLIST) r]
@@ -74,7 +75,6 @@ proc model::units {} {
     set in 0
     set caps {}
     set mos {}
-    set wires {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} { set in 1; continue }
         if {!$in} continue
@@ -88,7 +88,6 @@ proc model::units {} {
                     lappend mos [lrange $w 1 3]
                 }
             }
-            {^c} { lappend wires [lrange $w 1 3] }
         }
     }
     set units [dict create]
@@ -116,18 +115,9 @@ proc model::units {} {
         }
     }
     if {[dict size $units] != 8} { return -code error "model: [dict size $units] units found, 8 expected" }
-    # wiring between each unit's plates
     set out [dict create]
     dict for {k devs} $units {
-        lassign [lindex $devs 0] - - top bot
-        set cw 0.0
-        foreach x $wires {
-            lassign $x a b v
-            if {($a eq $top && $b eq $bot) || ($a eq $bot && $b eq $top)} {
-                set cw [expr {$cw + [Farads $v]}]
-            }
-        }
-        dict set out $k [dict create devices $devs wire $cw]
+        dict set out $k [dict create devices $devs]
     }
     return $out
 }
@@ -138,7 +128,7 @@ proc model::Farads {v} {
     return [expr {$x * [dict get $mult [string tolower $s]]}]
 }
 
-# each unit's devices at this corner, by a small-signal run, plus its wiring
+# each unit's devices at this corner, by a small-signal run
 proc model::unit_caps {units} {
     set body ""
     set lets ""
@@ -164,7 +154,7 @@ proc model::unit_caps {units} {
     set out [dict create]
     set i 0
     dict for {k u} $units {
-        dict set out $k [expr {[dict get $figs cu$i] + [dict get $u wire]}]
+        dict set out $k [dict get $figs cu$i]
         incr i
     }
     return $out
@@ -227,49 +217,54 @@ proc model::core_measure {r fs} {
     set t [rawfile::time $r]
     foreach n {vinp vinn voutp voutn vrp vrn p1e p2e vdd xp xn} { set v($n) [rawfile::vec $r $n] }
     set half [expr {[lindex $v(vdd) 0] / 2.0}]
-    set ts_all [residue::crossings $t $v(p1e) $half fall]
-    set tr_all [residue::crossings $t $v(p2e) $half fall]
-    if {[llength $tr_all] < 8} { return -code error "model: [llength $tr_all] conversions in the core run, 8 needed" }
-    set tr_meas [lrange $tr_all end-7 end]
-    set tk [expr {1.0 / (16.0 * $fs)}]
-    set res {}
-    set slews {}
-    foreach tr $tr_meas {
-        lappend res [expr {[residue::mean_before $t $v(voutp) $tr] - [residue::mean_before $t $v(voutn) $tr]}]
-        # steepest 1 ns of the residue's rise from the reset, 6 ticks before P2E falls
-        set t2 [expr {$tr - 6.0 * $tk}]
-        set s 0.0
-        for {set x $t2} {$x < $t2 + 3.0 * $tk} {set x [expr {$x + 0.1e-9}]} {
-            set a [expr {[residue::at $t $v(voutp) $x] - [residue::at $t $v(voutn) $x]}]
-            set b [expr {[residue::at $t $v(voutp) [expr {$x + 1e-9}]] - [residue::at $t $v(voutn) [expr {$x + 1e-9}]]}]
-            set s [expr {max($s, abs($b - $a) / 1e-9)}]
-        }
-        lappend slews $s
+    set sample_times [residue::crossings $t $v(p1e) $half fall]
+    set read_times [residue::crossings $t $v(p2e) $half fall]
+    if {[llength $read_times] < 8} {
+        return -code error "model: [llength $read_times] conversions in the core run, 8 needed"
     }
-    set vref [expr {[residue::mean_before $t $v(vrp) [lindex $tr_meas 0]] - [residue::mean_before $t $v(vrn) [lindex $tr_meas 0]]}]
+    set reads [lrange $read_times end-7 end]
+    set tick [expr {1.0 / (16.0 * $fs)}]
+
+    # residues, and the steepest 1 ns of each rise from the reset, which starts 6 ticks
+    # before P2E falls
+    set residues {}
+    set slews {}
+    foreach read $reads {
+        lappend residues [expr {[residue::mean_before $t $v(voutp) $read] - [residue::mean_before $t $v(voutn) $read]}]
+        set start [expr {$read - 6.0 * $tick}]
+        set steepest 0.0
+        for {set x $start} {$x < $start + 3.0 * $tick} {set x [expr {$x + 0.1e-9}]} {
+            set early [expr {[residue::at $t $v(voutp) $x] - [residue::at $t $v(voutn) $x]}]
+            set late [expr {[residue::at $t $v(voutp) [expr {$x + 1e-9}]] - [residue::at $t $v(voutn) [expr {$x + 1e-9}]]}]
+            set steepest [expr {max($steepest, abs($late - $early) / 1e-9)}]
+        }
+        lappend slews $steepest
+    }
+    set zero_read [lindex $reads 0]
+    set vref [expr {[residue::mean_before $t $v(vrp) $zero_read] - [residue::mean_before $t $v(vrn) $zero_read]}]
+
     # the zero conversion's sample and its step; the warm-up conversion before it has no step
     # and gives the top plates' own settling after P1E, which is taken out
-    set tz [lindex $tr_meas 0]
     set samples {}
-    foreach x $ts_all { if {$x < $tz} { lappend samples $x } }
+    foreach x $sample_times { if {$x < $zero_read} { lappend samples $x } }
     if {[llength $samples] < 2} { return -code error "model: no sample before the zero conversion" }
-    foreach k {ref step} tsz [lrange $samples end-1 end] {
-        set ta [expr {$tsz + 0.12 * $tk}]
-        set tb [expr {$tsz + 0.9 * $tk}]
+    foreach which {reference step} sample [lrange $samples end-1 end] {
+        set from [expr {$sample + 0.12 * $tick}]
+        set to [expr {$sample + 0.9 * $tick}]
         foreach n {vinp vinn xp xn} {
-            set d($k,$n) [expr {[residue::at $t $v($n) $tb] - [residue::at $t $v($n) $ta]}]
+            set move($which,$n) [expr {[residue::at $t $v($n) $to] - [residue::at $t $v($n) $from]}]
         }
     }
-    foreach n {vinp vinn xp xn} { set d($n) [expr {$d(step,$n) - $d(ref,$n)}] }
-    if {abs($d(vinp)) < 0.01 || abs($d(vinn)) < 0.01} {
-        return -code error "model: the input step of the zero conversion is missing ($d(vinp), $d(vinn))"
+    foreach n {vinp vinn xp xn} { set move($n) [expr {$move(step,$n) - $move(reference,$n)}] }
+    if {abs($move(vinp)) < 0.01 || abs($move(vinn)) < 0.01} {
+        return -code error "model: the input step of the zero conversion is missing ($move(vinp), $move(vinn))"
     }
+
     # each side's own share also holds the tail node's square-law move, which shifts the top
     # plates' CM, so the differential share sets C_p of both sides
-    set share [expr {($d(xp) - $d(xn)) / ($d(vinp) - $d(vinn))}]
-    return [dict create zero [lindex $res 0] res [lrange $res 1 end] vref $vref \
-        share_p $share share_n $share \
-        slew [tcl::mathfunc::max {*}[lmap s [lrange $slews 1 end] {set s}]]]
+    set share [expr {($move(xp) - $move(xn)) / ($move(vinp) - $move(vinn))}]
+    return [dict create zero [lindex $residues 0] res [lrange $residues 1 end] vref $vref \
+        share_p $share share_n $share slew [tcl::mathfunc::max {*}[lrange $slews 1 end]]]
 }
 
 # summing-node C_p from the share of the step that reaches the floating top plate
@@ -359,20 +354,27 @@ proc model::budget {} {
     puts "trip_err_worst_mv = [format %.2f $worst_trip]"
     puts "sigma_vcm_mv = [format %.4f [expr {$sig(vcm) * 1e3}]]"
     puts "sigma_vrp_mv = [format %.4f [expr {$sig(vrp) * 1e3}]]"
+    set ratio [modelmeas::ratio_eq $env(VRP) $env(VRN) $env(VCM)]
     puts "sigma_ratio = [format %.4f [expr {$sig(vrp) / $sig(vcm)}]]"
-    puts "ratio_err_pct = [format %.3f [modelmeas::ratio_err_pct $sig(vrp) $sig(vcm)]]"
+    puts "sigma_ratio_eq = [format %.4f $ratio]"
+    puts "ratio_err_pct = [format %.3f [modelmeas::ratio_err_pct $sig(vrp) $sig(vcm) $ratio]]"
     puts "dnl_max_lsb = [format %.4f $worst_dnl]"
     puts "missing_codes = $worst_missing"
 }
 
-# each side is taken less its own conversion at zero input (code 3), which is not one of the seven
+# each side is taken less its own conversion at zero input (code 3), which is not one of the
+# seven. The ideal model (references and f_s alone) is printed beside it, to show how much the
+# block parameters add.
 proc model::agree {} {
+    variable env
     setenv
     lassign [blocks] args core
     set need {model_zero_v}
     for {set i 0} {$i < 7} {incr i} { lappend need model_res${i}_v }
     set figs [modelmeas::figures [vvp agree {*}$args] $need]
+    set ideal [modelmeas::figures [vvp agree +vrp=$env(VRP) +vrn=$env(VRN) +vcm=$env(VCM) +fs=$env(FS)] $need]
     set model [lmap i {0 1 2 3 4 5 6} {dict get $figs model_res${i}_v}]
+    set ideal_model [lmap i {0 1 2 3 4 5 6} {dict get $ideal model_res${i}_v}]
     set corev [dict get $core res]
     set i 0
     foreach m $model c $corev {
@@ -381,6 +383,7 @@ proc model::agree {} {
         incr i
     }
     puts "core_offset_mv = [format %.3f [expr {[dict get $core zero] * 1e3}]]"
+    puts "err_ideal_mv = [format %.4f [expr {1e3 * [modelmeas::agreement $ideal_model $corev [dict get $ideal model_zero_v] [dict get $core zero]]}]]"
     puts "err_max_mv = [format %.4f [expr {1e3 * [modelmeas::agreement $model $corev [dict get $figs model_zero_v] [dict get $core zero]]}]]"
 }
 

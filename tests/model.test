@@ -65,10 +65,20 @@ test model-sigma-3 {a table that does not fill its rows fails} -body {
 } -returnCodes error -match glob -result {*do not fill*}
 
 test model-ratio-1 {the equation's ratio gives 0 %, its inverse and a factor 2 fail the 5 % row} -body {
-    list [format %.3f [modelmeas::ratio_err_pct [expr {sqrt(1.375)}] 1.0]] \
-        [expr {[modelmeas::ratio_err_pct 1.0 [expr {sqrt(1.375)}]] > 5}] \
-        [expr {[modelmeas::ratio_err_pct [expr {2 * sqrt(1.375)}] 1.0] > 5}]
+    set eq [modelmeas::ratio_eq 1.3 0.5 0.9]
+    list [format %.3f [modelmeas::ratio_err_pct $eq 1.0 $eq]] \
+        [expr {[modelmeas::ratio_err_pct 1.0 $eq $eq] > 5}] \
+        [expr {[modelmeas::ratio_err_pct [expr {2 * $eq}] 1.0 $eq] > 5}]
 } -result {0.000 1 1}
+
+test model-ratio-2 {eq. 10 at V_Y = V_rp: 1.1726 at the design's references, and V_CM moves it} -body {
+    list [format %.4f [modelmeas::ratio_eq 1.3 0.5 0.9]] [format %.4f [modelmeas::ratio_eq 1.3 0.5 0.8]] \
+        [format %.4f [modelmeas::ratio_eq 1.4 0.6 1.0]] [format %.4f [modelmeas::ratio_eq 1.3 0.5 1.3]]
+} -result {1.1726 1.2593 1.1726 1.0000}
+
+test model-ratio-3 {references out of order or not numbers fail} -body {
+    list [catch {modelmeas::ratio_eq 0.5 1.3 0.9}] [catch {modelmeas::ratio_eq 1.3 0.5 x}]
+} -result {1 1}
 
 test model-agree-1 {worst difference after each side's own zero, in both orders} -body {
     set a [modelmeas::agreement {-0.76 0.0 0.76} {-0.7612 0.0005 0.7605} 0.0 0.0005]
@@ -110,6 +120,35 @@ test model-sndr-1 {a sine with a tone 40 dB down reads 40 dB; twice the tone rea
     set out
 } -result {40.00 33.98}
 
+# the model's own runs go to the work folder
+set env(SIGNOFF_DIR) $work
+
+test model-ideal-1 {with the references alone the model is ideal: 4 V_in - k V_ref at the seven inputs} -body {
+    set f [modelmeas::figures [model::vvp agree +vrp=1.3 +vrn=0.5 +vcm=0.9 +fs=10e6]]
+    set ok [near [dict get $f model_zero_v] 0 1e-6]
+    foreach i {0 1 2 3 4 5 6} want {-0.76 -0.16 -0.16 0.16 0.16 0.16 0.76} {
+        if {![near [dict get $f model_res${i}_v] $want 1e-6]} { set ok 0 }
+    }
+    set ok
+} -result 1
+
+# ideal blocks, every trip error at 40 mV: the end codes hold the worst residue at any skew, and
+# only the conversions whose code the skew changed show it
+set trips {+trip0=0.04 +trip1=0.04 +trip2=0.04 +trip3=0.04 +trip4=0.04 +trip5=0.04}
+
+test model-sine-1 {no skew changes no code} -body {
+    set f [modelmeas::figures [model::vvp sine +skew=0 {*}$trips]]
+    list [dict get $f sine_worst_residue_v] [dict get $f sine_changed] [dict get $f sine_changed_worst_v] \
+        [dict get $f sine_changed_margin_v]
+} -result {0.7840 0 0.0000 0.8000}
+
+test model-sine-2 {-0.254 ns and 2 ns: the same worst residue, but not the same among the changed codes} -body {
+    set a [modelmeas::figures [model::vvp sine +skew=-0.254e-9 {*}$trips]]
+    set b [modelmeas::figures [model::vvp sine +skew=2e-9 {*}$trips]]
+    list [dict get $a sine_worst_residue_v] [dict get $a sine_changed_worst_v] [dict get $a sine_changed_margin_v] \
+        [dict get $b sine_worst_residue_v] [dict get $b sine_changed_worst_v] [dict get $b sine_changed_margin_v]
+} -result {0.7840 0.5828 0.2172 0.7840 0.7560 0.0440}
+
 test model-cpar-1 {C_p from the step's share at the summing node} -body {
     list [format %.1f [expr {[model::cpar 600e-15 0.8] * 1e15}]] [catch {model::cpar 600e-15 1.2}]
 } -result {150.0 1}
@@ -142,12 +181,11 @@ C3 b3 VSS 3f
 close $f
 set model::env(NETLIST) $net
 
-test model-units-1 {units named by their switches, with size and wiring} -body {
+test model-units-1 {units named by their switches, with their sizes and no wiring added} -body {
     set u [model::units]
     list [lindex [dict get $u p,2 devices] 0 3] [lindex [dict get $u p,3 devices] 0 3] \
-        [lindex [dict get $u p,4 devices] 0 0] [format %.1f [expr {[dict get $u p,2 wire] * 1e15}]] \
-        [dict get $u n,1 wire]
-} -result {b3 b2 9.0 7.3 0.0}
+        [lindex [dict get $u p,4 devices] 0 0] [dict keys [dict get $u p,2]]
+} -result {b3 b2 9.0 devices}
 
 test model-units-2 {a unit with no switch fails} -body {
     set f [open $net r]; set t [read $f]; close $f
