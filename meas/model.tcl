@@ -1,7 +1,4 @@
-namespace eval modelmeas {
-    # sigma(V_drop) ratio between V_Y = V_rp and V_Y = V_CM: sqrt(1 + 1.5 (0.4 / 0.8)^2)
-    variable ratio_eq [expr {sqrt(1.375)}]
-}
+namespace eval modelmeas {}
 
 proc modelmeas::number {x what} {
     if {![string is double -strict $x] || [string tolower $x] in {nan -nan inf -inf}} {
@@ -62,11 +59,18 @@ proc modelmeas::sigma_pooled {values ncol} {
     return [expr {sqrt($v / $ncol)}]
 }
 
-# |sigma_rp / sigma_cm - ratio_eq| / ratio_eq in %
-proc modelmeas::ratio_err_pct {sigma_rp sigma_cm} {
-    variable ratio_eq
+# sigma(V_drop) at V_Y = V_rp over sigma(V_drop) at V_Y = V_CM, eq. 10 of the mismatch analysis
+proc modelmeas::ratio_eq {vrp vrn vcm} {
+    foreach x [list $vrp $vrn $vcm] { number $x "a reference" }
+    if {$vrp <= $vrn} { return -code error "model: V_rp $vrp is not above V_rn $vrn" }
+    return [expr {sqrt(1.0 + 1.5 * (($vrp - $vcm) / ($vrp - $vrn)) ** 2)}]
+}
+
+# |sigma_rp / sigma_cm - ratio| / ratio in %
+proc modelmeas::ratio_err_pct {sigma_rp sigma_cm ratio} {
     if {$sigma_cm <= 0} { return -code error "model: sigma at V_CM is not positive" }
-    return [expr {100.0 * abs($sigma_rp / $sigma_cm - $ratio_eq) / $ratio_eq}]
+    if {$ratio <= 0} { return -code error "model: reference ratio $ratio is not positive" }
+    return [expr {100.0 * abs($sigma_rp / $sigma_cm - $ratio) / $ratio}]
 }
 
 # worst |DNL| and missing codes of a uniform ramp, per_lsb samples an LSB, end codes left out.

@@ -1,17 +1,17 @@
 source [file join [file dirname [info script]] rawfile.tcl]
 
 namespace eval residue {
-    variable nconv 7
+    variable conversions 7
 }
 
 # crossing times, rise or fall, interpolated
-proc residue::crossings {t vals level dir} {
+proc residue::crossings {t values level direction} {
     set out {}
     set n [llength $t]
     for {set i 1} {$i < $n} {incr i} {
-        set a [lindex $vals [expr {$i - 1}]]
-        set b [lindex $vals $i]
-        if {($dir eq "rise" && $a < $level && $b >= $level) || ($dir eq "fall" && $a > $level && $b <= $level)} {
+        set a [lindex $values [expr {$i - 1}]]
+        set b [lindex $values $i]
+        if {($direction eq "rise" && $a < $level && $b >= $level) || ($direction eq "fall" && $a > $level && $b <= $level)} {
             set ta [lindex $t [expr {$i - 1}]]
             set tb [lindex $t $i]
             lappend out [expr {$ta + ($level - $a) * ($tb - $ta) / ($b - $a)}]
@@ -21,28 +21,28 @@ proc residue::crossings {t vals level dir} {
 }
 
 # value at tx, interpolated
-proc residue::at {t vals tx} {
+proc residue::at {t values tx} {
     set n [llength $t]
     if {$tx < [lindex $t 0] || $tx > [lindex $t end]} {
         return -code error "residue: time $tx outside the run"
     }
-    set lo 0
-    set hi [expr {$n - 1}]
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $t $mid] <= $tx} { set lo $mid } else { set hi $mid }
+    set low 0
+    set high [expr {$n - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $t $middle] <= $tx} { set low $middle } else { set high $middle }
     }
-    set ta [lindex $t $lo]
-    set tb [lindex $t $hi]
-    set a [lindex $vals $lo]
-    set b [lindex $vals $hi]
+    set ta [lindex $t $low]
+    set tb [lindex $t $high]
+    set a [lindex $values $low]
+    set b [lindex $values $high]
     if {$tb == $ta} { return $b }
     return [expr {$a + ($b - $a) * ($tx - $ta) / ($tb - $ta)}]
 }
 
 # mean over [tx - before - width, tx - before]. Values are read just ahead of an edge because at
 # the crossing itself the switch's charge injection is in flight (1 to 2 mV glitches).
-proc residue::mean_before {t vals tx {before 0.5e-9} {width 1.0e-9}} {
+proc residue::mean_before {t values tx {before 0.5e-9} {width 1.0e-9}} {
     set t1 [expr {$tx - $before}]
     set t0 [expr {$t1 - $width}]
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
@@ -51,8 +51,8 @@ proc residue::mean_before {t vals tx {before 0.5e-9} {width 1.0e-9}} {
     set n 20
     set sum 0.0
     for {set i 0} {$i <= $n} {incr i} {
-        set w [expr {($i == 0 || $i == $n) ? 0.5 : 1.0}]
-        set sum [expr {$sum + $w * [at $t $vals [expr {$t0 + $i * $width / $n}]]}]
+        set weight [expr {($i == 0 || $i == $n) ? 0.5 : 1.0}]
+        set sum [expr {$sum + $weight * [at $t $values [expr {$t0 + $i * $width / $n}]]}]
     }
     return [expr {$sum / $n}]
 }
@@ -77,49 +77,49 @@ proc residue::worst_about_mean {xs} {
     if {[llength $xs] == 0} { return -code error "residue: no values" }
     set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
     set worst -1.0
-    set wi -1
+    set index -1
     set i 0
     foreach x $xs {
-        set dev [expr {abs($x - $mean)}]
-        if {$dev > $worst} { set worst $dev; set wi $i }
+        set deviation [expr {abs($x - $mean)}]
+        if {$deviation > $worst} { set worst $deviation; set index $i }
         incr i
     }
-    return [list $worst $wi $mean]
+    return [list $worst $index $mean]
 }
 
 # worst |x|
 proc residue::worst_abs {xs} {
     if {[llength $xs] == 0} { return -code error "residue: no values" }
-    set w -1.0
-    foreach x $xs { if {abs($x) > $w} { set w [expr {abs($x)}] } }
-    return $w
+    set worst -1.0
+    foreach x $xs { if {abs($x) > $worst} { set worst [expr {abs($x)}] } }
+    return $worst
 }
 
 # mean of sum(-v i) over [t0, t1], trapezoidal
 proc residue::mean_power {t pairs t0 t1} {
     if {$t1 <= $t0} { return -code error "residue: empty power window" }
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { return -code error "residue: power window outside the run" }
-    set pw {}
+    set power {}
     set n [llength $t]
     for {set i 0} {$i < $n} {incr i} {
         set p 0.0
-        foreach {v cur} $pairs { set p [expr {$p - [lindex $v $i] * [lindex $cur $i]}] }
-        lappend pw $p
+        foreach {voltage current} $pairs { set p [expr {$p - [lindex $voltage $i] * [lindex $current $i]}] }
+        lappend power $p
     }
-    set e 0.0
+    set energy 0.0
     for {set i 1} {$i < $n} {incr i} {
         set ta [lindex $t [expr {$i - 1}]]
         set tb [lindex $t $i]
         if {$tb <= $t0 || $ta >= $t1 || $tb == $ta} continue
-        set pa [lindex $pw [expr {$i - 1}]]
-        set pb [lindex $pw $i]
-        set lo [expr {max($ta, $t0)}]
-        set hi [expr {min($tb, $t1)}]
-        set plo [expr {$pa + ($pb - $pa) * ($lo - $ta) / ($tb - $ta)}]
-        set phi [expr {$pa + ($pb - $pa) * ($hi - $ta) / ($tb - $ta)}]
-        set e [expr {$e + 0.5 * ($plo + $phi) * ($hi - $lo)}]
+        set pa [lindex $power [expr {$i - 1}]]
+        set pb [lindex $power $i]
+        set from [expr {max($ta, $t0)}]
+        set to [expr {min($tb, $t1)}]
+        set power_from [expr {$pa + ($pb - $pa) * ($from - $ta) / ($tb - $ta)}]
+        set power_to [expr {$pa + ($pb - $pa) * ($to - $ta) / ($tb - $ta)}]
+        set energy [expr {$energy + 0.5 * ($power_from + $power_to) * ($to - $from)}]
     }
-    return [expr {$e / ($t1 - $t0)}]
+    return [expr {$energy / ($t1 - $t0)}]
 }
 
 # worst output cm error from t0 to t1
@@ -127,8 +127,8 @@ proc residue::cm_excursion {t vp vn vcm t0 t1} {
     set worst -1.0
     foreach tx $t a $vp b $vn c $vcm {
         if {$tx < $t0 || $tx > $t1} continue
-        set e [expr {abs(($a + $b) / 2.0 - $c)}]
-        if {$e > $worst} { set worst $e }
+        set error [expr {abs(($a + $b) / 2.0 - $c)}]
+        if {$error > $worst} { set worst $error }
     }
     if {$worst < 0} { return -code error "residue: no sample between t=$t0 and t=$t1" }
     return $worst
@@ -136,79 +136,81 @@ proc residue::cm_excursion {t vp vn vcm t0 t1} {
 
 # figures of one run, as a dict
 proc residue::measure {r} {
-    variable nconv
+    variable conversions
     set t [rawfile::time $r]
     foreach n {vinp vinn voutp voutn vrp vrn p1e latch p2e d0 d1 d2 vdd ivdd vrps ivrp vrns ivrn vcms ivcm vib iib} {
         set v($n) [rawfile::vec $r $n]
     }
     # logic threshold
     set half [expr {[lindex $v(vdd) 0] / 2.0}]
-    set ts_all [crossings $t $v(p1e) $half fall]
-    set tr_all [crossings $t $v(p2e) $half fall]
-    set tl_all [crossings $t $v(latch) $half rise]
-    if {[llength $tr_all] < $nconv} {
-        return -code error "residue: [llength $tr_all] conversions found, $nconv needed"
+    set sample_times [crossings $t $v(p1e) $half fall]
+    set read_times [crossings $t $v(p2e) $half fall]
+    set latch_times [crossings $t $v(latch) $half rise]
+    if {[llength $read_times] < $conversions} {
+        return -code error "residue: [llength $read_times] conversions found, $conversions needed"
     }
     set out [dict create]
+
     # output cm of every conversion, warm-up included
     set i 0
-    foreach tr $tr_all {
-        set cm [expr {([mean_before $t $v(voutp) $tr] + [mean_before $t $v(voutn) $tr]) / 2.0}]
+    foreach read $read_times {
+        set cm [expr {([mean_before $t $v(voutp) $read] + [mean_before $t $v(voutn) $read]) / 2.0}]
         dict set out cm_conv${i}_v [format %.4f $cm]
         incr i
     }
-    set errs {}
-    set codes {}
-    set skews {}
-    set codeerr 0
+
+    set errors {}
+    set delays {}
+    set code_errors 0
     set seen {}
-    set tr_meas [lrange $tr_all end-[expr {$nconv - 1}] end]
+    set reads [lrange $read_times end-[expr {$conversions - 1}] end]
     set j 0
-    foreach tr $tr_meas {
+    foreach read $reads {
         # sampling instant: last p1e fall before the read
-        set ts ""
-        foreach x $ts_all { if {$x < $tr} { set ts $x } }
-        if {$ts eq ""} { return -code error "residue: no sampling instant before t=$tr" }
-        set tl ""
-        foreach x $tl_all { if {$x > $ts - 5e-9 && $x < $tr} { set tl $x; break } }
-        if {$tl eq ""} { return -code error "residue: no LATCH edge near the sample at t=$ts" }
-        lappend skews [expr {($tl - $ts) * 1e9}]
-        set vin [expr {[mean_before $t $v(vinp) $ts] - [mean_before $t $v(vinn) $ts]}]
-        set vout [expr {[mean_before $t $v(voutp) $tr] - [mean_before $t $v(voutn) $tr]}]
-        set vref [expr {[mean_before $t $v(vrp) $tr] - [mean_before $t $v(vrn) $tr]}]
+        set sample ""
+        foreach x $sample_times { if {$x < $read} { set sample $x } }
+        if {$sample eq ""} { return -code error "residue: no sampling instant before t=$read" }
+        set latch ""
+        foreach x $latch_times { if {$x > $sample - 5e-9 && $x < $read} { set latch $x; break } }
+        if {$latch eq ""} { return -code error "residue: no LATCH edge near the sample at t=$sample" }
+        lappend delays [expr {($latch - $sample) * 1e9}]
+        set vin [expr {[mean_before $t $v(vinp) $sample] - [mean_before $t $v(vinn) $sample]}]
+        set vout [expr {[mean_before $t $v(voutp) $read] - [mean_before $t $v(voutn) $read]}]
+        set vref [expr {[mean_before $t $v(vrp) $read] - [mean_before $t $v(vrn) $read]}]
         set d 0
-        foreach b {d0 d1 d2} w {1 2 4} {
-            if {[at $t $v($b) $tr] > $half} { incr d $w }
+        foreach bit {d0 d1 d2} weight {1 2 4} {
+            if {[at $t $v($bit) $read] > $half} { incr d $weight }
         }
         set want [ideal_code $vin $vref]
-        if {$d != $want} { incr codeerr }
+        if {$d != $want} { incr code_errors }
         lappend seen $want
-        lappend errs [error_v $vin $vout $d $vref]
+        lappend errors [error_v $vin $vout $d $vref]
         dict set out vin${j}_v [format %.4f $vin]
         dict set out d${j} $d
-        dict set out cm${j}_v [format %.4f [expr {([mean_before $t $v(voutp) $tr] + [mean_before $t $v(voutn) $tr]) / 2.0}]]
+        dict set out cm${j}_v [format %.4f [expr {([mean_before $t $v(voutp) $read] + [mean_before $t $v(voutn) $read]) / 2.0}]]
         incr j
     }
     if {[lsort -integer $seen] ne {0 1 2 3 4 5 6}} {
         return -code error "residue: the inputs do not cover the seven codes once each (codes $seen)"
     }
-    lassign [worst_about_mean $errs] worst wi mean
+    lassign [worst_about_mean $errors] worst - mean
     set j 0
-    foreach e $errs {
-        dict set out err${j}_mv [format %.3f [expr {($e - $mean) * 1e3}]]
+    foreach error $errors {
+        dict set out err${j}_mv [format %.3f [expr {($error - $mean) * 1e3}]]
         incr j
     }
     dict set out offset_mv [format %.3f [expr {$mean * 1e3}]]
     dict set out residue_err_mv [format %.4f [expr {$worst * 1e3}]]
-    dict set out code_errors $codeerr
-    dict set out latch_delay_ns [format %.4f [worst_abs $skews]]
+    dict set out code_errors $code_errors
+    dict set out latch_delay_ns [format %.4f [worst_abs $delays]]
+
     # power and cm over whole conversions, gap ticks included
-    set period [expr {([lindex $tr_meas end] - [lindex $tr_meas 0]) / double($nconv - 1)}]
-    dict set out cm_excursion_mv [format %.3f [expr {1e3 * [cm_excursion $t $v(voutp) $v(voutn) $v(vcms) \
-        [expr {[lindex $tr_meas 0] - $period}] [lindex $tr_meas end]]}]]
-    set p [mean_power $t [list $v(vdd) $v(ivdd) $v(vrps) $v(ivrp) $v(vrns) $v(ivrn) $v(vcms) $v(ivcm) $v(vib) $v(iib)] \
-               [expr {[lindex $tr_meas 0] - $period}] [lindex $tr_meas end]]
-    dict set out power_mw [format %.4f [expr {$p * 1e3}]]
+    set period [expr {([lindex $reads end] - [lindex $reads 0]) / double($conversions - 1)}]
+    set from [expr {[lindex $reads 0] - $period}]
+    dict set out cm_excursion_mv [format %.3f [expr {1e3 * [cm_excursion $t $v(voutp) $v(voutn) $v(vcms) $from [lindex $reads end]]}]]
+    set power [mean_power $t [list $v(vdd) $v(ivdd) $v(vrps) $v(ivrp) $v(vrns) $v(ivrn) $v(vcms) $v(ivcm) $v(vib) $v(iib)] \
+        $from [lindex $reads end]]
+    dict set out power_mw [format %.4f [expr {$power * 1e3}]]
     return $out
 }
 

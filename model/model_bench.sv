@@ -162,12 +162,17 @@ module model_bench;
         $fclose(f);
     endtask
 
-    // near-Nyquist full-scale sine, flash strobed skew after the sample
+    // near-Nyquist full-scale sine, flash strobed skew after the sample. The end codes hold the
+    // worst residue at any skew, so the conversions whose code the skew changed are also taken
+    // alone, against the flash deciding on the sample itself.
     task automatic sine(input integer n, input real fs, input real fin, input real amp);
-        real worst, t, vs, vf, r;
-        integer outside, d;
+        real worst, worst_changed, t, vs, vf, r, vref;
+        integer outside, changed, d;
+        vref = st.vrp - st.vrn;
         worst = 0.0;
+        worst_changed = 0.0;
         outside = 0;
+        changed = 0;
         for (int k = 0; k < n; k++) begin
             t = k / fs;
             vs = amp * $sin(2.0 * 3.141592653589793 * fin * t);
@@ -175,12 +180,19 @@ module model_bench;
             d = st.flash(vf);
             r = st.residue(vs, d);
             if ($abs(r) > worst) worst = $abs(r);
-            if ($abs(r) > st.vrp - st.vrn) outside++;
+            if ($abs(r) > vref) outside++;
+            if (d != st.flash(vs)) begin
+                changed++;
+                if ($abs(r) > worst_changed) worst_changed = $abs(r);
+            end
         end
         $display("sine_fin_mhz = %.4f", fin / 1e6);
         $display("sine_skew_ns = %.3f", st.skew * 1e9);
         $display("sine_worst_residue_v = %.4f", worst);
         $display("sine_outside = %0d", outside);
+        $display("sine_changed = %0d", changed);
+        $display("sine_changed_worst_v = %.4f", worst_changed);
+        $display("sine_changed_margin_v = %.4f", vref - worst_changed);
     endtask
 
     // coherent sine with noise, codes written for the fit

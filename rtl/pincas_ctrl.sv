@@ -18,33 +18,33 @@ module pincas_ctrl (
 );
 
     // reset synchroniser
-    logic sync1, rstn_i;
+    logic rst_first_n, rst_sync_n;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {rstn_i, sync1} <= 2'b00;
-        else        {rstn_i, sync1} <= {sync1, 1'b1};
+        if (!rst_n) {rst_sync_n, rst_first_n} <= 2'b00;
+        else        {rst_sync_n, rst_first_n} <= {rst_first_n, 1'b1};
 
     // tick counter, held at 0 for the first edge after release
-    logic [3:0] cnt, cnt_nx;
+    logic [3:0] count, count_next;
     logic       run;
-    assign cnt_nx = run ? cnt + 4'd1 : 4'd0;
+    assign count_next = run ? count + 4'd1 : 4'd0;
 
-    always_ff @(posedge clk or negedge rstn_i)
-        if (!rstn_i) begin
-            cnt <= 4'd0;
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            count <= 4'd0;
             run <= 1'b0;
         end else begin
-            cnt <= cnt_nx;
+            count <= count_next;
             run <= 1'b1;
         end
 
     // phases of the next tick
-    logic p1e_nx, p1_nx, latch_nx, p2_nx, p2e_nx, dload;
-    assign p1e_nx   = (cnt_nx <= 4'd5);
-    assign p1_nx    = (cnt_nx <= 4'd6);
-    assign latch_nx = (cnt_nx == 4'd7);
-    assign dload    = (cnt_nx == 4'd8);
-    assign p2_nx    = (cnt_nx >= 4'd8) && (cnt_nx <= 4'd14);
-    assign p2e_nx   = (cnt_nx >= 4'd8) && (cnt_nx <= 4'd13);
+    logic p1e_next, p1_next, latch_next, p2_next, p2e_next, code_load;
+    assign p1e_next   = (count_next <= 4'd5);
+    assign p1_next    = (count_next <= 4'd6);
+    assign latch_next = (count_next == 4'd7);
+    assign code_load  = (count_next == 4'd8);
+    assign p2_next    = (count_next >= 4'd8) && (count_next <= 4'd14);
+    assign p2e_next   = (count_next >= 4'd8) && (count_next <= 4'd13);
 
     // ones count of the thermometer code
     logic [2:0] ones;
@@ -53,30 +53,30 @@ module pincas_ctrl (
         for (int i = 0; i < 6; i++) ones = ones + {2'b00, cmp[i]};
     end
 
-    // decoded from the code d takes on the same edge, so sel and d change together at edge 8;
-    // a count of 7 cannot occur and maps as 6
-    logic [2:0] code_nx;
-    assign code_nx = dload ? ones : d;
+    // decoded from the code that d takes on the same edge, so sel and d change together at
+    // edge 8. A count of 7 cannot occur and maps as 6.
+    logic [2:0] code_next;
+    assign code_next = code_load ? ones : d;
 
-    logic [3:1] hi_nx, lo_nx, mid_nx;
-    assign hi_nx  = {p2_nx && (code_nx >= 3'd4), p2_nx && (code_nx >= 3'd5), p2_nx && (code_nx >= 3'd6)};
-    assign lo_nx  = {p2_nx && (code_nx <= 3'd2), p2_nx && (code_nx <= 3'd1), p2_nx && (code_nx == 3'd0)};
-    assign mid_nx = {3{p2_nx}} & ~hi_nx & ~lo_nx;
+    logic [3:1] sel_hi_next, sel_lo_next, sel_mid_next;
+    assign sel_hi_next  = {p2_next && (code_next >= 3'd4), p2_next && (code_next >= 3'd5), p2_next && (code_next >= 3'd6)};
+    assign sel_lo_next  = {p2_next && (code_next <= 3'd2), p2_next && (code_next <= 3'd1), p2_next && (code_next == 3'd0)};
+    assign sel_mid_next = {3{p2_next}} & ~sel_hi_next & ~sel_lo_next;
 
     // output registers, one flop a port
-    always_ff @(posedge clk or negedge rstn_i)
-        if (!rstn_i) begin
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
             p1e <= 1'b0;  p1 <= 1'b0;  latch <= 1'b0;
             p2  <= 1'b0;  p2e <= 1'b0; rst <= 1'b1;
             sel_hi <= 3'b000;  sel_mid <= 3'b000;  sel_lo <= 3'b000;
             d <= 3'd3;
             p1_out <= 1'b0;  p2_out <= 1'b0;  p2e_out <= 1'b0;
         end else begin
-            p1e <= p1e_nx;  p1 <= p1_nx;  latch <= latch_nx;
-            p2  <= p2_nx;   p2e <= p2e_nx; rst <= !p2_nx;
-            sel_hi <= hi_nx;  sel_mid <= mid_nx;  sel_lo <= lo_nx;
-            d <= code_nx;
-            p1_out <= p2_nx;  p2_out <= p1_nx;  p2e_out <= p2e_nx;
+            p1e <= p1e_next;  p1 <= p1_next;  latch <= latch_next;
+            p2  <= p2_next;   p2e <= p2e_next; rst <= !p2_next;
+            sel_hi <= sel_hi_next;  sel_mid <= sel_mid_next;  sel_lo <= sel_lo_next;
+            d <= code_next;
+            p1_out <= p2_next;  p2_out <= p1_next;  p2e_out <= p2e_next;
         end
 
 endmodule

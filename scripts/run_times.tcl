@@ -1,21 +1,63 @@
-# a run's deck is written as it starts and its log (or post.log) as it ends
-if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
-    puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER"
-    exit 1
-}
-set root [lindex $argv 0]
-puts [format "%-10s %5s %9s %9s %10s" bench runs min_s max_s total_s]
-foreach bdir [lsort [glob -nocomplain -type d -directory $root *]] {
-    set times {}
-    foreach rdir [glob -nocomplain -type d -directory $bdir *] {
-        set deck [file join $rdir run.sp]
-        if {![file exists $deck]} continue
-        set end [file mtime [file join $rdir run.log]]
-        if {[file exists [file join $rdir post.log]]} { set end [file mtime [file join $rdir post.log]] }
-        lappend times [expr {$end - [file mtime $deck]}]
+namespace eval runtimes {}
+
+# seconds of every run of every bench in a spec folder. A run's deck (run.sp) or a command's
+# header and cells are written as it starts, and its log (run.log, command.log, post.log) as it
+# ends. Each run is one thread, so the seconds add up to one-thread seconds.
+proc runtimes::collect {spec} {
+    if {![file isdirectory $spec]} { return -code error "run_times: no folder $spec" }
+    set out [dict create]
+    foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
+        set seconds {}
+        foreach run_folder [lsort [glob -nocomplain -type d -directory $bench_folder *]] {
+            set start {}
+            foreach name {run.sp header.spice cells.spice} {
+                set path [file join $run_folder $name]
+                if {[file exists $path]} { lappend start [file mtime $path] }
+            }
+            set end {}
+            foreach name {run.log command.log post.log} {
+                set path [file join $run_folder $name]
+                if {[file exists $path]} { lappend end [file mtime $path] }
+            }
+            if {[llength $start] == 0 || [llength $end] == 0} continue
+            lappend seconds [expr {[tcl::mathfunc::max {*}$end] - [tcl::mathfunc::min {*}$start]}]
+        }
+        if {[llength $seconds] > 0} { dict set out [file tail $bench_folder] $seconds }
     }
-    if {[llength $times] == 0} continue
-    set times [lsort -integer $times]
-    puts [format "%-10s %5d %9d %9d %10d" [file tail $bdir] [llength $times] [lindex $times 0] \
-              [lindex $times end] [tcl::mathop::+ {*}$times]]
+    return $out
+}
+
+# {bench runs least greatest total} for each bench
+proc runtimes::summary {times} {
+    set rows {}
+    dict for {bench seconds} $times {
+        set sorted [lsort -integer $seconds]
+        lappend rows [list $bench [llength $sorted] [lindex $sorted 0] [lindex $sorted end] [tcl::mathop::+ {*}$sorted]]
+    }
+    return $rows
+}
+
+proc runtimes::total {times} {
+    set total 0
+    dict for {bench seconds} $times { incr total [tcl::mathop::+ {*}$seconds] }
+    return $total
+}
+
+proc runtimes::main {argv} {
+    if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
+        puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER"
+        exit 1
+    }
+    set times [collect [lindex $argv 0]]
+    puts [format "%-14s %5s %9s %9s %10s" bench runs min_s max_s total_s]
+    set runs 0
+    foreach row [summary $times] {
+        puts [format "%-14s %5d %9d %9d %10d" {*}$row]
+        incr runs [lindex $row 1]
+    }
+    puts [format "%-14s %5d %9s %9s %10d" total $runs "" "" [total $times]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    runtimes::main $::argv
 }

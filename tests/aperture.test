@@ -42,9 +42,9 @@ proc synth {dm df {gain 1.0} {sign 1} {vref 0.8}} {
         lappend c(hld) [expr {$j > 155 && $j < 375 ? 1.8 : ($j == 155 ? 0.9 : 0.0)}]
         lappend c(held) [expr {$j > 155 && $j < 375 ? -0.3 * $vf + 0.05 : 0.0}]
     }
-    set cols {}
-    foreach n $names { lappend cols $c($n) }
-    return [dict create plotname synthetic names $names npts [llength $c(time)] cols $cols]
+    set columns {}
+    foreach n $names { lappend columns $c($n) }
+    return [dict create plotname synthetic names $names points [llength $c(time)] columns $columns]
 }
 
 test aperture-known-1 {delays of -0.5 ns (mdac) and +0.3 ns (flash) are found; skew is their difference} -body {
@@ -97,11 +97,11 @@ test aperture-bad-1 {a run without the held sample is refused} -body {
 
 test aperture-bad-2 {a run of fewer than twelve conversions is refused} -body {
     set r [synth 0.0 0.0]
-    set n [expr {[dict get $r npts] / 2}]
-    set cols {}
-    foreach c [dict get $r cols] { lappend cols [lrange $c 0 $n] }
-    dict set r cols $cols
-    dict set r npts [expr {$n + 1}]
+    set n [expr {[dict get $r points] / 2}]
+    set columns {}
+    foreach c [dict get $r columns] { lappend columns [lrange $c 0 $n] }
+    dict set r columns $columns
+    dict set r points [expr {$n + 1}]
     aperture::measure $r
 } -returnCodes error -match glob -result {*conversions found*}
 

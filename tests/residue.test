@@ -108,10 +108,10 @@ test raw-bad-7 {a run with fewer than seven conversions is refused} -body {
     set t [rawfile::time $r]
     # keep the first 40% of the points: only four conversions remain
     set n [expr {int([llength $t] * 0.4)}]
-    set cols {}
-    foreach c [dict get $r cols] { lappend cols [lrange $c 0 $n] }
-    dict set r cols $cols
-    dict set r npts [expr {$n + 1}]
+    set columns {}
+    foreach c [dict get $r columns] { lappend columns [lrange $c 0 $n] }
+    dict set r columns $columns
+    dict set r points [expr {$n + 1}]
     residue::measure $r
 } -returnCodes error -match glob -result {*conversions found*}
 

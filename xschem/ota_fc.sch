@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {fold source 300 ua = 1.2 x tail;} -940 -475 0 0 0.2 0.2 {}
-T {l 2 for r_o at 0.25 v} -940 -455 0 0 0.2 0.2 {}
-T {pmos cascode 175 ua, vdsat} -940 -355 0 0 0.2 0.2 {}
-T {0.1 v for swing; mprc density} -940 -335 0 0 0.2 0.2 {}
-T {nmos cascode 175 ua,} -940 -235 0 0 0.2 0.2 {}
-T {density of mnsc} -940 -215 0 0 0.2 0.2 {}
-T {fixed sink 155 ua off vbn} -940 -55 0 0 0.2 0.2 {}
-T {cmfb sink 20 ua as mns; l 0.5} -470 40 0 0 0.2 0.2 {}
-T {keeps cmc light} -470 60 0 0 0.2 0.2 {}
-T {gate on vdd: takes gds(m1)} -150 -355 0 0 0.2 0.2 {}
+T {fold source 300 uA, 1.2 times the tail} -940 -475 0 0 0.2 0.2 {}
+T {L 2 um for r_o at 0.25 V of V_DS} -940 -455 0 0 0.2 0.2 {}
+T {PMOS cascode 175 uA, V_dsat 0.1 V} -940 -355 0 0 0.2 0.2 {}
+T {for swing, current density of MPRC} -940 -335 0 0 0.2 0.2 {}
+T {NMOS cascode 175 uA at the} -940 -235 0 0 0.2 0.2 {}
+T {current density of MNSC} -940 -215 0 0 0.2 0.2 {}
+T {fixed sink 155 uA from VBN} -940 -55 0 0 0.2 0.2 {}
+T {CMFB sink 20 uA as MNS, L 0.5 um} -470 40 0 0 0.2 0.2 {}
+T {to keep the load on CMC light} -470 60 0 0 0.2 0.2 {}
+T {gate at VDD keeps the g_ds of M1} -150 -355 0 0 0.2 0.2 {}
 T {off the fold node} -150 -335 0 0 0.2 0.2 {}
-T {gm 2.3 ms for 50 mhz} -150 -215 0 0 0.2 0.2 {}
-T {ugf at slow_hot} -150 -195 0 0 0.2 0.2 {}
-T {tail 250 ua,} 100 -65 0 0 0.2 0.2 {}
-T {12.5 x mnt} 100 -45 0 0 0.2 0.2 {}
+T {g_m 2.3 mS, sized for a 50 MHz} -150 -215 0 0 0.2 0.2 {}
+T {loop UGF target at slow_hot} -150 -195 0 0 0.2 0.2 {}
+T {tail 250 uA,} 100 -65 0 0 0.2 0.2 {}
+T {12.5 times MNT} 100 -45 0 0 0.2 0.2 {}
 N -540 -520 -540 -490 {}
 N -540 -430 -540 -400 {}
 N -540 -400 -540 -370 {}

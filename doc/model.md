@@ -42,14 +42,16 @@ capacitance of the summing node. The input pair's gate (80/0.5 um, LVT) is most 
 
 | bench | rows | prints |
 |---|---|---|
-| model_budget | sigma_ratio, dnl, missing_codes (every corner) | the block parameters; sigma_vcm_mv, sigma_vrp_mv, sigma_ratio, ratio_err_pct; dnl_max_lsb, missing_codes |
-| agree | agreement (tt) | res0..res6 of the model and of the core, each less its own zero-input conversion; err_max_mv |
+| model_budget | sigma_ratio, dnl, missing_codes (every corner) | the block parameters; sigma_vcm_mv, sigma_vrp_mv, sigma_ratio, sigma_ratio_eq, ratio_err_pct; dnl_max_lsb, missing_codes |
+| agree | agreement (tt) | res0..res6 of the model and of the core, each less its own zero-input conversion; err_ideal_mv; err_max_mv |
 | model_sndr | sndr (stretch, tt) | noise_in_uv, noise_out_uv, sndr_db (an estimate) |
 
 The sigma ratio takes 10,000 draws of the eight units (fixed seed) and V_drop - V_ref at the six
 boundaries, at V_Y = V_CM and at V_Y = V_rp on the same draws. The sigma of each boundary is taken
 about its own mean and pooled over the six, because at V_Y = V_rp the boundaries have systematic
-errors of their own through C_p.
+errors of their own through C_p. The ratio is compared with eq. 10 of the mismatch analysis at
+V_Y = V_rp, sqrt(1 + 1.5 ((V_rp - V_CM) / (V_rp - V_rn))^2), computed from the corner's own
+references (sigma_ratio_eq, 1.1726 at 1.3, 0.5 and 0.9 V).
 
 DNL and missing codes come from a 10-bit converter of this stage and an ideal 8-bit back end, with
 the output 128 D + B (B the back end's code of the residue on +-V_ref). A ramp of 32 points an LSB
@@ -80,8 +82,10 @@ the residue's gain error (about 0.76 mV at full swing) at the stage's code bound
 
 At tt the model's residue at the seven inputs lies within 0.125 mV of the extracted core
 (agree, err_max_mv, limit 1.5 mV), and the gain error at +-0.79 V is 0.75 mV in the model
-against 0.84 mV in the core. Both benches also run at the other corners, where no row judges
-them:
+against 0.84 mV in the core. The same run with an ideal model (the references and f_s alone)
+lies 0.841 mV from the core (err_ideal_mv). That also passes the row, so the bench prints it
+beside err_max_mv to show what the block parameters add. Both benches also run at the other
+corners, where no row judges them:
 
 | corner | agree err_max_mv | sampled noise (uV rms, input) | OTA noise (uV rms, residue) | sndr_db (estimate) |
 |---|---|---|---|---|
@@ -107,25 +111,42 @@ and dnl_max_lsb is 7.25 at tt.
 
 `make sine SKEW=0.5` runs a full-scale sine (0.995 V_ref) at 2039/4096 of f_s (4.978 MHz at
 10 MS/s) through the model with ideal blocks. The MDAC samples at t and the flash at t + SKEW
-(ns). It prints the worst |residue| against the next stage's +-0.8 V and the number of conversions
-outside it. MODEL_ARGS passes the model's own parameters, for example a trip error of 90 mV on
-comparator 4 (`MODEL_ARGS=+trip4=0.09`): with it, 0.5 ns of skew leaves the residue at 0.799 V and
-2 ns puts 31 conversions outside.
+(ns). MODEL_ARGS passes the model's own parameters, for example a trip error of 90 mV on
+comparator 4 (`MODEL_ARGS=+trip4=0.09`). It prints:
 
-| SKEW (ns) | worst residue (V) | outside |
-|---|---|---|
-| 0 | 0.784 | 0 |
-| 0.5 | 0.784 | 0 |
-| 6.25 (one tick) | 1.020 | 416 of 4096 |
+| figure | meaning |
+|---|---|
+| sine_worst_residue_v | worst \|residue\| over the 4,096 conversions |
+| sine_outside | conversions outside the next stage's +-V_ref |
+| sine_changed | conversions whose code the skew changed, against the same sine and trip errors at zero skew |
+| sine_changed_worst_v | worst \|residue\| among those |
+| sine_changed_margin_v | V_ref less sine_changed_worst_v |
+
+The end codes hold the worst residue over all conversions near 0.78 V at any skew up to about
+2.3 ns, so sine_worst_residue_v cannot show the skew. The conversions whose code it changed can.
+With the trip error of 90 mV on comparator 4, 0.5 ns of skew leaves the residue at 0.799 V and
+2 ns puts 31 conversions outside.
 
 The stage's own skew comes from the aperture bench (benches/aperture.sp, meas/aperture.tcl): a
 0.79 V sine at 5/12 of f_s through the whole stage at tt, with the core extracted. Each block's
 sampling instant is fitted as a constant delay from the 50% fall of P1E, the MDAC's from its
 twelve residues and the flash's from the sample held on comparator 2's gates. The MDAC samples
-0.653 ns and the flash 0.907 ns ahead of P1E's crossing, so SKEW = -0.254 ns. With the tt block
-parameters of model_budget and every trip error at the row's 40 mV, in either direction or
-alternating, `make sine SKEW=-0.254` gives a worst residue of 0.783 V and no conversion outside
-+-0.8 V.
+0.653 ns and the flash 0.907 ns ahead of P1E's crossing, so SKEW = -0.254 ns.
+
+With the tt block parameters of agree (C_u 156.75 fF, C_p 313.8 fF, A_0 76.58 dB, A_swing
+74.53 dB, tau 3.362 ns, slew 222 V/us) and every trip error at the row's 40 mV, all positive or
+all negative, the run gives:
+
+| SKEW (ns) | conversions changed | worst among them (V) | margin to 0.8 V (V) | worst of all (V) | outside |
+|---|---|---|---|---|---|
+| 0 | 0 | | | 0.7832 | 0 |
+| -0.254 | 62 | 0.5822 | 0.218 | 0.7832 | 0 |
+| +-1 | 246 | 0.6578 | 0.142 | 0.7832 | 0 |
+| +-2 | 489 | 0.7553 | 0.045 | 0.7832 | 0 |
+
+With the trip errors alternating in sign the figures are within 3 mV of these. With ideal blocks
+and no trip error, 6.25 ns (one tick) of skew changes 1,530 codes and puts 416 conversions
+outside, the worst at 1.020 V.
 
 ## Known answer
 
