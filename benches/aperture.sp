@@ -49,13 +49,13 @@ cp2o p2o 0 20f
 
 .control
 save v(vinp_s) v(vinn_s) v(voutp) v(voutn) v(vrp) v(vrn) v(xdut.p1e) v(p2eo) v(d0) v(d1) v(d2) v(vdd)
-+ v(xdut.xflash.xf.xc2.gr) v(xdut.xflash.xf.xc2.gl) v(xdut.xflash.xf.hld)
++ v(xdut.xflash.xf.gr2) v(xdut.xflash.xf.gl2) v(xdut.xflash.xf.hld)
 run
 let p1e = v(xdut.p1e)
 let p2e = v(p2eo)
 let vsrc = v(vinp_s) - v(vinn_s)
 * comparator 2's gates carry its sample once hld grounds the bottom plates
-let held = v(xdut.xflash.xf.xc2.gr) - v(xdut.xflash.xf.xc2.gl)
+let held = v(xdut.xflash.xf.gr2) - v(xdut.xflash.xf.gl2)
 let hld = v(xdut.xflash.xf.hld)
 write aperture.raw vsrc v(voutp) v(voutn) v(vrp) v(vrn) p1e p2e v(d0) v(d1) v(d2) v(vdd) held hld
 .endc

@@ -95,7 +95,7 @@ proc draw_geometry {cell} {
     }
     writeall force $cell
     set f [open $cell.mag]
-    set scale 0.005
+    set scale 0.01
     set layer {}
     set geometry [dict create]
     foreach line [split [read $f] \n] {
@@ -143,16 +143,18 @@ proc draw_place {cell name x y {orient 0}} {
 }
 
 # a generated mosfet with its origin at x y; returns its source/drain strips (west to east)
-# and gate contacts, as li contact rectangles
+# and gate contacts, as li contact rectangles: a strip lies within the channel's height
 proc draw_mos {name device x y args} {
     set cell [draw_gencell $device {*}$args]
     draw_place $cell $name $x $y
+    set geometry [draw_geometry $cell]
+    lassign [draw_extent $geometry {nmos pmos nmoslvt pmoslvt}] - c1 - c2
     set strips {}
     set gates {}
-    foreach r [dict get [draw_geometry $cell] viali] {
+    foreach r [dict get $geometry viali] {
         lassign $r x1 y1 x2 y2
         set rect [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-        if {$y2 - $y1 > 0.5} {
+        if {$y1 >= $c1 - 0.01 && $y2 <= $c2 + 0.01} {
             lappend strips $rect
         } else {
             lappend gates $rect

@@ -1,3 +1,7 @@
+.include ../build/xschem/ladder.spice
+.include ../build/xschem/flash_phase.spice
+.include ../build/xschem/strongarm.spice
+
 * flash_core gives each comparator its own input pins for the trip search; OUTLn, OUTRn, GLn
 * and GRn are labelled in the layout for the benches that read them
 
