@@ -75,10 +75,12 @@ build/pex/flash_core.spice: build/flash/flash_core.mag scripts/extract.tcl scrip
 build/pex/%.spice: build/layout/mdac_core.mag scripts/extract.tcl scripts/pex_mim.tcl
 	$(call extract,$*,layout)
 
-# plot of the drawn core, from the GDS that signoff extract writes
-plot: build/layout/mdac_core.mag
+# plots of the drawn core and flash, from the GDS that signoff extract writes
+plot: build/layout/mdac_core.mag build/flash/flash_core.mag
 	signoff extract signoff/mdac_core.toml mdac_core
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/mdac_core.gds doc/mdac_core.png 1400
+	signoff extract signoff/flash.toml flash_core
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/extracted/flash_core.gds doc/flash_core.png 1400
 
 # datasheet curves from a signoff run's folders
 RUN ?= build/signoff/pincas/spec

@@ -171,11 +171,13 @@ proc model::ota {} {
     return $figs
 }
 
-# flash trip errors: the corner's own draw, then draws of the command's own seeds
+# flash trip errors: the nominal circuit of the corner, then draws of the command's own seeds;
+# a search that the bench fails (an undecided comparator, a trip at its range's edge) fails here
 proc model::flash {seeds} {
     variable env
     lassign [deckfile benches/flash.sp] title body
-    set need {trip_err0_mv trip_err1_mv trip_err2_mv trip_err3_mv trip_err4_mv trip_err5_mv}
+    set trip_names {trip_err0_mv trip_err1_mv trip_err2_mv trip_err3_mv trip_err4_mv trip_err5_mv}
+    set need [concat $trip_names trip_err_max_mv]
     set sets {}
     set headers [list ""]
     foreach s $seeds {
@@ -195,9 +197,9 @@ proc model::flash {seeds} {
     set i 0
     foreach h $headers {
         set figs [modelmeas::figures [ngspice flash$i $title $body $need $h] $need]
-        set trips [lmap k $need {dict get $figs $k}]
-        foreach t $trips {
-            if {abs($t) >= 500} { return -code error "model: flash search failed (trip errors $trips mV)" }
+        set trips [lmap k $trip_names {dict get $figs $k}]
+        if {[dict get $figs trip_err_max_mv] >= 500} {
+            return -code error "model: flash search failed (trip errors $trips mV)"
         }
         lappend sets $trips
         incr i

@@ -356,3 +356,49 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   the layout alone is caught by that comparison and never reaches the model.
 - Fix: the slip is made in the array's schematic and followed in the layout (build
   `make netlists pex`), as a designer's wrong size would be; dnl then reads 7.16 to 7.31 LSB.
+
+## Layout offset in the drawn comparator
+- Failed: the first drawn comparator, extracted and simulated at tt without mismatch, tripped
+  about 0.7 mV away from its schematic.
+- Cause: OUTL's lane ran beside the LATCH strap (0.9 fF against 0.4 fF on OUTR), and the input
+  pair's drains differed by 0.05 fF.
+- Fix: VSS metal2 shields either side of the OUTL/OUTR lanes, the tail turned 90 degrees so that
+  it is symmetric about the axis, the source buses beside each VSS strap in both rows, and equal
+  ends on the drain links. The pair's drains, OUTL/OUTR and GL/GR now match within 5 aF, and the
+  extracted cell resolves +-0.1 mV as the schematic does.
+
+## Undecided flag of the flash bench at slow_cold
+- Failed: the first run on the extracted flash at slow_cold, without mismatch, failed its search
+  (decision_flag_ns = 0.64): comparator 1 in conversion 8, the first decision at VCM + 50 mV,
+  split only 4.7 ns after LATCH rose, past the flag's window at 0.65 to 0.85 of a tick.
+- Cause: the narrow search starts at the result of the search at VCM, which lies within 0.5 mV
+  of the trip point, and here within microvolts of it after the CM step; the latch regenerates
+  from almost nothing, slowest at slow_cold.
+- Fix: the flag checks the split at 0.85 to 0.95 of the tick, the deadline that matters (the
+  controller takes D at edge 8, one tick after LATCH rises, and the SR latch and the register's
+  setup need the rest). A comparator that does not decide by then still fails the run.
+
+## Extracted phase generator slower than its schematic
+- Failed: with the drawn flash_phase, TRK falls 0.61 ns after P1E instead of 0.35 ns, and HLD
+  rises after 1.07 ns instead of 0.63 ns (tt, six comparators as load, before the row's straps).
+- Cause: 2 to 9 fF of wiring on the internal nodes of the 1/0.5 um delay-chain inverters, as much
+  as their gate load, so each stage about doubles its delay.
+- Fix: none needed for function: HLD still rises within the 0.9 to 1.6 ns that LATCH, a tick
+  later, allows, and the break-before-make gap between TRK's fall and HLD's rise grows from 0.29
+  to 0.46 ns. The flash's sampling instant moves later, which the aperture bench measures.
+
+## Raw files with NaN or overwritten data read as numbers
+- Failed: meas/rawfile.tcl took NaN or Inf in a binary raw file (and "nan" in an ASCII one), so a
+  damaged core run could feed the model; text written over the middle of a binary file's data
+  was read as numbers and failed only through a false crossing at t = 1.7e166.
+- Fix: non-finite values are refused, and so is a transient whose time runs back
+  (tests/core_measure.test). The run-time table also left out command benches, which write no
+  run.sp; it now takes a command's header and log.
+
+## Shared drawing procedures misread generated devices
+- Failed: draw_geometry read a generated cell saved without a magscale line at half its size
+  (nfet_01v8 w 2 l 0.6), and draw_mos took the 0.38 um contacts of a W = 0.5 finger for gate
+  pads.
+- Cause: Magic writes such a file in 10 nm units, and the strip test was a height threshold.
+- Fix: 10 nm units unless the file's magscale says otherwise, and a contact is a source or drain
+  strip when it lies within the channel's height.

@@ -22,12 +22,12 @@ gives it.
 
 | parameter | source |
 |---|---|
-| C1p..C4p, C1n..C4n | the cap_mim_m3_1 devices of the extracted core on XP and XN, each mapped to its unit by the switch on its bottom net (P2 to VOUTP/VOUTN is C1, SELHj is C(j+1)); each device's value from a small-signal run at this corner, plus the extracted wiring between its two plates |
+| C1p..C4p, C1n..C4n | the cap_mim_m3_1 devices of the extracted core on XP and XN, each mapped to its unit by the switch on its bottom net (P2 to VOUTP/VOUTN is C1, SELHj is C(j+1)); each device's value from a small-signal run at this corner; the extraction keeps no capacitor between a unit's own plates, since the device's model holds them |
 | mismatch | the kit's sigma(dC/C) = 0.47 %um / sqrt((w + 0.15)(l + 0.15)), from the extracted w and l |
 | C_p | extracted core, one transient: 0.15 tick after the sample the top plates float while the bottom plates still track, and a 50 mV differential input step reaches the summing nodes by the share C_sum/(C_sum + C_p); a warm-up conversion without the step takes out the top plates' own settling |
 | A_0, A_swing, loop UGF | the ota_stab deck on the extracted OTA (a_dc_db, a_swing_db, ugf_mhz); tau = 1/(2 pi UGF) |
 | slew rate | extracted core, the steepest 1 ns of the residue's rise in the seven conversions |
-| trip errors | benches/flash.sp at this corner (its own draw), and one more draw with the command's own seed (101) |
+| trip errors | benches/flash.sp on the extracted flash at this corner, first the nominal circuit (no mismatch), then one draw with the command's own seed (101); a search that the bench fails fails the command |
 | offset (agree) | extracted core, a conversion at zero input and code 3, which is not one of the compared inputs |
 | kT/C noise (sndr) | .noise of the extracted core held in its sampling phase, at the summing nodes, times (C_sum + C_p)/C_sum |
 | OTA noise (sndr) | .noise of the ota_stab deck's amplify configuration at the output |
