@@ -67,7 +67,7 @@ BSTD std 0 V = (time > {12*tconv}) * 0.004 * pow(2, 12 - floor(time / {tconv}))
 VCMO cmo 0 PWL(0 0 {tcu} 0 {tcu + 0.5n} {cmdev} {tcd} {cmdev} {tcd + 0.5n} {-cmdev})
 VSU su 0 PWL(0 0 {tcu} 0 {tcu + 0.5n} 1 {tcd} 1 {tcd + 0.5n} 0)
 VSD sd 0 PWL(0 0 {tcd} 0 {tcd + 0.5n} 1)
-VCHK chk 0 PULSE(0 1 {7.96*tick} 0.02n 0.02n {0.035*tick - 0.02n} {tconv})
+VCHK chk 0 PULSE(0 1 {7.85*tick} 0.1n 0.1n {0.1*tick} {tconv})
 
 * comparator 0
 BSP0 sp0 0 V = {vcm} + v(cmo) + ({th0} + {q} * floor((v(acc0) + v(su) * v(acu0) + v(sd) * v(acd0)) / {q} + 0.5)) / 2
@@ -159,10 +159,9 @@ CACD5 acd5 0 {cacc}
 RACD5 acd5 0 1e12
 BACD5 0 acd5 I = {cacc/tw} * v(win) * v(std) * (v(cmp5) > {vdd/2} ? -1 : 1)
 
-* undecided flag: 1 uA into cflt while a comparator is not split at the end of latch (0.96 to
-* 0.995 tick after it rises) or its sr latch is off the rails; 0.1 ns of flag fails the search.
-* a net input within a fraction of a millivolt of the trip takes up to 5.9 ns at the slow
-* corners; its late sr latch leaves the stage's code within one step, which the redundancy holds
+* undecided flag: 1 uA into cflt while a comparator is not split 0.85 to 0.95 tick after latch
+* rises (its sr latch and the register that takes d at edge 8 need the rest of the tick) or its
+* sr latch is off the rails; 0.1 ns of flag fails the search
 BFLT 0 flt I = 1u * (time > {tconv}) * (
 + v(chk) * ( (abs(v(xf.outl0) - v(xf.outr0)) < {0.5*vdd}) + (abs(v(xf.outl1) - v(xf.outr1)) < {0.5*vdd})
 +          + (abs(v(xf.outl2) - v(xf.outr2)) < {0.5*vdd}) + (abs(v(xf.outl3) - v(xf.outr3)) < {0.5*vdd})

@@ -22,44 +22,47 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - high
      - the comparators sample their own input on the P1E net at its fall, as the MDAC's top
        plates do, and LATCH decides a tick later on the held sample
-     - codes row of the stage bench at every corner; ``stage.latch_delay_ns`` (LATCH after the
-       sampling edge, 6.27 to 6.36 ns in CI)
-     - closed: both sample on the P1E net; codes 0 at every corner on DC inputs (CI); under a
-       0.79 V sine at 5/12 f_s the flash samples 0.254 ns ahead of the MDAC (aperture bench, tt,
-       extracted core), and the model with that skew and every trip error at 40 mV keeps every
-       residue within +-0.8 V (worst 0.783 V of 4,096 conversions, ``make sine SKEW=-0.254``)
+     - codes row of the stage bench at every corner; ``stage.latch_delay_ns``; the aperture
+       bench at the four corners and ``make sine`` (U1)
+     - closed: both sample on the P1E net; row codes met at every corner (doc/results.md); the
+       worst skew under a near-Nyquist sine is 0.357 ns (tt), and the model with it keeps every
+       residue within +-0.8 V with 0.205 V to spare among the conversions whose code it
+       changes (U1)
    * - R2 stability bench without an operating point, plain break
      - the .op puts the summing nodes near 0 V and a dead OTA reads a margin
      - high
      - Tian's double injection, bench-only DC paths, bounded prints; the bound reads the OTA's
        own supply current and the output CM, no device probe (review T1)
      - ``ota_stab`` at every corner on the extracted OTA; fault ``ota_cascode_bias_swap``
-     - closed: PM 72.05 to 73.66 deg, OTA 585 to 612 uA, output CM 0.899 to 0.902 V (CI, extracted OTA); fault caught by ota_pm
+     - closed: row ota_pm met at every corner (doc/results.md), the OTA's current and output CM
+       within the bench's bounds; fault caught by ota_pm
    * - R3 top-plate switch without overdrive at slow_cold
      - plain NMOS at 0.9 V: 20 kOhm, 75 mV of residue error
      - high
      - LVT transmission gate
      - ``stage.topsw_ron_ohm`` at every corner; residue and codes rows
-     - closed: 1.20 kOhm at slow_cold, 0.23 kOhm at fast_hot (CI, extracted core)
+     - closed: within the 2 kOhm budget at every corner (the datasheet gives slow_cold)
    * - R4 next stage sampled on the edge that opened this stage's switches
      - charge of edge 15 on the output as the next stage samples
      - medium
      - P2E falls at edge 14; the load has its own top-plate switch; the residue is read there
      - stage bench at every corner
-     - closed: residue 1.059 mV worst, fast_hot (CI, extracted core)
+     - closed: rows residue and codes met at every corner (doc/results.md)
    * - R5 budgets at 3 sigma and exact sums
      - trip worst of 180 draws at 3.6 sigma; residue 3.03 mV
      - medium
      - offset budget 7 mV at slow_cold; gain 70 dB at every corner
      - rows trip, trip_cm, residue, ota_swing
-     - closed: trip 15.5 mV, trip_cm 16.5 mV, residue 1.059 mV, ota_swing 70.58 dB at slow_hot (CI)
+     - closed: rows trip, trip_cm, residue and ota_swing met at every corner (doc/results.md)
    * - R6 CI could not fit
      - 120 trip runs by alterparam; minutes a stage run
      - medium
      - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
        merged (937 transistors of the core become 196 devices)
      - run times printed by CI
-     - open: CI 3132 s on 8 cores against its 30-minute aim; the 360 flash runs are the largest part (12,180 s of one thread), the faults' reruns 373 s
+     - open: CI over its 30-minute aim (README); one flash run a draw and corner now serves both
+       trip rows with 16 decisions (120 runs instead of 360), but the extracted flash takes
+       about 1.7 times its schematic's time, and the flash is still the largest part
    * - R7 gate lines coupled into the floating summing nodes
      - 0.02 fF from a switching gate line is 0.5 mV of residue
      - high
@@ -67,7 +70,8 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
        XP/XN, VSS shields, gates and inverters on the far side of the switches
      - row ``coupling`` of ``signoff/mdac_core.toml`` on the extracted core (target 0.005 fF
        differential, each phase with the inverters that follow it, floating metal in series)
-     - closed: 0.00117 fF worst (SELM2), CI, extracted core; fault ota_inputs_swapped caught by LVS
+     - closed: row coupling met (doc/results.md); the layout fault summing_bar_over_bus (the XP
+       bar drawn across the clock bus) is caught by it (U3)
    * - lesser: OTA released open-loop in the gap ticks
      - the OTA starts amplification from a rail
      - low
@@ -79,26 +83,28 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - low
      - three warm-up conversions; every conversion's output CM printed
      - stage bench, ``cm_convK_v``
-     - closed: output CM 1.41 and 1.04 V in the first two warm-up conversions, 0.906 V in the third, 0.894 to 0.898 V in the seven measured ones, tt (CI)
+     - closed: every conversion's output CM is printed, and the measured ones are held by row
+       cm_excursion (doc/results.md)
    * - second reading: no bench drives the OTA to full swing
      - +-0.4 V a side may collapse the gain unseen
      - medium
      - end inputs +-0.79 V; row ota_swing at +-0.38 V a side
      - ``ota_stab.a_swing_db`` at every corner
-     - closed at +-0.38 V: 70.58 dB at slow_hot (CI, extracted OTA); at the plan's +-0.45 V 60.5 dB, on signoff/pending (ota_swing_045)
+     - closed at +-0.38 V: row ota_swing met at every corner (doc/results.md); at the plan's
+       +-0.45 V short of 70 dB at slow_hot, on signoff/pending (ota_swing_045)
    * - S1 output CM runs away in the gap ticks
      - 0.92 to 1.64 V in tick 7 at tt
      - high
      - both CMFB sets sense through the gaps (set A while P2 is low, set B while P1 is low);
        fold sources above the tail (S2)
      - row ``cm_excursion`` (stage, every corner, 100 mV); row ``step_cm``
-     - closed: 33.2 to 46.2 mV over the corners (CI, extracted core); 62.4 mV in the 20 MS/s run
+     - closed: row cm_excursion met at every corner (doc/results.md)
    * - S2 fold current below the tail current
      - one cascode branch turns off under a full-scale step, slewing +120 / -40 uA
      - high
      - fold sources 1.2 x the tail, gain recovered by longer devices and a split sink
      - step bench: row ``slew_balance`` (0.8 to 1.25) and ``step_cm`` at every corner
-     - closed: slew 79 / 71 V/us at tt, ratio 0.863 to 0.893, CM kick 24 to 48 mV (CI, extracted core)
+     - closed: rows slew_balance and step_cm met at every corner (doc/results.md)
    * - S3 leaf schematics are netlists in xschem's format
      - the topology can't be read from the schematic view
      - medium
@@ -113,16 +119,15 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - the aperture bench fits each block's sampling instant as a constant delay from P1E's fall
        (the MDAC from its residues, the flash from the sample on a comparator's gates), and the
        difference goes to the model
-     - bench ``aperture`` (``signoff sim signoff/pincas.toml aperture --corner tt``), R1's model
-       run
-     - closed: MDAC -0.653 ns, flash -0.907 ns, effective skew -0.254 ns (fit errors 0.81 and
-       0.13 mV), tt, extracted core
+     - bench ``aperture`` (``signoff sim signoff/pincas.toml aperture --corner X``, outside
+       CI), R1's model run
+     - closed: measured at the four corners on the extracted core and flash (U1)
    * - S5 flash thresholds follow the input CM
      - +50 mV of input CM moves the +-0.5 V thresholds by 103 mV
      - high
      - sampled comparator input on its own capacitors, compared with the taps from there
      - row ``trip_cm`` (30 samples at every corner, input CM VCM +- 50 mV)
-     - closed: 16.5 mV worst of 240 draws, fast_hot at VCM - 50 mV (CI, schematic)
+     - closed: row trip_cm met at every corner on the extracted flash (doc/results.md)
    * - T1 device probes void the extracted benches
      - ``@m.xota.xm1`` does not exist in an extracted OTA
      - high
@@ -136,7 +141,8 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - high
      - fold sources at L = 2 um and 0.22 to 0.25 V, NMOS cascodes at L = 1 um, a split sink
      - row ``ota_swing`` at every corner
-     - closed at +-0.38 V: 70.58 dB at slow_hot (CI, extracted OTA); loop UGF 41.1 MHz at slow_hot, under the plan's 50 MHz, on signoff/pending (ota_ugf)
+     - closed at +-0.38 V: row ota_swing met (doc/results.md); the loop UGF at slow_hot stays
+       under the 50 MHz target, on signoff/pending (ota_ugf)
    * - T3 a single-ended model gets the sigma ratio wrong
      - ratio 1.41 instead of 1.1726
      - high
@@ -144,8 +150,8 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
        summing nodes' CM free
      - known answer in tests/model.test (+1 % on C2p: 4.0 and 4.0 mV at V_Y = V_CM, 7.0 and
        1.0 mV at V_Y = V_rp); row ``sigma_ratio`` at every corner
-     - closed: ratio 1.1804 to 1.1827 against 1.1726, 0.661 to 0.857 % over the corners (CI,
-       block parameters from the extracted core)
+     - closed: row sigma_ratio met at every corner (doc/results.md), the reference ratio now
+       computed from the run's V_rp, V_rn and V_CM
    * - crossed corner ss_rc_low (ss, 1.71 V, 85 C, res and cap low) at 20 MS/s
      - residue 4.51 mV and 4 code errors in the stretch 20 MS/s run
      - low (stretch)
@@ -159,11 +165,11 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
      - low
      - none needed: the residue rows hold with it, and the model takes C_p from the core
      - ``model_budget`` (cpar_p_ff, cpar_n_ff); rows ``residue`` and ``agreement``
-     - closed: agreement 0.125 mV at tt (CI)
+     - closed: row agreement met (doc/results.md)
    * - lesser: the controller at 320 MHz (the 20 MS/s mode)
      - routed setup slack at the slow corner, 3.125 ns a tick
      - low (stretch)
      - none yet: the comparators' 3 ns of decision fills a whole tick at 20 MS/s, so the tick
        plan needs a wider decision window
      - ``ctrl_flow`` (setup_slack_320_ns, printed only)
-     - open: -2.819 ns at the slow corner (CI), on signoff/pending (crossed_20msps)
+     - open, on signoff/pending (crossed_20msps)

@@ -335,7 +335,7 @@ proc strongarm_latch {s} {
 # vss shield) lie across the axis and its gate pads sit on both sides of it
 proc strongarm_tail {} {
     global strongarm strongarm_y
-    set cell [draw_gencell nfet_01v8 guard 0 w 0.5 l 0.15 nf 1 topc 1 botc 1]
+    set cell [draw_gencell nfet_01v8 guard 0 w 1 l 0.15 nf 1 topc 1 botc 1]
     set y $strongarm_y(tail)
     draw_place $cell XMT $strongarm(axis) $y 90
     strongarm_stack 1 0 [expr {$y + 0.22}] 1 3
@@ -343,8 +343,8 @@ proc strongarm_tail {} {
     strongarm_vline 1 metal1 0 $strongarm_y(shield_d) [expr {$y - 0.2}] 0.23
     strongarm_via 1 via1 0 $strongarm_y(shield_d)
     foreach s {-1 1} {
-        strongarm_vline $s metal1 0.525 $strongarm_y(latch) [expr {$y + 0.145}] 0.23
-        strongarm_via $s via1 0.525 $strongarm_y(latch)
+        strongarm_vline $s metal1 0.775 $strongarm_y(latch) [expr {$y + 0.145}] 0.23
+        strongarm_via $s via1 0.775 $strongarm_y(latch)
     }
 }
 

@@ -3,6 +3,21 @@ source [file join $here run_times.tcl]
 
 namespace eval results {
     variable root [file dirname $::here]
+    # what each bench of signoff/pincas.toml simulates; signoff labels every row of a models
+    # configuration "schematic", since it has no layout of its own
+    variable sources {
+        stage {whole stage, core and flash extracted}
+        vdrop {core extracted}
+        step {core extracted}
+        ota_stab {OTA and CMFB extracted, array schematic}
+        flash {flash extracted}
+        model_budget {model, block parameters from the extracted blocks}
+        agree {model against the extracted core}
+        model_sndr {model, noise from .noise (an estimate)}
+        ctrl_bench {RTL}
+        ctrl_reset {RTL}
+        ctrl_flow {routed netlist}
+    }
 }
 
 proc results::Fail {message} {
@@ -87,7 +102,7 @@ proc results::read_limits {config {root ""} {seen {}}} {
                 if {[dict get $row name] eq ""} { Fail "a \[\[spec\]\] of $full has no name" }
                 dict set own [dict get $row name] $row
             }
-            set row [expr {$section eq "spec" && [string match {\[\[*} $line] ? [dict create name "" min "" max "" unit "" stretch 0] : ""}]
+            set row [expr {$section eq "spec" && [string match {\[\[*} $line] ? [dict create name "" figure "" min "" max "" unit "" stretch 0] : ""}]
             continue
         }
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} continue
@@ -100,7 +115,7 @@ proc results::read_limits {config {root ""} {seen {}}} {
         }
         if {$row eq ""} continue
         switch -- $key {
-            name - unit { dict set row $key [string trim $value \"] }
+            name - unit - figure { dict set row $key [string trim $value \"] }
             min - max {
                 if {![string is double -strict $value]} { Fail "$full: $key = $value is not a number" }
                 dict set row $key $value
@@ -162,6 +177,10 @@ proc results::summarise {values limits} {
             if {$least eq "" || $value < $least} { set least $value }
             if {$greatest eq "" || $value > $greatest} { set greatest $value }
             if {$unit ni $units} { lappend units $unit }
+            set bench [lindex [split [dict get $limit figure] .] 0]
+            if {$netlist eq "schematic" && [dict exists $::results::sources $bench]} {
+                set netlist [dict get $::results::sources $bench]
+            }
             if {$netlist ni $netlists} { lappend netlists $netlist }
         }
         set unit [join $units ", "]

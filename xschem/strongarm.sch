@@ -12,7 +12,7 @@ T {input tg, about 3.5 kohm at slow_cold; tap tg half of it} -1400 280 0 0 0.2 0
 T {hold to vss: full overdrive, so the kick meets matched r} -1400 300 0 0 0.2 0.2 {}
 T {lvt: no stall at slow_cold} -60 -180 0 0 0.2 0.2 {}
 T {input pair: 2.2 mv of offset, divided by a} -340 -40 0 0 0.2 0.2 {}
-T {narrow: slow tail, small kick} 20 80 0 0 0.2 0.2 {}
+T {w 1: no stall of a small input at slow_hot} 20 80 0 0 0.2 0.2 {}
 T {buffers keep the latch state off outl and outr} -900 740 0 0 0.2 0.2 {}
 T {low threshold (w 0.5, l 0.3)} -900 1000 0 0 0.2 0.2 {}
 T {nand sr latch} -240 740 0 0 0.2 0.2 {}
@@ -199,7 +199,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 100 -340 0 0 {name=M8 W=2 L=0.3 body=VDD nf=1 mu
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 100 -220 0 0 {name=M6 W=2 L=0.3 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 380 -170 0 1 {name=M12 W=1 L=0.15 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 140 -100 0 1 {name=M2 W=8 L=0.6 body=VSS nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} -20 20 0 0 {name=MT W=0.5 L=0.15 body=VSS nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 20 0 0 {name=MT W=1 L=0.15 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} -720 -170 0 0 {name=MTL W=1 L=0.15 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 40 0 0 {name=CIL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -940 180 0 0 {name=MH1 W=1 L=0.15 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

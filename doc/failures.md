@@ -402,3 +402,18 @@ Each design failure met while building Pincas: what failed, its cause, and the f
 - Cause: Magic writes such a file in 10 nm units, and the strip test was a height threshold.
 - Fix: 10 nm units unless the file's magscale says otherwise, and a contact is a source or drain
   strip when it lies within the channel's height.
+
+## Comparator latch stall at the high input CM
+- Failed: in the first whole run on the extracted flash, 3 of 120 mismatch draws failed their
+  search at slow_cold and slow_hot: in conversion 8, the first decision at VCM + 50 mV, all six
+  comparators sat with both latch outputs near 0.7 V and split 5.7 to 5.9 ns after LATCH rose,
+  or not before LATCH fell; their other decisions took 2.1 to 3.2 ns.
+- Cause: that decision is made at the result of the search at VCM, within 0.5 mV of each trip
+  point. With the input CM 50 mV higher the sampled gates sit about 25 mV lower, and the 0.5 um
+  tail switch no longer carries the current that takes the latch through its balanced point at
+  0.7 V quickly. The narrow tail dates from a comparator that took its input straight from the
+  100 ohm source, where a fast tail collapse kicked the source; the sampling comparator's gates
+  are its own capacitors.
+- Fix: the tail switch widened to 1 um (schematic and layout). The same draw now decides in
+  1.6 to 2.5 ns in every conversion, conversion 8 included, and no draw of the four corners
+  fails its search.
