@@ -371,12 +371,11 @@ Each design failure met while building Pincas: what failed, its cause, and the f
 - Failed: the first run on the extracted flash at slow_cold, without mismatch, failed its search
   (decision_flag_ns = 0.64): comparator 1 in conversion 8, the first decision at VCM + 50 mV,
   split only 4.7 ns after LATCH rose, past the flag's window at 0.65 to 0.85 of a tick.
-- Cause: the narrow search starts at the result of the search at VCM, which lies within 0.5 mV
-  of the trip point, and here within microvolts of it after the CM step; the latch regenerates
-  from almost nothing, slowest at slow_cold.
-- Fix: the flag checks the split at 0.85 to 0.95 of the tick, the deadline that matters (the
-  controller takes D at edge 8, one tick after LATCH rises, and the SR latch and the register's
-  setup need the rest). A comparator that does not decide by then still fails the run.
+- Cause: the latch stall at the high input CM (below), met here first.
+- Fix: the tail switch (below). The flag now checks the split at 0.85 to 0.95 of the tick, the
+  deadline that matters: the controller takes D at edge 8, one tick after LATCH rises, and the
+  SR latch and the register's setup need the rest. A comparator that has not decided by then
+  still fails the run.
 
 ## Extracted phase generator slower than its schematic
 - Failed: with the drawn flash_phase, TRK falls 0.61 ns after P1E instead of 0.35 ns, and HLD
