@@ -1,11 +1,12 @@
 Design review
 =============
 
-Every finding of the reviews of the plan and of the first whole-stage run, with the case that
-fails, its severity, the fix, and the run or test that covers it. A figure names its run and
-says whether it comes from the schematic (xschem leaf cells) or the extracted layout (the drawn
-MDAC core, Magic's extraction with parallel fingers merged, checked against the schematic by
-signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README names.
+Every finding of the reviews, with the case that fails, its severity, the fix, and the run or
+test that covers it. The rows' figures are in doc/results.md, which is generated from the CI run
+that the README names; a figure given here comes from another run, which is named, and says
+whether it comes from the schematic or an extracted layout (the drawn MDAC core or flash,
+Magic's extraction with parallel fingers merged, checked against the schematic by signoff's
+LVS).
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +174,126 @@ signoff's LVS). "CI" is the run of ``.ci/run`` on a clean clone that the README 
        plan needs a wider decision window
      - ``ctrl_flow`` (setup_slack_320_ns, printed only)
      - open, on signoff/pending (crossed_20msps)
+   * - U1 the sine run that closes R1 cannot show the skew
+     - ``make sine`` printed the worst residue over all conversions, set by the end codes near
+       0.784 V at any skew up to about 2.3 ns
+     - medium
+     - ``make sine`` also prints the worst residue among the conversions whose code the skew
+       changed and its margin to 0.8 V; the aperture bench run at the four corners, on the
+       extracted core and flash
+     - ``make sine``, tests/model.test; bench ``aperture`` at each corner (outside CI)
+     - closed: APERTURE_TEXT
+   * - U1, second part: the MDAC's fit error under the sine at the slow corners
+     - the aperture bench's fit error after one delay is FIT_TEXT
+     - medium
+     - none yet; the cause is recorded in doc/failures.md (third-order error of the sampled
+       input at slow_cold)
+     - bench ``aperture``; a fit of the twelve errors on the input and its slope
+     - open: found, not repaired; no row judges a sine
+   * - U2 Magic counts each MIM unit's plate overlap twice
+     - 7.10 fF from each unit's bottom plate to its own top plate beside the kit's device, whose
+       model holds area and perimeter; C_u about 4.5 % high in the core and the model
+     - medium
+     - scripts/pex_mim.tcl drops the capacitor between a MIM device's two terminals after every
+       extraction (12 in the core, 24 in the flash), and the model adds no plate wiring
+     - ``make pex`` (it prints what it drops); every extracted bench
+     - closed: at tt, before and after on the same netlists with the flash schematic
+       (``signoff sim`` of agree, model_budget, ota_stab and stage): the model's C_u 156.75 to
+       149.65 fF, C_p 313.76 to 313.91 fF, beta C_u/(4 C_u + C_p) 0.166 to 0.164,
+       ratio_err_pct 0.762 to 0.796 %, agreement 0.125 to 0.130 mV, residue 0.940 to 0.963 mV
+       (0.999 to 1.041 mV at 20 MS/s); ota_stab's schematic array is unchanged
+   * - U3 the coupling row had never been seen to fail
+     - a clock rail beside a 1.6 um summing-node bar adds about 0.1 fF, twenty times the row
+     - medium
+     - layout fault tests/faults/summing_bar_over_bus.patch: the XP bar drawn from the cell's
+       west edge, across the metal3 bus of the phase and SEL lines, which the XN bar does not
+       cross
+     - fault of ``signoff/mdac_core.toml``, built by ``make pex``
+     - closed: caught by row coupling (0.0795 fF against 0.005 fF, SELL3 worst, in the fault's
+       run; R7)
+   * - U4 the measurement that feeds C_p, slew and the core residues had no test
+     - a factor 2 in the share moves the agreement by only 0.25 mV
+     - medium
+     - tests/core_measure.test: a synthetic core run with a known share (0.6), slew and
+       residues, half the share and a swapped sign, the slew pick with the steepest conversion
+       first and last, a truncated, overwritten, NaN and short raw file; rawfile.tcl now refuses
+       non-finite values and a time that runs back
+     - tcltest in CI
+     - closed
+   * - U5 figures typed into four documents
+     - README 0.928 mV against the datasheet's 0.9275 mV
+     - medium
+     - scripts/results.tcl writes doc/results.md (rows, ranges over the corners, run times and
+       their one-thread total) from a run's folders; the README keeps the verdicts and the run,
+       the datasheet and this table point at the page
+     - tests/results.test; ``make results`` after the CI run
+     - closed
+   * - lesser: ota_stab measured the margin with P2E high only
+     - 69.4 against 74.8 deg with the next stage's top plates open (schematic)
+     - low
+     - the DM loop also in tick 14 (P2E low) and the CM loop also in P1 and the gap ticks, with
+       the output short; the rows take the lowest
+     - rows ota_pm and ota_cm_pm
+     - closed: the lowest DM margin is in tick 14 and the lowest CM margin in the gap ticks, at
+       slow_cold, both met (doc/results.md)
+   * - lesser: merged fingers keep the first finger's junction areas
+     - the 20-finger tail gets 145 um2 in the core against 79.75 um2 drawn
+     - low
+     - with the core's redraw
+     - extraction of the core
+     - open: the core is redrawn in the next step
+   * - lesser: asymmetric routes in the drawn core
+     - SN bus beside VBN (58 against 45 fF); VOUTN over the fold array (8.4 against 5.7 fF)
+     - low
+     - with the core's redraw
+     - extraction of the core
+     - open: the core is redrawn in the next step
+   * - lesser: the layout script's duplicated helpers and the core's empty third
+     - two geometry readers, four via helpers, two line helpers; a third of 98,000 um2 empty
+     - low
+     - the flash's cells share layout/draw.tcl; the core follows with its redraw
+     - review of the layout scripts
+     - open for the core, which is redrawn in the next step
+   * - lesser: the head of the dac_unit_wide fault
+     - its layout half is added code, not a slip
+     - low
+     - the patch's head says that the slip is the schematic's and the layout half follows it
+     - fault ``dac_unit_wide``
+     - closed
+   * - lesser: the sigma-ratio reference typed as sqrt(1.375)
+     - a run at other references would be judged against the wrong ratio
+     - low
+     - computed from the run's V_rp, V_rn and V_CM (eq. 10); model_budget prints it
+     - tests/model.test (1.1726 at 1.3, 0.5, 0.9 V and 1.2593 with V_CM at 0.8 V)
+     - closed
+   * - lesser: the agreement row cannot tell the model from an ideal one
+     - an ideal model lies about 0.84 mV from the core, which passes
+     - low
+     - agree prints the ideal model's error (err_ideal_mv) beside its own
+     - bench ``agree``
+     - closed: the ideal model lies IDEAL_TEXT mV from the extracted core at tt (run below U1)
+   * - lesser: the flash's first draw in the model bench is the nominal circuit
+     - doc/model.md called it a draw
+     - low
+     - called nominal; a search that the flash bench fails now fails the model bench too
+     - doc/model.md, model/run.tcl
+     - closed
+   * - lesser: wording of the documents and names in the code
+     - the plan's targets and review IDs given as reasons, facts strung with colons, clipped
+       names (ts_all, cnt_nx, rstn_i), size notes as fragments
+     - low
+     - whole-word names in meas/residue.tcl, meas/rawfile.tcl, the model's core measurement and
+       the RTL (synthesis unchanged, fault patch rewritten); ota_fc's notes as whole words with
+       SI units; the documents rewritten where this step touched them
+     - ctrl_bench, ctrl_reset, the ctrl_decode_boundary fault; xschem netlist of ota_fc
+       unchanged byte for byte
+     - closed for the files named
+   * - flash drawn: benches read the comparators' inner nodes
+     - ``xf.xc0.outl`` and ``xdut.xflash.xf.xc2.gl`` do not exist once the flash is extracted
+     - medium
+     - the comparator brings OUTL, OUTR, GL and GR out as ports; flash_core names them (OUTLn,
+       GLn ...) and the layout labels them, with CMPBn and HLD, in the top cell
+     - flash and aperture benches on the extracted flash; a node that is not there stops the
+       simulation, and a run without its figures fails
+     - closed
+

@@ -10,11 +10,21 @@ of the code-boundary error V_drop (Analysis of Capacitor Mismatch in Segment of 
 ADC with Merged Capacitor Switching Technique, IEICE Transactions C, 2012, eq. 5 and 10).
 
 The IP contains the MDAC core (array, switches, folded-cascode OTA, switched-capacitor CMFB and
-bias), drawn in Magic and simulated from its extraction; the flash (res_high_po ladder, six
-sampling StrongARM comparators and their phase generator), simulated from its schematic; and the
-stage controller, synthesised onto sky130_fd_sc_hd and routed by the kit's stock OpenROAD flow.
+bias) and the flash (res_high_po ladder, six sampling StrongARM comparators and their phase
+generator), both drawn in Magic and simulated from their extractions, and the stage controller,
+synthesised onto sky130_fd_sc_hd and routed by the kit's stock OpenROAD flow.
 
 ![MDAC core layout](mdac_core.png)
+
+![flash layout](flash_core.png)
+
+The flash is one row of six comparators at a 24 um pitch, each under the ladder tap of its own
+threshold. The ladder above them is 16 segments with a dummy at each end, symmetric about its
+middle, and a bus of six metal4 tracks takes each tap to its two comparators (REFP of one, REFN
+of its mirror). The comparator is drawn once, mirrored about its own axis: the GL half west and
+the GR half east, the input pair as a cross-coupled quad with dummy fingers, the gate nodes on
+the MIM capacitors' top plates with no clocked line beside or over them. The phase generator sits
+at the row's west end, where P1E comes in.
 
 ## Operating conditions
 
@@ -72,54 +82,24 @@ Switch table (p side; the n side takes VRP and VRN the other way round):
 The comparator thresholds are +-0.1, +-0.3 and +-0.5 V differential, which leaves +-100 mV of
 redundancy for the back end's digital correction.
 
-Sampling instants, from the aperture bench (`signoff sim signoff/pincas.toml aperture --corner tt`,
-not part of CI; a 0.79 V sine at 5/12 of f_s through the whole stage, extracted core, flash
-schematic): the MDAC samples 0.653 ns and the flash 0.907 ns before the
-50% fall of P1E, so the flash decides on an input 0.254 ns earlier than the MDAC holds. At the
-largest slope of a full-scale Nyquist input (25 mV/ns) this is 6.4 mV of the 100 mV redundancy.
-The model run with this skew, the tt block parameters and every trip error at the 40 mV limit
-(`make sine SKEW=-0.254`) keeps every residue within the next stage's +-0.8 V (worst 0.783 V over
-4,096 conversions).
+Both the MDAC and the flash sample on the fall of P1E, and their effective sampling instants
+differ by a fraction of a nanosecond. The aperture bench (benches/aperture.sp, outside CI) fits
+each instant under a 0.79 V sine at 5/12 of f_s through the whole stage, at the four corners; at
+the largest slope of a full-scale Nyquist input (25 mV/ns) each 0.1 ns of skew takes 2.5 mV of
+the 100 mV redundancy. The figures, and the model's run at the worst skew (`make sine`), are
+in doc/design_review.rst (R1 and U1).
 
 ## Performance
 
-Every row of the specification, over the four corners tt (27 C, 1.8 V), slow_cold (ss, -40 C,
-1.71 V, passives high), slow_hot (ss, 85 C, 1.71 V, passives high) and fast_hot (ff, 85 C,
-1.89 V, passives low). Every figure is from the CI run of commit 05a6c80 (`.ci/run` on a clean
-clone, SIGNOFF PASS). Rows with mismatch samples give their least and worst sample, and the worst
-at tt. The controller's rows are judged once, their slack the worse of the flow's own slow and fast
-corners. "Extracted" means that the drawn MDAC core is simulated from its own extraction, while
-the flash, the switch drivers, the controller's cells and the next-stage load stay schematic;
-signoff's own table labels every such run "on the schematic".
-
-| row | limit | min | tt | max | unit | source |
-|---|---|---|---|---|---|---|
-| residue_tt | at most 3 | 0.9275 | 0.9275 | 0.9275 | mV | extracted core |
-| residue | at most 3 | 0.8823 | 0.9275 | 1.059 | mV | extracted core |
-| codes | at most 0 | 0 | 0 | 0 | codes | extracted core |
-| ota_pm | at least 60 | 72.05 | 72.05 | 73.66 | deg | extracted OTA |
-| ota_cm_pm | at least 45 | 92.21 | 94.45 | 95 | deg | extracted OTA |
-| vdrop | at most 3 | 0.4226 | 1.829 | 1.829 | mV | extracted core, 30 mismatch draws |
-| trip | at most 40 | 4.5 | 15.5 | 15.5 | mV | schematic, 30 mismatch draws a corner |
-| sigma_ratio | at most 5 | 0.661 | 0.762 | 0.857 | % | model |
-| dnl | at most 1 | 0.125 | 0.125 | 0.125 | LSB | model, extracted capacitors |
-| missing_codes | at most 0 | 0 | 0 | 0 | codes | model, extracted capacitors |
-| agreement | at most 1.5 | 0.1252 | 0.1252 | 0.1252 | mV | model against the extracted core |
-| power | at most 4 | 1.561 | 1.561 | 1.561 | mW | extracted core |
-| ctrl_bench | at most 0 | 0 | 0 | 0 | failures | RTL |
-| ctrl_reset | at most 0 | 0 | 0 | 0 | outputs | RTL |
-| ctrl_drc | at most 0 | 0 | 0 | 0 | violations | routed |
-| ctrl_setup | at least 0 | 0.306 | 0.306 | 0.306 | ns | routed |
-| ctrl_hold | at least 0 | 0.115 | 0.115 | 0.115 | ns | routed |
-| residue_20msps | at most 3 (stretch) | 0.9992 | 0.9992 | 0.9992 | mV | extracted core |
-| sndr | at least 59 (stretch) | 60.67 | 60.67 | 60.67 | dB | model, noise from .noise (estimate) |
-| ota_swing | at least 70 | 70.58 | 74.53 | 74.53 | dB | extracted OTA |
-| cm_excursion | at most 100 | 33.21 | 35.04 | 46.17 | mV | extracted core |
-| slew_balance | at least 0.8 and at most 1.25 | 0.863 | 0.893 | 0.893 |  | extracted core |
-| step_cm | at most 100 | 24.12 | 32.38 | 48.11 | mV | extracted core |
-| trip_cm | at most 40 | 4.5 | 15.5 | 16.5 | mV | schematic, 30 draws a corner and CM |
-| ctrl_routed_bench | at most 0 | 0 | 0 | 0 | failures | routed netlist |
-| ctrl_routed_reset | at most 0 | 0 | 0 | 0 | outputs | routed netlist |
+Every row of the specification and the project's own rows, over the four corners tt (27 C,
+1.8 V), slow_cold (ss, -40 C, 1.71 V, passives high), slow_hot (ss, 85 C, 1.71 V, passives
+high) and fast_hot (ff, 85 C, 1.89 V, passives low), are in doc/results.md, with the worst, where
+it falls and the range over the corners. That page is generated by scripts/results.tcl from the
+CI run that it names, with the run's time. Its last column says what each row simulates: the
+whole stage with the core and the flash extracted, a drawn block alone from its extraction, the
+model with its parameters from the extracted blocks, or the controller's RTL or routed netlist.
+The controller's rows are judged once, their slack the worse of the flow's own slow and fast
+corners.
 
 ## Area
 
@@ -130,11 +110,16 @@ signoff's own table labels every such run "on the schematic".
 | of which: OTA (ota_fc) | 44,683 (213.9 x 208.9 um) | drawn |
 | of which: CMFB (cmfb_sc) | 498 (29.3 x 17.0 um) | drawn |
 | of which: bias (bias_gen) | 3,978 (75.0 x 53.0 um) | drawn |
-| flash | about 9,000 | estimate: 24 MIM capacitors of 7 x 7 um, 16 resistors of 2.85 x 7.5 um and 286 small transistors, with wiring; not drawn |
+| flash (flash_core) | 16,149 (221.6 x 72.8 um) | drawn |
+| of which: six comparators (strongarm) | 7,322 (6 x 24.0 x 50.85 um) | drawn |
+| of which: ladder | 2,917 (209.1 x 14.0 um) | drawn |
+| of which: phase generator (flash_phase) | 429 (38.9 x 11.1 um) | drawn |
 | controller (pincas_ctrl) | 4,900 die (70 x 70 um), 1,670 of cells | routed by the OpenROAD flow (ctrl_flow) |
 
-The OTA takes half the core: its PMOS fold sources are 900 um wide at L = 2 um, for the gain at
-full swing at slow_hot.
+The OTA takes half the core: each PMOS fold source is three devices of 900 um at L = 2 um (2,700
+um in all), for the gain at full swing at slow_hot. The flash's box holds the ladder's full
+length over the comparator row and the phase generator beside it; a third of it is empty, where
+the ladder's ends overhang the row.
 
 ## Power
 
