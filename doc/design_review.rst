@@ -182,9 +182,18 @@ LVS).
        changed and its margin to 0.8 V; the aperture bench run at the four corners, on the
        extracted core and flash
      - ``make sine``, tests/model.test; bench ``aperture`` at each corner (outside CI)
-     - closed: APERTURE_TEXT
+     - closed: effective sampling instants before P1E's 50 % fall, MDAC and flash:
+       0.650 and 1.007 ns at tt (skew -0.357 ns), 1.593 and 1.443 ns at slow_cold
+       (+0.150 ns), 1.133 and 1.392 ns at slow_hot (-0.259 ns), 0.481 and 0.725 ns at
+       fast_hot (-0.243 ns) (``signoff sim`` of aperture at each corner, commit 231f59f,
+       extracted core and flash). The model at the worst skew, -0.357 ns, with ideal blocks
+       and every trip error at +40 or -40 mV (``make sine SKEW=-0.357``) keeps every residue
+       within +-0.8 V (0.784 V worst of 4,096 conversions); among the 88 conversions whose code
+       the skew changes the worst residue is 0.595 V, 0.205 V inside. At +0.150 ns: 37
+       conversions, 0.574 V; at the earlier figure of -0.254 ns: 62, 0.582 V; at +-2 ns: 0.755 V
    * - U1, second part: the MDAC's fit error under the sine at the slow corners
-     - the aperture bench's fit error after one delay is FIT_TEXT
+     - the aperture bench's fit error after one delay is 2.39 mV at slow_cold and 1.64 mV
+       at slow_hot, against 0.81 mV at tt, 0.34 mV at fast_hot and DC residue errors near 1 mV
      - medium
      - none yet; the cause is recorded in doc/failures.md (third-order error of the sampled
        input at slow_cold)
@@ -271,7 +280,9 @@ LVS).
      - low
      - agree prints the ideal model's error (err_ideal_mv) beside its own
      - bench ``agree``
-     - closed: the ideal model lies IDEAL_TEXT mV from the extracted core at tt (run below U1)
+     - closed: the ideal model lies 0.861 mV from the extracted core at tt and 0.908 to
+       1.059 mV at the other corners, the model 0.086 to 0.129 mV (``signoff sim`` of agree at
+       each corner, commit 231f59f)
    * - lesser: the flash's first draw in the model bench is the nominal circuit
      - doc/model.md called it a draw
      - low

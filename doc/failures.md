@@ -416,3 +416,19 @@ Each design failure met while building Pincas: what failed, its cause, and the f
 - Fix: the tail switch widened to 1 um (schematic and layout). The same draw now decides in
   1.6 to 2.5 ns in every conversion, conversion 8 included, and no draw of the four corners
   fails its search.
+
+## Third-order error of the sampled input at the slow corners
+- Failed: under the aperture bench's 0.79 V sine at 5/12 of f_s, on the extracted core and
+  flash, the MDAC's residues leave 2.40 mV (slow_cold) and 1.64 mV (slow_hot) after the fit of
+  one gain, offset and sampling delay, against 0.81 mV at tt and 0.34 mV at fast_hot. The
+  stage bench's DC residue error at slow_cold was 0.90 mV on the same core (a whole signoff run
+  of pincas.toml before the comparator's tail was widened, which does not touch the MDAC).
+- Cause: the twelve errors follow the third harmonic of the input's phase, with both a term
+  in vin^2 times the input's slope and one in vin^3 (or vin times the slope squared, which
+  twelve points on one sine cannot tell apart); fitted together with the gain and delay they
+  leave 0.36 mV at slow_cold. The first is a sampling instant that moves with the input level,
+  0.155 ns/V^2 times vin^2 at slow_cold (0.10 ns at full scale) and half that at slow_hot, the
+  on-resistance of the bottom-plate sampling gates changing with the level where their overdrive
+  is least.
+- Fix: none yet. No row judges a sine; the stage keeps every residue inside +-0.8 V in these
+  runs. Wider sampling gates or a bootstrapped gate would take it out; both load the input.
