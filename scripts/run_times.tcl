@@ -44,18 +44,32 @@ proc runtimes::total {times} {
 }
 
 proc runtimes::main {argv} {
-    if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
-        puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER"
+    if {[llength $argv] == 0} {
+        puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER ..."
         exit 1
     }
-    set times [collect [lindex $argv 0]]
-    puts [format "%-14s %5s %9s %9s %10s" bench runs min_s max_s total_s]
-    set runs 0
-    foreach row [summary $times] {
-        puts [format "%-14s %5d %9d %9d %10d" {*}$row]
-        incr runs [lindex $row 1]
+    set all_runs 0
+    set all_total 0
+    foreach folder $argv {
+        if {![file isdirectory $folder]} {
+            puts stderr "run_times: no folder $folder"
+            exit 1
+        }
+        set times [collect $folder]
+        puts "== $folder"
+        puts [format "%-14s %5s %9s %9s %10s" bench runs min_s max_s total_s]
+        set runs 0
+        foreach row [summary $times] {
+            puts [format "%-14s %5d %9d %9d %10d" {*}$row]
+            incr runs [lindex $row 1]
+        }
+        puts [format "%-14s %5d %9s %9s %10d" total $runs "" "" [total $times]]
+        incr all_runs $runs
+        incr all_total [total $times]
     }
-    puts [format "%-14s %5d %9s %9s %10d" total $runs "" "" [total $times]]
+    if {[llength $argv] > 1} {
+        puts [format "all runs: %d, one-thread seconds: %d" $all_runs $all_total]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
