@@ -189,8 +189,8 @@ LVS).
        extracted core and flash). The model at the worst skew, -0.357 ns, with ideal blocks
        and every trip error at +40 or -40 mV (``make sine SKEW=-0.357``) keeps every residue
        within +-0.8 V (0.784 V worst of 4,096 conversions); among the 88 conversions whose code
-       the skew changes the worst residue is 0.595 V, 0.205 V inside. At +0.150 ns: 37
-       conversions, 0.574 V; at the earlier figure of -0.254 ns: 62, 0.582 V; at +-2 ns: 0.755 V
+       the skew changes the worst residue is 0.595 V, 0.205 V inside; at +0.150 ns, 37
+       conversions and 0.574 V (doc/model.md gives other skews)
    * - U1, second part: the MDAC's fit error under the sine at the slow corners
      - the aperture bench's fit error after one delay is 2.39 mV at slow_cold and 1.64 mV
        at slow_hot, against 0.81 mV at tt, 0.34 mV at fast_hot and DC residue errors near 1 mV

@@ -163,6 +163,14 @@ proc draw_mos {name device x y args} {
     return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates]]
 }
 
+# port rectangles {layer x1 y1 x2 y2} rounded to 1 nm
+proc draw_round {ports} {
+    dict map {name rect} $ports {
+        lassign $rect layer
+        concat $layer [lmap v [lrange $rect 1 end] {expr {round($v * 1000.0) / 1000.0}}]
+    }
+}
+
 proc draw_mid {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]

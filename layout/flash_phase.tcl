@@ -77,13 +77,6 @@ proc phase_tracks {spans gap} {
     return [list [llength $ends] $result]
 }
 
-proc phase_round {ports} {
-    dict map {name rect} $ports {
-        lassign $rect layer
-        concat $layer [lmap v [lrange $rect 1 end] {expr {round($v * 1000.0) / 1000.0}}]
-    }
-}
-
 proc flash_phase_cell {} {
     global phase_grid
     set columns [phase_columns]
@@ -255,7 +248,7 @@ proc flash_phase_cell {} {
         incr index
     }
     draw_done
-    set ports [phase_round $ports]
+    set ports [draw_round $ports]
     dict set ports width [expr {round($width * 1000.0) / 1000.0}]
     dict set ports height [expr {round($height * 1000.0) / 1000.0}]
     return $ports

@@ -1,10 +1,3 @@
-proc ladder_round {ports} {
-    dict map {name rect} $ports {
-        lassign $rect layer
-        concat $layer [lmap v [lrange $rect 1 end] {expr {round($v * 1000.0) / 1000.0}}]
-    }
-}
-
 proc ladder_cell {{pitch 12.0}} {
     set clear 1.0
     set ring 0.145
@@ -71,7 +64,7 @@ proc ladder_cell {{pitch 12.0}} {
         incr index
     }
     draw_done
-    set ports [ladder_round $ports]
+    set ports [draw_round $ports]
     dict set ports width [expr {round($width * 1000.0) / 1000.0}]
     dict set ports height [expr {round($height * 1000.0) / 1000.0}]
     return $ports

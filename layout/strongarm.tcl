@@ -18,33 +18,6 @@ array set strongarm_y {
     band_n_diff 46.1 band_fan_n 48.55 band_vss 50.55 height 50.85
 }
 
-# paint of a saved cell in um; a file without magscale is in 10 nm units
-proc strongarm_geometry {cell} {
-    global strongarm_geom
-    if {[info exists strongarm_geom($cell)]} {
-        return $strongarm_geom($cell)
-    }
-    writeall force $cell
-    set f [open $cell.mag]
-    set scale 0.01
-    set layer {}
-    set geometry [dict create]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
-            set scale [expr {0.01 * $a / $b}]
-        }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend geometry $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]
-        }
-    }
-    close $f
-    set strongarm_geom($cell) $geometry
-    return $geometry
-}
-
 proc strongarm_x {s u} {
     global strongarm
     return [expr {$strongarm(axis) + ($s < 0 ? -$u : $u)}]
@@ -83,7 +56,7 @@ proc strongarm_to_u {s x1 y1 x2 y2} {
 # of its diffusion at y; returns its contact strips (inner first) and gate pads (top, bot)
 proc strongarm_dev {name device s u y anchor args} {
     set cell [draw_gencell $device guard 0 {*}$args]
-    set geometry [strongarm_geometry $cell]
+    set geometry [draw_geometry $cell]
     lassign [draw_extent $geometry {nmos pmos nmoslvt pmoslvt}] gx1 gy1 gx2 gy2
     set h [expr {$gy2 - $gy1}]
     switch $anchor {

@@ -128,25 +128,23 @@ With the trip error of 90 mV on comparator 4, 0.5 ns of skew leaves the residue 
 2 ns puts 31 conversions outside.
 
 The stage's own skew comes from the aperture bench (benches/aperture.sp, meas/aperture.tcl): a
-0.79 V sine at 5/12 of f_s through the whole stage at tt, with the core extracted. Each block's
-sampling instant is fitted as a constant delay from the 50% fall of P1E, the MDAC's from its
-twelve residues and the flash's from the sample held on comparator 2's gates. The MDAC samples
-0.653 ns and the flash 0.907 ns ahead of P1E's crossing, so SKEW = -0.254 ns.
+0.79 V sine at 5/12 of f_s through the whole stage, with the core and the flash extracted. Each
+block's sampling instant is fitted as a constant delay from the 50% fall of P1E, the MDAC's from
+its twelve residues and the flash's from the sample held on comparator 2's gates. The figures at
+the four corners, and the model's run at the worst of them, are in doc/design_review.rst (R1 and
+U1).
 
-With the tt block parameters of agree (C_u 156.75 fF, C_p 313.8 fF, A_0 76.58 dB, A_swing
-74.53 dB, tau 3.362 ns, slew 222 V/us) and every trip error at the row's 40 mV, all positive or
-all negative, the run gives:
+With ideal blocks and every trip error at the row's 40 mV, all positive or all negative (both
+give the same figures), the run gives:
 
 | SKEW (ns) | conversions changed | worst among them (V) | margin to 0.8 V (V) | worst of all (V) | outside |
 |---|---|---|---|---|---|
-| 0 | 0 | | | 0.7832 | 0 |
-| -0.254 | 62 | 0.5822 | 0.218 | 0.7832 | 0 |
-| +-1 | 246 | 0.6578 | 0.142 | 0.7832 | 0 |
-| +-2 | 489 | 0.7553 | 0.045 | 0.7832 | 0 |
+| 0 | 0 | | | 0.7840 | 0 |
+| +-1 | 246 | 0.6584 | 0.142 | 0.7840 | 0 |
+| +-2 | 489 | 0.7560 | 0.044 | 0.7840 | 0 |
 
-With the trip errors alternating in sign the figures are within 3 mV of these. With ideal blocks
-and no trip error, 6.25 ns (one tick) of skew changes 1,530 codes and puts 416 conversions
-outside, the worst at 1.020 V.
+With ideal blocks and no trip error, 6.25 ns (one tick) of skew changes 1,530 codes and puts 416
+conversions outside, the worst at 1.020 V.
 
 ## Known answer
 
