@@ -54,8 +54,7 @@ One conversion is 16 CLK ticks (6.25 ns at 10 MS/s).
 | RST | not P2 | OTA outputs shorted |
 
 The comparators sample on the P1E net itself, so the flash and the MDAC see the same input and
-LATCH is not timing-critical. LATCH sits in tick 7 and D is registered at edge 8, a tick later
-than the architecture's first plan.
+LATCH is not timing-critical. LATCH sits in tick 7 and D is registered at edge 8.
 
 ## Results
 

@@ -131,7 +131,7 @@ the ladder's ends overhang the row.
 | ladder (52.2 uA from VRP to VRN) | 0.042 | flash bench, schematic |
 | bias, CMFB, controller, switch drivers and reference charge | 0.413 | the stage's total less the three above |
 
-The specification allows 4 mW; the plan's budget for the whole stage was 2.5 mW.
+The specification allows 4 mW; the design target for the whole stage was 2.5 mW.
 
 ## Changes against the published original
 
@@ -149,9 +149,9 @@ that paper here, the left column says so.
 | capacitors | not taken from the paper | cap_mim_m3_1, 8.5 x 8.5 um units (about 157 fF at tt), each its own instance, 1 x 8 common centroid in a ring of 22 dummies | the kit's MIM mismatch of 0.47 %um gives sigma(V_drop) of 0.43 mV at V_Y = V_CM, inside the 3 mV row with the gain error; kT/C stays under the 10-bit LSB |
 | DAC switches | two reference levels at each bottom plate besides the input | three levels (VRP, VCM, VRN), each an LVT transmission gate with its own inverter | V_Y = V_CM makes V_CM a DAC level; local inverters keep the gate edges' charge off the summing nodes |
 | top-plate switch | not taken from the paper | LVT transmission gate to VCM on P1E, 1.2 kOhm at slow_cold | a plain NMOS at 0.9 V has about 0.8 V of threshold at slow_cold (20 kOhm) |
-| comparators | not taken from the paper | StrongARM sampling its own input and tap on MIM capacitors at P1E's fall, on a 16-segment res_high_po ladder | the threshold no longer follows the input CM (S5), and the flash samples on the same edge as the MDAC (R1) |
+| comparators | not taken from the paper | StrongARM sampling its own input and tap on MIM capacitors at P1E's fall, on a 16-segment res_high_po ladder | the threshold no longer follows the input CM, and the flash samples on the same edge as the MDAC |
 | clocking | not taken from the paper | one 16 f_s clock, a 16-tick counter, every phase registered, non-overlap ticks 7 and 15 | registered phases cannot glitch; the gap ticks keep the OTA reset and the CM loop closed |
-| amplifier | not taken from the paper | NMOS-input folded cascode, fold sources 1.2 x the tail, switched-capacitor CMFB in two sets | no cascode branch turns off in a full-scale step (S2), and the CM loop is closed in every tick (S1) |
+| amplifier | not taken from the paper | NMOS-input folded cascode, fold sources 1.2 x the tail, switched-capacitor CMFB in two sets | no cascode branch turns off in a full-scale step, and the CM loop is closed in every tick |
 
 ## Curves
 

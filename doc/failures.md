@@ -42,7 +42,7 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   cost 9 deg of phase margin (its C_gs at L = 0.75 um sat on the fold node).
 - Fix: fold sources 720/1 and cascodes 100/0.5 for a V_dsat of about 0.1 V, the VBPC diode sized
   for the top of the swing, and cascodes on the input pair (their r_o sat across the fold node):
-  71.7 dB at slow_hot. At the plan's VCM +- 0.45 V target the gain is still 66.8 dB at slow_hot.
+  71.7 dB at slow_hot. At the VCM +- 0.45 V design target the gain is still 66.8 dB at slow_hot.
 
 ## Slow start of the switched-capacitor CMFB
 - Failed: the output CM started at 1.73 V and needed about 8 conversions (800 ns) to come within
