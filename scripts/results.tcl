@@ -4,7 +4,7 @@ source [file join $here run_times.tcl]
 namespace eval results {
     variable root [file dirname $::here]
     # what each bench of signoff/pincas.toml simulates; signoff labels every row of a models
-    # configuration "schematic", since it has no layout of its own
+    # configuration "schematic", or "configured" for a command, since it has no layout of its own
     variable sources {
         stage {whole stage, core and flash extracted}
         vdrop {core extracted}
@@ -178,7 +178,7 @@ proc results::summarise {values limits} {
             if {$greatest eq "" || $value > $greatest} { set greatest $value }
             if {$unit ni $units} { lappend units $unit }
             set bench [lindex [split [dict get $limit figure] .] 0]
-            if {$netlist eq "schematic" && [dict exists $::results::sources $bench]} {
+            if {$netlist in {schematic configured} && [dict exists $::results::sources $bench]} {
                 set netlist [dict get $::results::sources $bench]
             }
             if {$netlist ni $netlists} { lappend netlists $netlist }
