@@ -61,9 +61,10 @@ LVS).
      - one transient a bench; the drawn cells simulate from an extraction with parallel fingers
        merged (937 transistors of the core become 196 devices)
      - run times printed by CI
-     - open: CI over its 30-minute aim (README); one flash run a draw and corner now serves both
-       trip rows with 16 decisions (120 runs instead of 360), but the extracted flash takes
-       about 1.7 times its schematic's time, and the flash is still the largest part
+     - closed on this machine: CI within its 30-minute aim on 8 cores (README, doc/results.md);
+       one flash run a draw and corner now serves both trip rows with 16 decisions (120 runs
+       instead of 360), though the extracted flash takes about 1.7 times its schematic's time
+       and is still the largest part. A machine three times slower would take past 30 minutes
    * - R7 gate lines coupled into the floating summing nodes
      - 0.02 fF from a switching gate line is 0.5 mV of residue
      - high

@@ -45,7 +45,7 @@ def residue(run, out):
         points.append((v, 4 * v - (d - 3) * 0.8 + e * 1e-3))
     fig, axis = plt.subplots(figsize=(6, 3.6))
     axis.plot(vin, res, color="tab:blue", lw=1, label="model, tt block parameters")
-    axis.plot(*zip(*points), "o", color="tab:red", ms=4, label="stage on transistors, extracted core")
+    axis.plot(*zip(*points), "o", color="tab:red", ms=4, label="stage on transistors, core and flash extracted")
     for limit in (-0.8, 0.8):
         axis.axhline(limit, color="grey", lw=0.6, ls="--")
     axis.set_xlabel("differential input (V)")

@@ -65,22 +65,24 @@ describes the stage and its curves. "Extracted" means a drawn block (the MDAC co
 simulated from its own extraction, with Magic's second count of each MIM unit's plates dropped;
 the switch drivers, the controller's cells and the next-stage load stay schematic.
 
-From `.ci/run` on a clean clone of commit RUN_COMMIT (8 cores): CI_TIME s, RUN_TOTAL one-thread
-seconds of simulation.
+From `.ci/run` on a clean clone of commit 497906b (8 cores): 1,426 s, with 7,272 one-thread
+seconds in the benches' runs (the faults' reruns are not counted). That is within the 30-minute
+aim on this machine. Machines here differ by up to three times, and the run of 503bbd6 before it
+(the same circuits), with other work beside it on the machine, took 1,900 s.
 
 | configuration | verdict | planted faults, each a patch applied to a copy, and what catches it |
 |---|---|---|
-| signoff/flash.toml | VERDICT_FLASH | flash_taps_exchanged (layout): LVS |
-| signoff/mdac_core.toml | VERDICT_CORE | ota_inputs_swapped (layout): LVS; summing_bar_over_bus (layout): row coupling |
-| signoff/pincas.toml | VERDICT_PINCAS | ota_cascode_bias_swap (schematic and layout): row ota_pm; dac_unit_wide (schematic and layout): row dnl; ctrl_decode_boundary (RTL): row ctrl_bench |
+| signoff/flash.toml | **SIGNOFF PASS** | flash_taps_exchanged (layout): LVS |
+| signoff/mdac_core.toml | **SIGNOFF PASS** | ota_inputs_swapped (layout): LVS; summing_bar_over_bus (layout): row coupling |
+| signoff/pincas.toml | **SIGNOFF PASS** | ota_cascode_bias_swap (schematic and layout): row ota_pm; dac_unit_wide (schematic and layout): row dnl; ctrl_decode_boundary (RTL): row ctrl_bench |
 
 The flash's two rows (trip at VCM, trip_cm at VCM +- 50 mV) read one run a draw and corner, 16
 decisions a comparator: a binary search of 64 to 0.5 mV at VCM, then a four-step window of 4 to
 0.5 mV around its result at each offset CM, whose edge fails the run.
 
 The aperture bench (benches/aperture.sp) and the crossed corners (`make crossed`, doc/crossed.md)
-are not run by CI; their figures are in the datasheet and doc/crossed.md with the runs that made
-them.
+are not run by CI; their figures are in doc/design_review.rst (R1, U1) and doc/crossed.md, with
+the runs that made them.
 
 ## Commands
 

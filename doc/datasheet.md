@@ -123,13 +123,15 @@ the ladder's ends overhang the row.
 
 ## Power
 
+The stage's power at tt, 1.8 V and 10 MS/s, from VDD, the references, VCM and IBIAS, is the row
+power in doc/results.md. Its parts, from the same CI run (commit 497906b):
+
 | block | power at tt (mW) | source |
 |---|---|---|
-| whole stage (VDD, references, VCM and IBIAS sources) | 1.561 | stage bench, extracted core, CI run of 05a6c80 |
 | OTA (601 uA from VDD) | 1.082 | ota_stab bench, extracted OTA |
-| six comparators | 0.024 | flash bench, schematic |
-| ladder (52.2 uA from VRP to VRN) | 0.042 | flash bench, schematic |
-| bias, CMFB, controller, switch drivers and reference charge | 0.413 | the stage's total less the three above |
+| six comparators and the phase generator | 0.036 | flash bench, extracted flash, mean of 30 draws |
+| ladder (53.4 uA from VRP to VRN) | 0.043 | flash bench |
+| bias, CMFB, controller, switch drivers and reference charge | 0.416 | the stage's power less the three above |
 
 The specification allows 4 mW; the design target for the whole stage was 2.5 mW.
 
@@ -155,9 +157,9 @@ that paper here, the left column says so.
 
 ## Curves
 
-Residue against input across the full scale at tt: the model with this run's tt block parameters
-(line) and the whole stage on transistors with the extracted core at the seven bench inputs
-(points).
+The curves are from the CI run of commit 497906b. Residue against input across the full scale
+at tt: the model with that run's tt block parameters (line) and the whole stage on transistors,
+with the core and the flash extracted, at the seven bench inputs (points).
 
 ![residue](residue.png)
 
@@ -184,6 +186,7 @@ Schematics of the OTA, the comparator and the CMFB, from xschem (`make schematic
 
 ## Further pages
 
+- doc/results.md: every row's figures and the run times of the CI run it names (generated).
 - doc/model.md: the real-number model, its parameters and benches.
 - doc/pincas_ctrl.md: the controller, its flow and its benches.
 - doc/design_review.rst: review findings and the runs that cover them.

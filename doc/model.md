@@ -67,45 +67,35 @@ ngspice has no periodic noise analysis, so both noise figures are estimates from
 
 ## Results
 
-From `signoff sim signoff/pincas.toml BENCH --corner CORNER`, one corner a run. The core and the
-OTA are extracted, the flash and the next-stage load are schematic.
+The block parameters that the model_budget bench measured at each corner in the CI run of commit
+497906b (the core, the OTA and the flash extracted; the rows' own figures are in doc/results.md):
 
-| corner | C_u (fF) | C_p (fF) | A_0 (dB) | A_swing (dB) | loop UGF (MHz) | slew (V/us) | sigma at V_CM / V_rp (mV) | ratio | ratio_err_pct | dnl_max_lsb | missing_codes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 156.75 | 313.8 | 76.58 | 74.53 | 47.3 | 222 | 0.432 / 0.510 | 1.1815 | 0.76 | 0.125 | 0 |
-| slow_cold | 177.64 | 309.5 | 75.63 | 72.93 | 54.3 | 266 | 0.432 / 0.510 | 1.1805 | 0.67 | 0.125 | 0 |
-| slow_hot | 177.64 | 303.0 | 76.03 | 70.58 | 41.1 | 248 | 0.432 / 0.510 | 1.1804 | 0.66 | 0.125 | 0 |
-| fast_hot | 137.38 | 313.0 | 76.79 | 74.19 | 44.1 | 181 | 0.432 / 0.511 | 1.1827 | 0.86 | 0.125 | 0 |
+| corner | C_u (fF) | C_p (fF) | A_0 (dB) | A_swing (dB) | loop UGF (MHz) | slew (V/us) | sigma at V_CM / V_rp (mV) | ratio | worst trip error of the two flash runs (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 149.65 | 313.9 | 76.58 | 74.53 | 46.8 | 220 | 0.432 / 0.510 | 1.1819 | 8.5 |
+| slow_cold | 170.54 | 309.9 | 75.63 | 72.93 | 53.7 | 266 | 0.432 / 0.510 | 1.1808 | 7.5 |
+| slow_hot | 170.54 | 303.3 | 76.02 | 70.58 | 40.7 | 246 | 0.432 / 0.510 | 1.1807 | 8.5 |
+| fast_hot | 130.28 | 313.1 | 76.79 | 74.19 | 43.6 | 180 | 0.432 / 0.511 | 1.1832 | 9.5 |
 
-The worst trip error in the two flash draws is 7.5 mV at every corner. The DNL of 0.125 LSB is
-the residue's gain error (about 0.76 mV at full swing) at the stage's code boundaries.
+The DNL that row dnl reads is the residue's gain error at the stage's code boundaries, since the
+ramp runs on the extracted capacitors without a mismatch draw.
 
-At tt the model's residue at the seven inputs lies within 0.125 mV of the extracted core
-(agree, err_max_mv, limit 1.5 mV), and the gain error at +-0.79 V is 0.75 mV in the model
-against 0.84 mV in the core. The same run with an ideal model (the references and f_s alone)
-lies 0.841 mV from the core (err_ideal_mv). That also passes the row, so the bench prints it
-beside err_max_mv to show what the block parameters add. Both benches also run at the other
-corners, where no row judges them:
+The agree and model_sndr benches run only at tt in CI. At the other corners, from `signoff sim
+signoff/pincas.toml BENCH --corner CORNER` on commit 231f59f, where no row judges them:
 
-| corner | agree err_max_mv | sampled noise (uV rms, input) | OTA noise (uV rms, residue) | sndr_db (estimate) |
-|---|---|---|---|---|
-| tt | 0.125 | 177 | 569 | 60.67 |
-| slow_cold | 0.079 | 139 | 513 | 60.97 |
-| slow_hot | 0.124 | 178 | 602 | 60.61 |
-| fast_hot | 0.122 | 204 | 649 | 60.46 |
+| corner | agree err_max_mv | err_ideal_mv | sampled noise (uV rms, input) | OTA noise (uV rms, residue) | sndr_db (estimate) |
+|---|---|---|---|---|---|
+| tt | 0.129 | 0.861 | 180 | 565 | 60.67 |
+| slow_cold | 0.086 | 0.908 | 141 | 509 | 60.95 |
+| slow_hot | 0.127 | 1.059 | 181 | 597 | 60.61 |
+| fast_hot | 0.126 | 0.938 | 209 | 645 | 60.42 |
+
+err_ideal_mv is the same comparison with an ideal model (the references and f_s alone). It also
+passes the row, so the bench prints it beside err_max_mv to show what the block parameters add.
 
 With C2p drawn at 9.0 um instead of 8.5 um in the array's schematic and the layout (the planted
-fault tests/faults/dac_unit_wide.patch, built by `make netlists pex`), the unit reads 175.35 fF
-and dnl_max_lsb is 7.25 at tt.
-
-| bench | corner | wall time (s) | of which ngspice (s) |
-|---|---|---|---|
-| model_budget | tt | 229 | 118 |
-| model_budget | slow_cold | 239 | 130 |
-| model_budget | slow_hot | 256 | 131 |
-| model_budget | fast_hot | 239 | 117 |
-| agree | tt, slow_cold, slow_hot, fast_hot | 138, 157, 151, 166 | 63 to 73 |
-| model_sndr | tt, slow_cold, slow_hot, fast_hot | 155, 175, 169, 171 | 69 to 77 |
+fault tests/faults/dac_unit_wide.patch, built by `make netlists pex`), row dnl fails at every
+corner in CI.
 
 ## Strobe skew
 
