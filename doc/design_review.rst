@@ -189,15 +189,15 @@ LVS).
        fast_hot (-0.243 ns) (``signoff sim`` of aperture at each corner, commit 231f59f,
        extracted core and flash). The model at the worst skew, -0.357 ns, with ideal blocks
        and every trip error at +40 or -40 mV (``make sine SKEW=-0.357``) keeps every residue
-       within +-0.8 V (0.784 V worst of 4,096 conversions); among the 88 conversions whose code
+       within +-0.8 V; among the 88 conversions whose code
        the skew changes the worst residue is 0.595 V, 0.205 V inside; at +0.150 ns, 37
        conversions and 0.574 V (doc/model.md gives other skews)
    * - U1, second part: the MDAC's fit error under the sine at the slow corners
-     - the aperture bench's fit error after one delay is 2.39 mV at slow_cold and 1.64 mV
-       at slow_hot, against 0.81 mV at tt, 0.34 mV at fast_hot and DC residue errors near 1 mV
+     - the aperture bench's fit error after one delay at slow_cold and slow_hot is well above
+       the stage's DC residue error there (doc/failures.md, third-order error of the sampled
+       input)
      - medium
-     - none yet; the cause is recorded in doc/failures.md (third-order error of the sampled
-       input at slow_cold)
+     - none yet; the cause is recorded with the figures in doc/failures.md
      - bench ``aperture``; a fit of the twelve errors on the input and its slope
      - open: found, not repaired; no row judges a sine
    * - U2 Magic counts each MIM unit's plate overlap twice
@@ -208,8 +208,8 @@ LVS).
        extraction (12 in the core, 24 in the flash), and the model adds no plate wiring
      - ``make pex`` (it prints what it drops); every extracted bench
      - closed: at tt, before and after on the same netlists with the flash schematic
-       (``signoff sim`` of agree, model_budget, ota_stab and stage): the model's C_u 156.75 to
-       149.65 fF, C_p 313.76 to 313.91 fF, beta C_u/(4 C_u + C_p) 0.166 to 0.164,
+       (``signoff sim`` of agree, model_budget, ota_stab and stage): the model's C_u 7.10 fF
+       (4.5 %) lower, C_p 0.15 fF higher, beta C_u/(4 C_u + C_p) 0.166 to 0.164,
        ratio_err_pct 0.762 to 0.796 %, agreement 0.125 to 0.130 mV, residue 0.940 to 0.963 mV
        (0.999 to 1.041 mV at 20 MS/s); ota_stab's schematic array is unchanged
    * - U3 the coupling row had never been seen to fail
@@ -245,7 +245,8 @@ LVS).
        the output short; the rows take the lowest
      - rows ota_pm and ota_cm_pm
      - closed: the lowest DM margin is in tick 14 and the lowest CM margin in the gap ticks, at
-       slow_cold, both met (doc/results.md)
+       slow_cold, both met (doc/results.md); the bench now makes 12 small-signal runs a corner
+       instead of 4, still seconds a run
    * - lesser: merged fingers keep the first finger's junction areas
      - the 20-finger tail gets 145 um2 in the core against 79.75 um2 drawn
      - low
@@ -281,9 +282,8 @@ LVS).
      - low
      - agree prints the ideal model's error (err_ideal_mv) beside its own
      - bench ``agree``
-     - closed: the ideal model lies 0.861 mV from the extracted core at tt and 0.908 to
-       1.059 mV at the other corners, the model 0.086 to 0.129 mV (``signoff sim`` of agree at
-       each corner, commit 231f59f)
+     - closed: at every corner the ideal model lies several times further from the extracted
+       core than the model does (doc/model.md, Results)
    * - lesser: the flash's first draw in the model bench is the nominal circuit
      - doc/model.md called it a draw
      - low
@@ -308,4 +308,15 @@ LVS).
      - flash and aperture benches on the extracted flash; a node that is not there stops the
        simulation, and a run without its figures fails
      - closed
-
+   * - waveforms of the drawn flash: ladder taps kicked at the start of tracking
+     - at P1E's rise the twelve sampling capacitors' bottom plates, held at VSS since the last
+       hold, join the taps: a tap moves by up to 230 mV and recovers with a time
+       constant of about 5 ns at slow_cold, leaving 0.2 to 0.4 mV at the sample 37.5 ns later
+       (flash bench, slow_cold, no mismatch, commit 497906b's extraction); in RATE = 1, with P1E
+       one tick long, the same recovery would leave tens of millivolts
+     - high for RATE = 1, none at 10 MS/s (the tap errors mostly cancel between REFP and REFN,
+       and the trip rows hold)
+     - none yet: for the modes step, for example bottom plates released to the taps' own level
+       rather than to VSS, or a shorter hold
+     - flash bench at 10 MS/s; the RATE = 1 flash run of the modes step
+     - open

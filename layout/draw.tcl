@@ -163,12 +163,22 @@ proc draw_mos {name device x y args} {
     return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates]]
 }
 
-# port rectangles {layer x1 y1 x2 y2} rounded to 1 nm
-proc draw_round {ports} {
-    dict map {name rect} $ports {
+# label the ports in the given order and end the cell; returns the ports rounded to 1 nm, with
+# the cell's width and height
+proc draw_ports {ports names width height} {
+    set index 1
+    foreach name $names {
+        draw_label $name {*}[dict get $ports $name] $index
+        incr index
+    }
+    draw_done
+    set out [dict map {name rect} $ports {
         lassign $rect layer
         concat $layer [lmap v [lrange $rect 1 end] {expr {round($v * 1000.0) / 1000.0}}]
-    }
+    }]
+    dict set out width [expr {round($width * 1000.0) / 1000.0}]
+    dict set out height [expr {round($height * 1000.0) / 1000.0}]
+    return $out
 }
 
 proc draw_mid {rect} {

@@ -242,14 +242,5 @@ proc flash_phase_cell {} {
     }
     dict set ports VDD [list metal1 [expr {$width - 1.0}] [expr {$y_vdd - 0.145}] $width $height]
     dict set ports VSS [list metal1 [expr {$width - 1.0}] 0 $width [expr {$y_vss + 0.145}]]
-    set index 1
-    foreach name {P1E P1EB TRK TRKB HLD VDD VSS} {
-        draw_label $name {*}[dict get $ports $name] $index
-        incr index
-    }
-    draw_done
-    set ports [draw_round $ports]
-    dict set ports width [expr {round($width * 1000.0) / 1000.0}]
-    dict set ports height [expr {round($height * 1000.0) / 1000.0}]
-    return $ports
+    return [draw_ports $ports {P1E P1EB TRK TRKB HLD VDD VSS} $width $height]
 }

@@ -57,15 +57,5 @@ proc ladder_cell {{pitch 12.0}} {
     }
     set x_vss [expr {$width / 2.0}]
     dict set ports VSS [list metal1 [expr {$x_vss - 0.5}] 0 [expr {$x_vss + 0.5}] [expr {2 * $ring}]]
-
-    set index 1
-    foreach name {VRP VRN T3 T5 T7 T9 T11 T13 VSS} {
-        draw_label $name {*}[dict get $ports $name] $index
-        incr index
-    }
-    draw_done
-    set ports [draw_round $ports]
-    dict set ports width [expr {round($width * 1000.0) / 1000.0}]
-    dict set ports height [expr {round($height * 1000.0) / 1000.0}]
-    return $ports
+    return [draw_ports $ports {VRP VRN T3 T5 T7 T9 T11 T13 VSS} $width $height]
 }

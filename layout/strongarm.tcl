@@ -580,16 +580,7 @@ proc strongarm_cell {} {
     foreach net {VDD VSS} y [list $strongarm_y(band_vdd) $strongarm_y(s1_tap)] {
         dict set ports $net [list metal1 0 [expr {$y - 0.2}] $w [expr {$y + 0.2}]]
     }
-    set index 1
-    foreach net {INP INN REFP REFN P1EB TRK TRKB HLD LATCH Q QB OUTL OUTR GL GR VDD VSS} {
-        draw_label $net {*}[dict get $ports $net] $index
-        incr index
-    }
-
     draw_box 0 0 $w $h
     property FIXED_BBOX [box values]
-    draw_done
-    dict set ports width $w
-    dict set ports height $h
-    return $ports
+    return [draw_ports $ports {INP INN REFP REFN P1EB TRK TRKB HLD LATCH Q QB OUTL OUTR GL GR VDD VSS} $w $h]
 }

@@ -1,6 +1,5 @@
-# magic extracts metal4 over metal3 across each cap_mim_m3_1's own plates as wiring, although
-# the kit's device model holds the plate area and perimeter: drop the capacitor between the two
-# terminals of a mim device, and say how much went
+# magic extracts each mim unit's plate overlap again as wiring, which the kit's device model
+# already holds, so the capacitor between a mim device's two terminals is dropped
 if {[llength $argv] != 1 || ![file readable [lindex $argv 0]]} {
     puts stderr "usage: tclsh scripts/pex_mim.tcl EXTRACTED.spice"
     exit 1
