@@ -65,10 +65,10 @@ describes the stage and its curves. "Extracted" means a drawn block (the MDAC co
 simulated from its own extraction, with Magic's second count of each MIM unit's plates dropped;
 the switch drivers, the controller's cells and the next-stage load stay schematic.
 
-From `.ci/run` on a clean clone of commit 497906b (8 cores): 1,426 s, with 7,272 one-thread
+From `.ci/run` on a clean clone of commit 0b81826 (8 cores): 1,519 s, with 8,179 one-thread
 seconds in the benches' runs (the faults' reruns are not counted). That is within the 30-minute
-aim on this machine. Machines here differ by up to three times, and the run of 503bbd6 before it
-(the same circuits), with other work beside it on the machine, took 1,900 s.
+aim on this machine. Machines here differ by up to three times; the two runs before it on the
+same circuits took 1,426 s (497906b) and 1,900 s (503bbd6, with other work on the machine).
 
 | configuration | verdict | planted faults, each a patch applied to a copy, and what catches it |
 |---|---|---|

@@ -124,7 +124,7 @@ the ladder's ends overhang the row.
 ## Power
 
 The stage's power at tt, 1.8 V and 10 MS/s, from VDD, the references, VCM and IBIAS, is the row
-power in doc/results.md. Its parts, from the same CI run (commit 497906b):
+power in doc/results.md. Its parts, from the same CI run (commit 0b81826):
 
 | block | power at tt (mW) | source |
 |---|---|---|
@@ -157,7 +157,7 @@ that paper here, the left column says so.
 
 ## Curves
 
-The curves are from the CI run of commit 497906b. Residue against input across the full scale
+The curves are from the CI run of commit 0b81826. Residue against input across the full scale
 at tt: the model with that run's tt block parameters (line) and the whole stage on transistors,
 with the core and the flash extracted, at the seven bench inputs (points).
 

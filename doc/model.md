@@ -68,7 +68,7 @@ ngspice has no periodic noise analysis, so both noise figures are estimates from
 ## Results
 
 The block parameters that the model_budget bench measured at each corner in the CI run of commit
-497906b (the core, the OTA and the flash extracted; the rows' own figures are in doc/results.md):
+0b81826 (the core, the OTA and the flash extracted; the rows' own figures are in doc/results.md):
 
 | corner | C_u (fF) | C_p (fF) | A_0 (dB) | A_swing (dB) | loop UGF (MHz) | slew (V/us) | sigma at V_CM / V_rp (mV) | ratio | worst trip error of the two flash runs (mV) |
 |---|---|---|---|---|---|---|---|---|---|
