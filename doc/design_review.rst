@@ -157,7 +157,7 @@ LVS).
    * - crossed corner ss_rc_low (ss, 1.71 V, 85 C, res and cap low) at 20 MS/s
      - residue 4.51 mV and 4 code errors in the stretch 20 MS/s run
      - low (stretch)
-     - none yet: the 10 MS/s rows hold there; a 20 MS/s mode at every corner is not designed
+     - none yet: the 10 MS/s rows hold there; a 20 MS/s mode is not designed
      - ``make crossed``, doc/crossed.md (not in CI)
      - open, on signoff/pending (crossed_20msps)
    * - lesser: the stability bench's feedback factor leaves out the OTA's input capacitance
@@ -320,3 +320,9 @@ LVS).
        rather than to VSS, or a shorter hold
      - flash bench at 10 MS/s; the RATE = 1 flash run of the modes step
      - open
+   * - documents: 20 MS/s at tt, CLK inverter, start-up
+     - 20 MS/s, tt: inputs nearer a threshold than the stage bench's 60 mV registered two codes off
+     - low
+     - datasheet, controller page and pending corrected
+     - no run
+     - closed; 20 MS/s on pending

@@ -48,7 +48,7 @@ at the row's west end, where P1E comes in.
 | VINP, VINN | in | differential input, sampled at the fall of P1E |
 | VRP, VRN, VCM | in | references and common mode |
 | IBIAS | in | 20 uA into an NMOS diode in bias_gen |
-| CLK | in | 16 f_s, through a kit inverter |
+| CLK | in | 16 f_s, to the controller's flip-flops directly; phases change on its rising edge |
 | RST_N | in | controller reset, active low, released through a two-flop synchroniser |
 | VOUTP, VOUTN | out | residue, valid at the fall of P2E_OUT |
 | D[2:0] | out | stage code 0 to 6, held one conversion |
@@ -66,6 +66,10 @@ One conversion takes 16 ticks of CLK (6.25 ns at 10 MS/s). Every phase leaves it
 | P2, SEL | 8 to 14 | C1 to the output, C2 to C4 to VRP, VCM or VRN by the code |
 | P2E | 8 to 13 | the next stage's top plates; the fall at edge 14 ends amplification (37.5 ns) |
 | RST | whenever P2 is low | OTA outputs shorted |
+
+The residue is valid from the third conversion after RST_N is released; the CMFB settles during
+the first two. After power-up the OTA's bias takes microseconds to settle from IBIAS, so RST_N
+should stay low until it has.
 
 Switch table (p side; the n side takes VRP and VRN the other way round):
 
@@ -145,7 +149,7 @@ that paper here, the left column says so.
 | item | original | Pincas | reason |
 |---|---|---|---|
 | supply | 2.5 V | 1.8 V (1.71 to 1.89 V) | the kit's core devices; the OTA keeps +-0.38 V a side of swing at 1.71 V |
-| conversion rate | 120 MS/s | 10 MS/s (20 MS/s as a stretch at tt) | the receive path's rate; 37.5 ns of amplification leaves the residue rows met with a 41 to 54 MHz loop |
+| conversion rate | 120 MS/s | 10 MS/s; 20 MS/s is not supported (codes can be registered two off at tt) | the receive path's rate; 37.5 ns of amplification leaves the residue rows met with a 41 to 54 MHz loop |
 | devices | 2.5 V CMOS | sky130 1.8 V nfet/pfet, LVT devices in every signal switch and the OTA's input pair | at ss, -40 C and 1.71 V a plain transmission gate has no overdrive at mid-rail (51 kOhm at 0.9 V) |
 | signal ground V_Y | V_rp on the p side and V_rn on the n side | V_CM | the intra-segment term of V_drop vanishes, so sigma(V_drop) falls by 1/1.1726 and the unit can be about 30% smaller at equal missing-code risk (eq. 13) |
 | capacitors | not taken from the paper | cap_mim_m3_1, 8.5 x 8.5 um units (about 157 fF at tt), each its own instance, 1 x 8 common centroid in a ring of 22 dummies | the kit's MIM mismatch of 0.47 %um gives sigma(V_drop) of 0.43 mV at V_Y = V_CM, inside the 3 mV row with the gain error; kT/C stays under the 10-bit LSB |

@@ -106,8 +106,8 @@ Each design failure met while building Pincas: what failed, its cause, and the f
   PMOS cascodes near triode and slewed at 38 uA on one side.
 - Fix: the same two repairs. The stretch row reads 0.999 mV at tt on the extracted core
   (CI runs of 228e876 and 506f5b6), the output CM within 62 mV of VCM through every tick. At the crossed
-  corner ss_rc_low it gives 4.5 mV and 4 code errors (doc/crossed.md): a 20 MS/s mode at every
-  corner is not designed, and the miss is on signoff/pending.
+  corner ss_rc_low it gives 4.5 mV and 4 code errors (doc/crossed.md). 20 MS/s is not supported
+  (doc/datasheet.md), and the miss is on signoff/pending.
 
 ## Output CM running away in the gap ticks
 - Failed: the stage bench's output CM ramped from 0.92 to 1.64 V in tick 7 and from 0.93 to

@@ -11,7 +11,7 @@ the third CLK edge after the release.
 
 | port | dir | width | what |
 |---|---|---|---|
-| clk | in | 1 | 16 fs, through the stage's kit inverter |
+| clk | in | 1 | 16 f_s, to the controller's flip-flops directly; phases change on its rising edge |
 | rst_n | in | 1 | asynchronous reset, active low |
 | cmp | in | 6 | the flash's SR latches, cmp[0] at the lowest threshold |
 | p1e, p1, latch, rst, p2, p2e | out | 1 each | phases, to the switch drivers |
@@ -75,7 +75,8 @@ The flow takes about 3 minutes on two threads.
 At 320 MHz (20 MS/s) the routed block misses at the slow corner. The comparators' 3 ns does
 not scale with the clock and fills a whole 3.125 ns tick, and the register-to-select paths and
 the outputs' 1 ns budget miss as well (-0.86 and -0.38 ns). A 20 MS/s mode needs the decision
-window widened in the tick plan, not only a faster clock.
+window widened in the tick plan, not only a faster clock. The stage on transistors also takes
+wrong codes at 20 MS/s at tt.
 
 ## Verification
 
