@@ -321,7 +321,7 @@ LVS).
      - flash bench at 10 MS/s; the RATE = 1 flash run of the modes step
      - open
    * - documents: 20 MS/s at tt, CLK inverter, start-up
-     - 20 MS/s, tt: inputs nearer a threshold than the stage bench's 60 mV registered two codes off
+     - 20 MS/s, tt: codes registered two off (signoff/pending, crossed_20msps)
      - low
      - datasheet, controller page and pending corrected
      - no run

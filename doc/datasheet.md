@@ -118,7 +118,7 @@ corners.
 | of which: six comparators (strongarm) | 7,322 (6 x 24.0 x 50.85 um) | drawn |
 | of which: ladder | 2,917 (209.1 x 14.0 um) | drawn |
 | of which: phase generator (flash_phase) | 429 (38.9 x 11.1 um) | drawn |
-| controller (pincas_ctrl) | 4,900 die (70 x 70 um), 1,670 of cells | routed by the OpenROAD flow (ctrl_flow) |
+| controller (pincas_ctrl) | 4,900 die (70 x 70 um) | routed by the OpenROAD flow (ctrl_flow); cell area in doc/pincas_ctrl.md |
 
 The OTA takes half the core: each PMOS fold source is three devices of 900 um at L = 2 um (2,700
 um in all), for the gain at full swing at slow_hot. The flash's box holds the ladder's full

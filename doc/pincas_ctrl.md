@@ -57,6 +57,8 @@ netlist (make ctrl) keeps one flop a port.
 
 ## Results
 
+From the CI run of 5165683; the signed-off rows with their limits are in doc/results.md.
+
 | figure | value | bench |
 |---|---|---|
 | mismatches against the model's decode and phases | 0 | ctrl_bench, 549 conversions |
@@ -64,19 +66,15 @@ netlist (make ctrl) keeps one flop a port.
 | mismatches of the routed netlist, 50 ps a cell | 0 | ctrl_flow, through ctrl_bench |
 | outputs of the routed netlist unknown after reset | 0 | ctrl_flow, through ctrl_reset |
 | violations after detailed routing | 0 | ctrl_flow |
-| setup slack, worst corner (slow) | 0.306 ns | ctrl_flow |
-| hold slack, worst corner (fast) | 0.115 ns | ctrl_flow |
-| setup slack at 320 MHz, worst corner (slow) | -2.819 ns | ctrl_flow, printed only |
+| setup slack at 320 MHz, worst corner (slow) | -2.897 ns | ctrl_flow, printed only |
 | die | 70 x 70 um | ctrl_flow |
-| cell area | 1670 um2 | ctrl_flow |
-
-The flow takes about 3 minutes on two threads.
+| cell area | 1687 um2 | ctrl_flow |
 
 At 320 MHz (20 MS/s) the routed block misses at the slow corner. The comparators' 3 ns does
 not scale with the clock and fills a whole 3.125 ns tick, and the register-to-select paths and
-the outputs' 1 ns budget miss as well (-0.86 and -0.38 ns). A 20 MS/s mode needs the decision
-window widened in the tick plan, not only a faster clock. The stage on transistors also takes
-wrong codes at 20 MS/s at tt.
+the outputs' 1 ns budget miss as well. A 20 MS/s mode needs the decision window widened in the
+tick plan, not only a faster clock. The stage on transistors also takes wrong codes at 20 MS/s
+at tt.
 
 ## Verification
 
